@@ -1,0 +1,20 @@
+# Jabot-redox: make targets. The sign-off itself is `signoff run signoff/jabot.toml`.
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+SPICEINIT := build/spiceinit/.spiceinit
+NGSPICE := SPICE_USERINIT_DIR=$(CURDIR)/build/spiceinit PDK_ROOT=$(PDK_ROOT) PDK=$(PDK) ngspice -b
+
+.PHONY: spiceinit unit
+# ngspice's start-up file for running decks by hand: the kit's device models (OSDI), one thread,
+# and the project's root on the source path. Written at run time, outside the sources.
+spiceinit: $(SPICEINIT)
+$(SPICEINIT):
+	mkdir -p $(dir $@)
+	{ ls $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/osdi/*.osdi | sed "s/^/osdi '/; s/$$/'/"; \
+	  echo "set num_threads=1"; echo "set ng_nomodcheck"; \
+	  echo "setcs sourcepath = ( \$$sourcepath $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/models $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/spice '$(CURDIR)' )"; } > $@
+
+# Each block's own short bench, run by hand at typical: make unit B=jb_pstat
+unit: $(SPICEINIT)
+	mkdir -p build/unit && cd build/unit && $(NGSPICE) $(CURDIR)/benches/unit/$(B)_tb.sp | tee $(B).log

@@ -1,0 +1,77 @@
+* noise: input-referred current noise over 1.5 kHz, an ESTIMATE from .noise plus the DAC's kT/C (transistors)
+* ngspice has no periodic noise analysis, so the clocked channel's noise is estimated (design review R6):
+*  - the integrator OTA and the potentiostat each run as a closed-loop follower; each one's output noise
+*    is its input-referred noise v_n;
+*  - a noiseless copy of each v_n drives the electrode's admittance 1/Rp + jw(Cp + C_X) into a node held
+*    at vref, and the current there is the input-referred current (OTA: through the electrode T-switch,
+*    whose R_on makes its own noise; Rp's 4kT/R counts once);
+*  - .noise integrates that current's noise from 1 Hz to 1.5 kHz; the DAC's kT/C (two switchings a
+*    cycle, every cycle: full density) adds in quadrature: i = sqrt(2 k T C_DAC) fs sqrt(2 B / fs).
+* Figures: in_rms_pa (the estimate), in_amps_pa (the .noise part), in_dac_pa (the kT/C part).
+
+* ---- kit and circuit ----
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.param vdd=1.2 vddd=1.2
+.include blocks/jb_bias.sp
+.include blocks/jb_pstat.sp
+.include blocks/jb_inswitch.sp
+.include blocks/jb_integ.sp
+
+* ---- constants: band, DAC, X's own capacitance besides Cp (switches, DAC switch, wire) ----
+.param cx=0.5p
+
+* ---- supplies and references through their source resistance ----
+vsa  vdda 0 {vdd}
+vref vref_s 0 dc 0.6 ac 1
+rref vref_s vref 1k
+vvre vre_s 0 0.6
+rvre vre_s vre 1k
+vpd  pd 0 0
+vrst rst 0 0
+vtst tst 0 0
+vtsb tstb 0 {vddd}
+
+* ---- the amplifiers as followers ----
+xbias  vdda 0 pd vref ib_pstat ib_integ ib_comp ib_ovr vovr jb_bias
+* integrator OTA: output tied to X (C_INT shorted), so v(x) - vref is its input-referred noise
+xint   vdda 0 vref x x x rst ib_integ pd jb_integ
+* potentiostat: output tied to its inverting input
+xpstat vdda 0 vre pf pf ib_pstat pd jb_pstat
+* the bias block's unused outputs, loaded as in the channel
+xld1 ib_comp ib_comp 0 0 sg13_lv_nmos w=2u l=2u
+xld2 ib_ovr  ib_ovr  0 0 sg13_lv_nmos w=2u l=2u
+
+* ---- weighting: noiseless copies of each v_n drive the electrode admittance into vsen ----
+* OTA: X's noise across the electrode T-switch (measuring mode), then Rp || (Cp + C_X)
+eota a1 0 x 0 1
+xsw  vdda 0 b1 rtn a1 vref tst tstb jb_inswitch
+rtn  rtn vref 1g
+rp1  b1 sen 1g
+cp1  b1 sen '100p+cx'
+* potentiostat: re's noise moves s, then Rp || Cp (this Rp noiseless: Rp's noise counts once)
+epst a2 0 pf 0 1
+rp2  a2 sen 1g noisy=0
+cp2  a2 sen 100p
+* the simulation's temperature, for kT/C
+btemp tc 0 v='temper'
+* the node held at vref; the current through vsen, as volts, is the output
+vsen sen 0 0.6
+hout nout 0 vsen 1
+
+* ---- measurement ----
+.control
+op
+* DAC kT/C: C_DAC nominal (4 units of 9.13 um), 384 kHz, 1.5 kHz band
+let in_dac_pa = 1e12*sqrt(2*1.380649e-23*(v(tc)+273.15)*4*(1.5e-15*9.13*9.13+40e-18*4*9.13))*384e3*sqrt(2*1.5e3/384e3)
+set dacpa = "$&in_dac_pa"
+noise v(nout) vref_s dec 50 1 1.5k
+setplot noise2
+let in_amps_pa = 1e12*onoise_total
+let in_rms_pa = sqrt(in_amps_pa^2 + $dacpa^2)
+echo "in_amps_pa = $&in_amps_pa"
+echo "in_dac_pa = $dacpa"
+echo "in_rms_pa = $&in_rms_pa"
+.endc
+.end

@@ -1,0 +1,42 @@
+* rig_channel.inc: the bench around the whole channel, shared by the transient benches.
+* Supplies ramp from 0 in 1 us through 1 ohm; clock, reference and control pins come through 1 kOhm
+* from sources with 5 ns edges; the three-electrode model hangs on ce, re and we.
+* The deck sets, before including this file: ifar, ifar2, t2, ifar3, t3 (electrode current schedule),
+* vre_set, vforce_set, tpd (pd release), and the test pin's waveform through ttest1/ttest2 (rise and fall);
+* and a source from the node rip to ground: the supply ripple both supplies ride on (0 V for none).
+* Clock: rising edges at (k + 1/2) T start phase 1; falling edges at k T end it. Windows open and
+* close at k T - 20 ns, the end of phase 1, when X has settled (architecture, section 1).
+
+* ---- clock and nominal constants ----
+.param fs=384k T='1/fs'
+* nominal DAC packet and C_INT: the kit's typical cap_cmim (1.5 fF/um^2, 40 aF/um) at the drawn sizes
+.param cdac_nom='4*(1.5f*9.13*9.13+40a*4*9.13)'
+.param qnom='cdac_nom*0.6'
+
+* ---- supplies: 0 -> vdd in 1 us, 1 ohm of source resistance, on top of the deck's ripple ----
+vsa  va_s rip pwl(0 0 1u {vdd})
+rsa  va_s vdda 1
+vsd  vd_s rip pwl(0 0 1u {vddd})
+rsd  vd_s vddd 1
+
+* ---- clock 384 kHz, 50 %, 5 ns edges, 1 kOhm ----
+vclk clk_s 0 pulse(0 {vddd} {T/2} 5n 5n {T/2-5n} {T})
+rclk clk_s clk 1k
+
+* ---- references and control pins, 1 kOhm each ----
+vref vref_s 0 0.6
+rref vref_s vref 1k
+vvre vre_s 0 {vre_set}
+rvre vre_s vre 1k
+vfor vfor_s 0 {vforce_set}
+rfor vfor_s vforce 1k
+vpd  pd_s 0 pwl(0 {vddd} {tpd} {vddd} {tpd+5n} 0)
+rpd  pd_s pd 1k
+vtst tst_s 0 pwl(0 0 {ttest1} 0 {ttest1+5n} {vddd} {ttest2} {vddd} {ttest2+5n} 0)
+rtst tst_s test 1k
+
+* ---- the channel and the electrode ----
+xdut vdda vddd 0 clk vref vre test pd vforce ce re we bs jb_channel
+xel  ce re we jb_electrode ifar={ifar} ifar2={ifar2} t2={t2} ifar3={ifar3} t3={t3}
+* bs drives an output pin: 50 fF of wire and pad input
+cbs  bs 0 50f

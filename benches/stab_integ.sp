@@ -1,0 +1,82 @@
+* stab_integ: phase margin of the integrator's loop, broken at the OTA output (transistors)
+* The analog chain as in jb_channel (bias, potentiostat closed on the electrode model, T-switches,
+* test resistor, comparators as the load on vo) with the DAC's switch closed, so X carries C_INT plus
+* the DAC and its switches: the high-frequency feedback of ~0.75 of principle 1. The loop runs
+* OTA output -> C_INT's plate (pin cfb) -> X -> OTA; it is cut between out and cfb by 1e9 H, and the
+* test signal enters cfb through 1 F. A 1 GOhm from cfb to X stands in for the charge balance of the
+* clocked loop and sets the operating point (pole at ~50 Hz, far below the crossover).
+* Swept: test = 0 (measuring: electrode on X) and 1 (test path on X).
+* Figures: pm_deg, fc_mhz (loop crossover).
+
+* ---- kit and circuit ----
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.param vdd=1.2 vddd=1.2 test=0
+.include blocks/jb_bias.sp
+.include blocks/jb_pstat.sp
+.include blocks/jb_inswitch.sp
+.include blocks/jb_rtest.sp
+.include blocks/jb_integ.sp
+.include blocks/jb_comp.sp
+.include blocks/jb_cdac.sp
+.include tests/cases/electrode.sp
+
+* ---- supplies, references and static control levels through 1 kOhm ----
+vsa  vdda 0 {vdd}
+vref vref_s 0 0.6
+rref vref_s vref 1k
+vvre vre_s 0 0.6
+rvre vre_s vre 1k
+vfor vfor_s 0 0.6
+rfor vfor_s vforce 1k
+vtst tst_s 0 {test*vddd}
+rtst tst_s tst 1k
+vtsb tsb_s 0 {(1-test)*vddd}
+rtsb tsb_s tstb 1k
+* DAC switch closed (con high), discharge open; comparators' clock low; no reset, no power-down
+vcon con 0 {vddd}
+vconb conb 0 0
+vdis dis 0 0
+vstb strobe 0 0
+vrst rst 0 0
+vpd  pd 0 0
+
+* ---- the chain ----
+xbias  vdda 0 pd vref ib_pstat ib_integ ib_comp ib_ovr vovr jb_bias
+xpstat vdda 0 vre re ce ib_pstat pd jb_pstat
+xsw    vdda 0 we rt x vref tst tstb jb_inswitch
+xrt    vforce rt 0 jb_rtest
+xint   vdda 0 vref x out cfb rst ib_integ pd jb_integ
+xcmp   vdda 0 vref out strobe bit bitb ib_comp pd jb_comp
+xovr   vdda 0 out vovr strobe ovr ovrb ib_ovr pd jb_comp
+xdac   vdda 0 vref x dis con conb jb_cdac
+xel    ce re we jb_electrode ifar=0
+* wire loads as in jb_channel
+cw_x   x  0 10f
+cw_vo  out 0 12f
+cw_we  we 0 130f
+cw_ce  ce 0 130f
+cw_re  re 0 130f
+
+* ---- loop break at the OTA output ----
+lbrk out cfb 1e9
+cinj inj cfb 1
+vinj inj 0 dc 0 ac 1
+rdc  cfb x 1g
+
+* ---- measurement: loop gain out/cfb (180 deg at low frequency) ----
+.control
+op
+ac dec 40 0.1 1g
+let lg = v(out)/v(cfb)
+let lgdb = db(lg)
+let ph = 180/pi*cph(lg)
+meas ac fc when lgdb=0 fall=1
+meas ac phc find ph at=fc
+let pm_deg = 180 + phc - 180*sgn(ph[0])
+let fc_mhz = fc/1e6
+echo "pm_deg = $&pm_deg"
+echo "fc_mhz = $&fc_mhz"
+.endc
+.end

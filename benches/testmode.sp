@@ -1,0 +1,46 @@
+* testmode: the test-mode current read by the channel, vforce 100 mV above the working node (transistors)
+* TEST rises at 5 us while pd is still high; pd falls at 10 us; the T-switches isolate the electrode
+* (its working node held at vref by the shunt) and route vforce through jb_rtest into X.
+* After the reset hold and 8 cycles of warm-up, one 256-cycle window.
+* Figures: current_na (the reading), resets_in_window.
+
+* ---- kit and circuit ----
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include sg13g2_stdcell.spice
+.param vdd=1.2 vddd=1.2
+.include blocks/jb_bias.sp
+.include blocks/jb_pstat.sp
+.include blocks/jb_inswitch.sp
+.include blocks/jb_rtest.sp
+.include blocks/jb_integ.sp
+.include blocks/jb_comp.sp
+.include blocks/jb_cdac.sp
+.include blocks/jb_clkgen.sp
+.include top/jb_channel.sp
+.include tests/cases/electrode.sp
+
+* ---- conditions: TEST high from 5 us, vforce = vref + 0.1 V, no faradaic current ----
+.param ifar=0 ifar2=0 t2=1 ifar3=0 t3=2
+.param vre_set=0.6 vforce_set=0.7 tpd=10u ttest1=5u ttest2=1
+vrip rip 0 0
+.include benches/rig_channel.inc
+
+* ---- window: cycles 46 .. 302 ----
+.param k0=46 k1=302
+.option method=gear reltol=1e-4
+.tran 20n '(k1+0.5)*T'
+.save v(bs) v(xdut.vo) v(xdut.rst) v(xdut.ovr)
+
+* ---- measurement ----
+.meas tran vo_open  find v(xdut.vo) at='k0*T-20n'
+.meas tran vo_close find v(xdut.vo) at='k1*T-20n'
+.meas tran bs_integ integ v(bs) from='k0*T+T/4' to='k1*T+T/4'
+.meas tran n1 param='floor(bs_integ/(T*vddd)+0.5)'
+.meas tran itest param='fs*(n1*qnom-cint_nom*(vo_close-vo_open))/(k1-k0)'
+.meas tran current_na param='itest*1e9'
+.meas tran rst_max max v(xdut.rst) from='k0*T-20n' to='k1*T-20n'
+.meas tran ovr_max max v(xdut.ovr) from='k0*T-20n' to='k1*T-20n'
+.meas tran resets_in_window param='(rst_max>vddd/2)+(ovr_max>vdd/2)'
+.end

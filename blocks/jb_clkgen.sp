@@ -1,0 +1,176 @@
+* jb_clkgen: clock generator and control logic of the Jabot-redox channel
+*
+* Built from the kit's sg13g2 standard cells at transistor level, plus a power-on detector of kit MOS.
+* One cycle (clk 384 kHz, 50 %):
+*   clk high = phase 1: dis high (DAC capacitor discharged); strobe (= buffered clk) rises, the
+*     comparators decide and hold bit_in / ovr from ~100 ns after it.
+*   clk falling edge: bit register captures bit_in (Q = bs), the reset register captures the
+*     reset condition (counter, test change, ovr); both change only at this edge.
+*   clk low = phase 2: con high only if bit = 1 and rst = 0; conb = not con.
+*   dis and con never overlap: cross-coupled generator, each waits for the other's fall through
+*     80 delay cells (>= 20 ns at ff 1.32 V 70 C).
+* rst (high = integrator reset, DAC idle, bs = 0) is high for 32 cycles after power-on, after pd
+*   falls (held high while pd is high) and after any change of test (test synchronised by two
+*   flops at the clk falling edge), and for one cycle after a falling edge that saw ovr = 1.
+*   The 32 cycles are counted by a saturating 6-bit counter; nothing is timed by delays or RC
+*   except the power-on detector.
+* Async resets (power-on, pd) are released at a clk RISING edge by a synchroniser flop, half a
+*   cycle away from the falling edge that clocks the counter, so the count is exact.
+*
+* Ports:
+*   vddd vss   digital supply 1.08..1.32 V
+*   clk        in, 384 kHz clock (bench through 1 kOhm, 5 ns edges)
+*   pd         in, power down (high): rst high, con low, dis held high, delay lines idle
+*   test       in, test mode; tst = test buffered, tstb = not test (input T-switches, ~20 fF each)
+*   bit_in     in, modulator comparator output, valid ~100 ns after strobe rises
+*   ovr        in, overrange comparator output, same timing
+*   dis        out, phase 1 (DAC discharge)
+*   con, conb  out, phase 2 gated by bit and not rst (DAC to picoamp node), and its complement
+*   strobe     out, comparator strobe (buffered clk)
+*   rst        out, integrator reset (high = reset)
+*   tst, tstb  out, buffered test and its complement
+*   bs         out, bitstream (bit register Q, buffered)
+* Budget: vddd current a few uA at 384 kHz (mostly the two delay lines); power-on detector
+*   < 50 nA once released.
+
+.subckt jb_clkgen vddd vss clk pd test bit_in ovr dis con conb strobe rst tst tstb bs
+
+* ---- input buffers ----
+xick  ckn0 clk vddd vss sg13g2_inv_1           $ clk input: one small gate on the 1 kOhm source
+xickp ckp ckn0 vddd vss sg13g2_inv_4           $ ckp = clk: strobe, pd synchroniser, phase 2 gate
+xickn ckn ckp vddd vss sg13g2_inv_4            $ ckn = not clk: clocks the 10 falling-edge flops
+xstb  strobe ckp vddd vss sg13g2_buf_2         $ strobe = buffered clk, drives 20 fF
+xipd  pdn pd vddd vss sg13g2_inv_1             $ pdn = not pd
+xits  tn test vddd vss sg13g2_inv_1            $ tn = not test
+xtst  tst tn vddd vss sg13g2_inv_2             $ tst = test, drives the T-switches (20 fF)
+xitp  tp tn vddd vss sg13g2_inv_1              $ tp = test, D of the test synchroniser
+xtstb tstb tp vddd vss sg13g2_inv_2            $ tstb = not test, same two-stage delay as tst
+
+* ---- power-on reset ----
+xpor  vddd vss porb jb_clkgen_por              $ porb low while vddd < ~0.8 V
+xporb rbp porb vddd vss sg13g2_buf_1           $ rbp: reset of the synchroniser flops
+
+* ---- reset release synchroniser: flop on clk RISING edge ----
+* enq = 0 while porb is low or pd was high at the last rising edge; rbm = enq and not pd
+xfen  enq enqn ckp pdn rbp vddd vss sg13g2_dfrbp_1
+xrbm  rbm enq pdn vddd vss sg13g2_and2_2       $ rbm: async reset of counter, rst and bit flops (8 loads)
+
+* ---- test synchroniser: two flops at clk falling edge; nchg = 0 for one cycle after a change ----
+xft1  t1 t1n ckn tp rbp vddd vss sg13g2_dfrbp_1
+xft2  t2 t2n ckn t1 rbp vddd vss sg13g2_dfrbp_1
+xchg  nchg t1 t2 vddd vss sg13g2_xnor2_1
+
+* ---- 32-cycle counter: 5 bits + saturating done bit c5; synchronous clear on a test change ----
+xk1   k1 c5n c0 vddd vss sg13g2_and2_1         $ carry chain, enabled while c5 = 0
+xk2   k2 k1 c1 vddd vss sg13g2_and2_1
+xk3   k3 k2 c2 vddd vss sg13g2_and2_1
+xk4   k4 k3 c3 vddd vss sg13g2_and2_1
+xk5   k5 k4 c4 vddd vss sg13g2_and2_1
+xx0   x0 c0 c5n vddd vss sg13g2_xor2_1         $ toggle terms
+xx1   x1 c1 k1 vddd vss sg13g2_xor2_1
+xx2   x2 c2 k2 vddd vss sg13g2_xor2_1
+xx3   x3 c3 k3 vddd vss sg13g2_xor2_1
+xx4   x4 c4 k4 vddd vss sg13g2_xor2_1
+xo5   o5 c5 k5 vddd vss sg13g2_or2_1           $ c5 sets at the 32nd edge and stays
+xd0   d0 x0 nchg vddd vss sg13g2_and2_1        $ synchronous clear
+xd1   d1 x1 nchg vddd vss sg13g2_and2_1
+xd2   d2 x2 nchg vddd vss sg13g2_and2_1
+xd3   d3 x3 nchg vddd vss sg13g2_and2_1
+xd4   d4 x4 nchg vddd vss sg13g2_and2_1
+xd5   d5 o5 nchg vddd vss sg13g2_and2_1
+xfc0  c0 c0n ckn d0 rbm vddd vss sg13g2_dfrbp_1
+xfc1  c1 c1n ckn d1 rbm vddd vss sg13g2_dfrbp_1
+xfc2  c2 c2n ckn d2 rbm vddd vss sg13g2_dfrbp_1
+xfc3  c3 c3n ckn d3 rbm vddd vss sg13g2_dfrbp_1
+xfc4  c4 c4n ckn d4 rbm vddd vss sg13g2_dfrbp_1
+xfc5  c5 c5n ckn d5 rbm vddd vss sg13g2_dfrbp_1
+
+* ---- reset register (also the overrange register) and bit register, clk falling edge ----
+* nrd = not(next rst) = counter done next and ovr = 0 and no test change
+xnrd  nrd ovr d5 vddd vss sg13g2_nor2b_1       $ nrd = not ovr and d5
+xfr   nrq nrqn ckn nrd rbm vddd vss sg13g2_dfrbp_1
+xrst  rst nrq vddd vss sg13g2_inv_2            $ rst = not nrq (high in reset), drives 10 fF
+xbd   bd bit_in nrd vddd vss sg13g2_and2_1     $ bit forced to 0 in every cycle with rst high
+xfb   bq bqn ckn bd rbm vddd vss sg13g2_dfrbp_1
+xbs   bs bq vddd vss sg13g2_buf_2              $ bs drives 50 fF
+
+* ---- non-overlapping phases: dis (phase 1) and con (phase 2) ----
+* dis rises only after con's delayed copy has fallen; con rises only after dis's delayed copy.
+* In pd the clock is gated off here: dis stays high, con low, the delay lines idle.
+xp1   p1 ckn pdn cond vddd vss sg13g2_a21oi_1  $ p1 = not((ckn and pdn) or cond)
+xdis  dis p1 vddd vss sg13g2_buf_2            $ dis drives 10 fF
+xdla  disd dis vddd vss jb_clkgen_dl40         $ 80 delay cells: ~27 ns tt, >= 20 ns ff hot
+xdlb  disd2 disd vddd vss jb_clkgen_dl40
+xp2   p2 ckp disd2 vddd vss sg13g2_nor2_1      $ p2 = clk low and dis (delayed) low
+xcon  ncon p2 bq nrq vddd vss sg13g2_nand3_1   $ con = p2 and bit and not rst
+xcob  con ncon vddd vss sg13g2_inv_2           $ con drives 10 fF
+xconb conb con vddd vss sg13g2_inv_2           $ conb = not con, drives 10 fF
+xdlc  cond1 con vddd vss jb_clkgen_dl40        $ 80 delay cells back to the phase 1 gate
+xdld  cond cond1 vddd vss jb_clkgen_dl40
+.ends jb_clkgen
+
+* ---- 40 delay cells in series (sg13g2_dlygate4sd3_1, ~0.34 ns each at tt, ~0.29 ns at ff 70 C) ----
+.subckt jb_clkgen_dl40 y a vddd vss
+xd1  n1  a   vddd vss sg13g2_dlygate4sd3_1
+xd2  n2  n1  vddd vss sg13g2_dlygate4sd3_1
+xd3  n3  n2  vddd vss sg13g2_dlygate4sd3_1
+xd4  n4  n3  vddd vss sg13g2_dlygate4sd3_1
+xd5  n5  n4  vddd vss sg13g2_dlygate4sd3_1
+xd6  n6  n5  vddd vss sg13g2_dlygate4sd3_1
+xd7  n7  n6  vddd vss sg13g2_dlygate4sd3_1
+xd8  n8  n7  vddd vss sg13g2_dlygate4sd3_1
+xd9  n9  n8  vddd vss sg13g2_dlygate4sd3_1
+xd10 n10 n9  vddd vss sg13g2_dlygate4sd3_1
+xd11 n11 n10 vddd vss sg13g2_dlygate4sd3_1
+xd12 n12 n11 vddd vss sg13g2_dlygate4sd3_1
+xd13 n13 n12 vddd vss sg13g2_dlygate4sd3_1
+xd14 n14 n13 vddd vss sg13g2_dlygate4sd3_1
+xd15 n15 n14 vddd vss sg13g2_dlygate4sd3_1
+xd16 n16 n15 vddd vss sg13g2_dlygate4sd3_1
+xd17 n17 n16 vddd vss sg13g2_dlygate4sd3_1
+xd18 n18 n17 vddd vss sg13g2_dlygate4sd3_1
+xd19 n19 n18 vddd vss sg13g2_dlygate4sd3_1
+xd20 n20 n19 vddd vss sg13g2_dlygate4sd3_1
+xd21 n21 n20 vddd vss sg13g2_dlygate4sd3_1
+xd22 n22 n21 vddd vss sg13g2_dlygate4sd3_1
+xd23 n23 n22 vddd vss sg13g2_dlygate4sd3_1
+xd24 n24 n23 vddd vss sg13g2_dlygate4sd3_1
+xd25 n25 n24 vddd vss sg13g2_dlygate4sd3_1
+xd26 n26 n25 vddd vss sg13g2_dlygate4sd3_1
+xd27 n27 n26 vddd vss sg13g2_dlygate4sd3_1
+xd28 n28 n27 vddd vss sg13g2_dlygate4sd3_1
+xd29 n29 n28 vddd vss sg13g2_dlygate4sd3_1
+xd30 n30 n29 vddd vss sg13g2_dlygate4sd3_1
+xd31 n31 n30 vddd vss sg13g2_dlygate4sd3_1
+xd32 n32 n31 vddd vss sg13g2_dlygate4sd3_1
+xd33 n33 n32 vddd vss sg13g2_dlygate4sd3_1
+xd34 n34 n33 vddd vss sg13g2_dlygate4sd3_1
+xd35 n35 n34 vddd vss sg13g2_dlygate4sd3_1
+xd36 n36 n35 vddd vss sg13g2_dlygate4sd3_1
+xd37 n37 n36 vddd vss sg13g2_dlygate4sd3_1
+xd38 n38 n37 vddd vss sg13g2_dlygate4sd3_1
+xd39 n39 n38 vddd vss sg13g2_dlygate4sd3_1
+xd40 y   n39 vddd vss sg13g2_dlygate4sd3_1
+.ends jb_clkgen_dl40
+
+* ---- power-on detector: kit MOS only, no standard cells ----
+* Sensor a = vddd - Vsg(mp1) against the weak mn1; the skewed inverter mn2/mp2 flips when a
+* passes ~vddd/2, i.e. near vddd = Vtn + |Vtp| + ~0.1 V: releases at ~0.77 V tt (0.53 ff 70 C,
+* 0.89 ss 0 C on a 1 ms ramp; ~0.1 V later on a 1 us ramp). Feedback: once released, bn turns
+* mn1 off, a rises to ~vddd and holds b low: no static path, only leakage (~1 nA tt, ~20 nA ff 70 C).
+* Every stage is skewed toward the reset state, so the loop starts in reset at any ramp rate.
+.subckt jb_clkgen_por vddd vss porb
+xmp1 a a vddd vddd sg13_lv_pmos w=2u l=0.5u       $ sensor diode, wide: a close to vddd - |Vtp|
+xmn1 a bn vss vss sg13_lv_nmos w=0.15u l=10u      $ weak pull-down (uA only while in reset), off after release
+xca  a vss cap_cmim w=3u l=3u                     $ 14 fF: holds a low against mp1's Cgs on fast ramps
+xmp2 b a vddd vddd sg13_lv_pmos w=1u l=0.13u      $ strong pull-up: b high at low vddd, any corner
+xmn2 b a vss vss sg13_lv_nmos w=0.15u l=1u        $ weak pull-down: trips at a ~ vddd/2
+xcb  vddd b cap_cmim w=3u l=3u                    $ 14 fF: b follows vddd on fast ramps
+xmp3 c b vddd vddd sg13_lv_pmos w=0.15u l=2u      $ c = not b, skewed low (reset state)
+xmn3 c b vss vss sg13_lv_nmos w=0.5u l=0.13u
+xcc  c vss cap_cmim w=3u l=3u                     $ 14 fF: c stays low on fast ramps
+xmp4 bn c vddd vddd sg13_lv_pmos w=1u l=0.13u     $ bn = not c, skewed high (reset state)
+xmn4 bn c vss vss sg13_lv_nmos w=0.15u l=0.5u
+xmp5 porb bn vddd vddd sg13_lv_pmos w=0.3u l=0.13u $ porb = not bn (high = released)
+xmn5 porb bn vss vss sg13_lv_nmos w=0.15u l=0.13u
+.ends jb_clkgen_por

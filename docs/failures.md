@@ -1,0 +1,31 @@
+# Design failures
+
+Each failure met while designing, with its cause and its fix. Runs named "unit bench by hand" are
+the blocks' own decks in `benches/unit/`, run by hand at the corner named; the others are sign-off
+runs (`signoff sim` or `signoff run`) named where they appear.
+
+## jb_bias
+- **Start-up pull-up drew 95 nA instead of ~15 nA** (unit bench by hand, tt). Cause: narrow-width
+  effect at 0.15u/60u. Fix: L = 250 um, now 18 nA.
+- **27 nA in power-down at tt** (unit bench by hand). Cause: the large core NMOS (32 squares at
+  Vgs = 0) leaked through the resistor once vbp was clamped to vdda. Fix: a PMOS series switch opens
+  that branch in pd; now 0.16 nA.
+- **12..14 nA in power-down at ff 1.32 V 70 C** (unit bench by hand). Cause: the divider switch
+  (1u/0.13u), the start-up kick device and the inverter PMOS leak at Vgs = 0. Fix: longer L on each
+  (1u, 2u, 0.5u); now 4 nA.
+
+## jb_pstat
+- **Systematic offset -1.6..-2.2 mV** (unit bench by hand, three corners). Cause: the output NMOS
+  was too strong against the mirror diode (drain-voltage effect at Vds 0.6 V), pulling o1 40 mV
+  below d1; the first stage's gain was only ~22 with the mirror output at Vds 0.13 V. Fix: mirror
+  W/L 0.25 at L = 4 um and the output device resized; |offset| <= 0.9 mV at all corners.
+- **ce moved 0.9..1.05 mV for a 30 mV vdda step** (unit bench by hand), from two causes: (a) the
+  PMOS bias gate tracked vdda only 98 %, a 27 nA load step that is ~0.85 mV on ce; a longer bias
+  NMOS did not help (2.4x the current for 2x the output resistance in this kit). Fix: cascode that
+  device; tracking is 99.9 %. (b) a ~1 mV, 20 ns spike from the PMOS load's drain-well junction and
+  Cgd (~15 fF) on the 10 ns edge. Fix: 2 pF cmim from out to vss; now 0.3..0.5 mV in all.
+- **23 nA in power-down at ff 1.32 V 70 C** (unit bench by hand). Cause: the NMOS tail at Vgs = 0,
+  and a fold mirror whose gate floated 0.1 V below vdda. Fix: a second off switch stacked in the
+  tail; now 8.5 nA.
+- **The unit bench printed empty transient figures.** Cause: `meas` results live in the transient
+  plot and are not visible once `ac` switches the current plot. Fix: print them before `ac`.
