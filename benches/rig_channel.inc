@@ -12,6 +12,7 @@
 * nominal DAC packet and C_INT: the kit's typical cap_cmim (1.5 fF/um^2, 40 aF/um) at the drawn sizes
 .param cdac_nom='4*(1.5f*9.13*9.13+40a*4*9.13)'
 .param qnom='cdac_nom*0.6'
+.param cint_nom='1.5f*44.67*44.67+40a*4*44.67'
 
 * ---- supplies: 0 -> vdd in 1 us, 1 ohm of source resistance, on top of the deck's ripple ----
 vsa  va_s rip pwl(0 0 1u {vdd})

@@ -37,12 +37,12 @@ xdis t dis vss vss sg13_lv_nmos w=1u l=0.13u
 * X-side gate: PMOS 2 um + NMOS 1 um, ~15 kOhm at ss: the packet settles (tau ~ 8 ns) far inside the
 * phase; small so that its X-side junction leaks little and its channel charge (~1 fC) is 0.3 % of Q,
 * partly cancelled between the NMOS and the PMOS
-xxp  x  m conb vdda sg13_lv_pmos w=2u l=0.13u
-xxn  x  m con  vss  sg13_lv_nmos w=1u l=0.13u
+xxp  x    conb m    vdda sg13_lv_pmos w=2u l=0.13u
+xxn  x    con  m    vss  sg13_lv_nmos w=1u l=0.13u
 * plate-side gate: twice the X-side one, it sees the whole 0..0.6 V swing of t
-xtp  m  t conb vdda sg13_lv_pmos w=4u l=0.13u
-xtn  m  t con  vss  sg13_lv_nmos w=2u l=0.13u
+xtp  m    conb t    vdda sg13_lv_pmos w=4u l=0.13u
+xtn  m    con  t    vss  sg13_lv_nmos w=2u l=0.13u
 * shunt of the middle node to vref while the T is open (bit = 0, or phase 1)
-xsp  m vref con  vdda sg13_lv_pmos w=0.5u l=0.13u
-xsn  m vref conb vss  sg13_lv_nmos w=0.5u l=0.13u
+xsp  m    con  vref vdda sg13_lv_pmos w=0.5u l=0.13u
+xsn  m    conb vref vss  sg13_lv_nmos w=0.5u l=0.13u
 .ends jb_cdac

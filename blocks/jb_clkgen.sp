@@ -8,7 +8,7 @@
 *     reset condition (counter, test change, ovr); both change only at this edge.
 *   clk low = phase 2: con high only if bit = 1 and rst = 0; conb = not con.
 *   dis and con never overlap: cross-coupled generator, each waits for the other's fall through
-*     80 delay cells (>= 20 ns at ff 1.32 V 70 C).
+*     an RC delay of rhigh and cap_cmim between two inverters (>= 20 ns at ff 1.32 V 70 C).
 * rst (high = integrator reset, DAC idle, bs = 0) is high for 32 cycles after power-on, after pd
 *   falls (held high while pd is high) and after any change of test (test synchronised by two
 *   flops at the clk falling edge), and for one cycle after a falling edge that saw ovr = 1.
@@ -20,7 +20,7 @@
 * Ports:
 *   vddd vss   digital supply 1.08..1.32 V
 *   clk        in, 384 kHz clock (bench through 1 kOhm, 5 ns edges)
-*   pd         in, power down (high): rst high, con low, dis held high, delay lines idle
+*   pd         in, power down (high): rst high, con low, dis held high, delays idle
 *   test       in, test mode; tst = test buffered, tstb = not test (input T-switches, ~20 fF each)
 *   bit_in     in, modulator comparator output, valid ~100 ns after strobe rises
 *   ovr        in, overrange comparator output, same timing
@@ -30,7 +30,7 @@
 *   rst        out, integrator reset (high = reset)
 *   tst, tstb  out, buffered test and its complement
 *   bs         out, bitstream (bit register Q, buffered)
-* Budget: vddd current a few uA at 384 kHz (mostly the two delay lines); power-on detector
+* Budget: vddd current a few uA at 384 kHz (mostly the crowbar current of the two RC delays); power-on detector
 *   < 50 nA once released.
 
 .subckt jb_clkgen vddd vss clk pd test bit_in ovr dis con conb strobe rst tst tstb bs
@@ -96,62 +96,28 @@ xbs   bs bq vddd vss sg13g2_buf_2              $ bs drives 50 fF
 
 * ---- non-overlapping phases: dis (phase 1) and con (phase 2) ----
 * dis rises only after con's delayed copy has fallen; con rises only after dis's delayed copy.
-* In pd the clock is gated off here: dis stays high, con low, the delay lines idle.
+* In pd the clock is gated off here: dis stays high, con low, the delays idle.
 xp1   p1 ckn pdn cond vddd vss sg13g2_a21oi_1  $ p1 = not((ckn and pdn) or cond)
 xdis  dis p1 vddd vss sg13g2_buf_2            $ dis drives 10 fF
-xdla  disd dis vddd vss jb_clkgen_dl40         $ 80 delay cells: ~27 ns tt, >= 20 ns ff hot
-xdlb  disd2 disd vddd vss jb_clkgen_dl40
+xdla  disd2 dis vddd vss jb_clkgen_dly        $ RC delay: ~48 ns tt, >= 29 ns ff hot
 xp2   p2 ckp disd2 vddd vss sg13g2_nor2_1      $ p2 = clk low and dis (delayed) low
 xcon  ncon p2 bq nrq vddd vss sg13g2_nand3_1   $ con = p2 and bit and not rst
 xcob  con ncon vddd vss sg13g2_inv_2           $ con drives 10 fF
 xconb conb con vddd vss sg13g2_inv_2           $ conb = not con, drives 10 fF
-xdlc  cond1 con vddd vss jb_clkgen_dl40        $ 80 delay cells back to the phase 1 gate
-xdld  cond cond1 vddd vss jb_clkgen_dl40
+xdlc  cond con vddd vss jb_clkgen_dly          $ RC delay back to the phase 1 gate
 .ends jb_clkgen
 
-* ---- 40 delay cells in series (sg13g2_dlygate4sd3_1, ~0.34 ns each at tt, ~0.29 ns at ff 70 C) ----
-.subckt jb_clkgen_dl40 y a vddd vss
-xd1  n1  a   vddd vss sg13g2_dlygate4sd3_1
-xd2  n2  n1  vddd vss sg13g2_dlygate4sd3_1
-xd3  n3  n2  vddd vss sg13g2_dlygate4sd3_1
-xd4  n4  n3  vddd vss sg13g2_dlygate4sd3_1
-xd5  n5  n4  vddd vss sg13g2_dlygate4sd3_1
-xd6  n6  n5  vddd vss sg13g2_dlygate4sd3_1
-xd7  n7  n6  vddd vss sg13g2_dlygate4sd3_1
-xd8  n8  n7  vddd vss sg13g2_dlygate4sd3_1
-xd9  n9  n8  vddd vss sg13g2_dlygate4sd3_1
-xd10 n10 n9  vddd vss sg13g2_dlygate4sd3_1
-xd11 n11 n10 vddd vss sg13g2_dlygate4sd3_1
-xd12 n12 n11 vddd vss sg13g2_dlygate4sd3_1
-xd13 n13 n12 vddd vss sg13g2_dlygate4sd3_1
-xd14 n14 n13 vddd vss sg13g2_dlygate4sd3_1
-xd15 n15 n14 vddd vss sg13g2_dlygate4sd3_1
-xd16 n16 n15 vddd vss sg13g2_dlygate4sd3_1
-xd17 n17 n16 vddd vss sg13g2_dlygate4sd3_1
-xd18 n18 n17 vddd vss sg13g2_dlygate4sd3_1
-xd19 n19 n18 vddd vss sg13g2_dlygate4sd3_1
-xd20 n20 n19 vddd vss sg13g2_dlygate4sd3_1
-xd21 n21 n20 vddd vss sg13g2_dlygate4sd3_1
-xd22 n22 n21 vddd vss sg13g2_dlygate4sd3_1
-xd23 n23 n22 vddd vss sg13g2_dlygate4sd3_1
-xd24 n24 n23 vddd vss sg13g2_dlygate4sd3_1
-xd25 n25 n24 vddd vss sg13g2_dlygate4sd3_1
-xd26 n26 n25 vddd vss sg13g2_dlygate4sd3_1
-xd27 n27 n26 vddd vss sg13g2_dlygate4sd3_1
-xd28 n28 n27 vddd vss sg13g2_dlygate4sd3_1
-xd29 n29 n28 vddd vss sg13g2_dlygate4sd3_1
-xd30 n30 n29 vddd vss sg13g2_dlygate4sd3_1
-xd31 n31 n30 vddd vss sg13g2_dlygate4sd3_1
-xd32 n32 n31 vddd vss sg13g2_dlygate4sd3_1
-xd33 n33 n32 vddd vss sg13g2_dlygate4sd3_1
-xd34 n34 n33 vddd vss sg13g2_dlygate4sd3_1
-xd35 n35 n34 vddd vss sg13g2_dlygate4sd3_1
-xd36 n36 n35 vddd vss sg13g2_dlygate4sd3_1
-xd37 n37 n36 vddd vss sg13g2_dlygate4sd3_1
-xd38 n38 n37 vddd vss sg13g2_dlygate4sd3_1
-xd39 n39 n38 vddd vss sg13g2_dlygate4sd3_1
-xd40 y   n39 vddd vss sg13g2_dlygate4sd3_1
-.ends jb_clkgen_dl40
+* ---- non-overlap delay: inverter, rhigh into cap_cmim, inverter (y = a, both edges delayed) ----
+* tau = 163 kOhm * 0.34 pF = 55 ns at typical; the second inverter trips near vddd/2, so the delay is
+* ~0.7 tau: ~48 ns tt, ~72 ns ss 0 C, ~29 ns ff 70 C (rhigh bcs and its -2300 ppm/K, cap bcs).
+* A chain of 80 delay cells per direction did the same job first but stalled the simulator (docs/failures.md).
+* The slow edge into the second inverter costs ~0.2 uA of crowbar current per delay at 384 kHz.
+.subckt jb_clkgen_dly y a vddd vss
+xi1  an a   vddd vss sg13g2_inv_1
+xr   an r   vss  rhigh w=0.5u l=60u b=0             $ 120 squares, ~163 kOhm at 1360 ohm/sq
+xc   r  vss cap_cmim w=15u l=15u                    $ ~0.34 pF
+xi2  y  r   vddd vss sg13g2_inv_1
+.ends jb_clkgen_dly
 
 * ---- power-on detector: kit MOS only, no standard cells ----
 * Sensor a = vddd - Vsg(mp1) against the weak mn1; the skewed inverter mn2/mp2 flips when a

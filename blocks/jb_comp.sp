@@ -1,8 +1,14 @@
 * jb_comp: clocked comparator of the Jabot-redox channel (IHP SG13G2 lv MOS, vdda 1.08..1.32 V)
 *
 * Continuous NMOS-input preamp (gain ~8, isolates the inputs from the latch's kick-back), StrongARM
-* regenerative latch (reset while clk is low, decides on the rising edge), NAND SR latch that holds q/qb
-* through the reset phase, output inverters. All own MOS, no standard cells.
+* regenerative latch (reset while clk is low, decides on the rising edge), one inverter on each
+* latch output, NOR SR latch that holds q/qb through the reset phase, output inverters.
+* All own MOS, no standard cells.
+*
+* The latch outputs d1/d2 see only their inverters' gates, equal and independent of the held q:
+* a NAND SR latch on d1/d2 loads the side that would flip q with a conducting stack and the other
+* with a floating one, several mV of state-dependent offset at the latch input (q kept its old value
+* on +-1 mV inputs, see the unit bench).
 *
 * Ports
 *   vdda vss  supply
@@ -10,25 +16,37 @@
 *   clk       strobe, full swing at vdda level (from the digital supply, equal in value); rising edge decides
 *   q qb      q = 1 when V(inp) > V(inn) at the last rising edge of clk; held until the next decision
 *   ib        bias current 0.5 uA flowing INTO this pin (from jb_bias); own NMOS diode terminates it
-*   pd        high (vdda level): no static current, q low (qb high)
+*   pd        high (vdda level): no static current, latch held in reset (clk gated), q low, qb high
 *
 * Budget (tt): 1.5 uA static from vdda (preamp tail 3 x ib); latch and logic draw only switching charge.
 * Decides within 100 ns at 1 mV overdrive, hysteresis < 5 mV, kick-back < 1 mV from 10 kOhm.
+* Unit bench (benches/unit/jb_comp_tb.sp, CM 0.35/0.6/0.85 V, tt/ss_cold/ff_hot): 1 mV decides in
+* 12..18 ns, kick-back <= 0.35 mV, no systematic offset or hysteresis; 1.1..1.7 uA; pd 1..13 nA
+* (leakage). Offset from mismatch: -10..+4 mV over 10 samples at tt (sigma ~4 mV, mostly the preamp's
+* 4 um^2 pair and loads); inside the modulator loop it only moves vo's mean, and the overrange threshold
+* by as much. No hysteresis with mismatch either.
 *
 .subckt jb_comp vdda vss inp inn clk q qb ib pd
 
-* ---- pd inverter (own, on vdda)
+* ---- pd inverters (own, on vdda): pdb for the latch and its clock gate, pdba for the preamp's tail
+*      switch alone, so the clock gate's edges that couple into pdb do not reach the tail (and the inputs)
 xipn  pdb  pd   vss  vss  sg13_lv_nmos w=0.3u l=0.13u
-xipp  pdb  pd   vdda vdda sg13_lv_pmos w=0.6u l=0.13u
+xipp  pdb  pd   vdda vdda sg13_lv_pmos w=0.3u l=0.5u     ; drives gates only; L = 0.5 um: low leakage in pd
+xian  pdba pd   vss  vss  sg13_lv_nmos w=0.3u l=0.13u
+xiap  pdba pd   vdda vdda sg13_lv_pmos w=0.3u l=0.5u
 
 * ---- bias: ib into an NMOS diode, tail 3 x (same 1u finger as the diode)
-xmb   ib   ib   vss  vss  sg13_lv_nmos w=1u l=4u
-xmt   tail ib   vss  vss  sg13_lv_nmos w=3u l=4u ng=3    ; 1.5 uA, weak inversion: Vds > 0.1 V enough
+xmb   ib   ib   vss  vss  sg13_lv_nmos w=1u l=4u         ; L = 4 um: mirror matching
+xmt   tailm ib  vss  vss  sg13_lv_nmos w=3u l=4u ng=3    ; 1.5 uA, weak inversion: Vds > 0.1 V enough; at CM
+*                                                          0.35 V it has less and gives 10 % (tt) to 22 % (ss) less
+xts   tail pdba tailm vss sg13_lv_nmos w=1u l=0.13u      ; pd: second off device in the tail (the mirror alone
+*                                                          leaked 7.6 nA at ff 70 C); ~5 mV drop in operation
 xpd1  ib   pd   vss  vss  sg13_lv_nmos w=0.3u l=0.13u    ; pd: mirror gate to vss, no current
 
 * ---- preamp: NMOS pair, PMOS diode loads with a cross-coupled pair at 0.75 of their size
 *      (load conductance gm_d - gm_c ~ gm_d / 4, gain ~8, no hysteresis since the ratio is < 1)
-xm1   an   inp  tail vss  sg13_lv_nmos w=4u l=1u          ; weak inversion, Vgs ~0.2 V: works at CM 0.35 V
+xm1   an   inp  tail vss  sg13_lv_nmos w=4u l=1u          ; weak inversion, Vgs ~0.2 V: works at CM 0.35 V;
+*                                                            4 um^2: Vth mismatch sigma 2 mV each
 xm2   ap   inn  tail vss  sg13_lv_nmos w=4u l=1u
 xmd1  an   an   vdda vdda sg13_lv_pmos w=2u l=2u
 xmd2  ap   ap   vdda vdda sg13_lv_pmos w=2u l=2u
@@ -39,35 +57,55 @@ xmc2  ap   an   vdda vdda sg13_lv_pmos w=1.5u l=2u
 xcan  an   vss  cap_cmim w=10u l=10u
 xcap  ap   vss  cap_cmim w=10u l=10u
 
+* ---- latch clock: lclk = clk AND pdb, so pd holds the latch in reset (d1 = d2 = vdda, no switching)
+xgn1  clkn clk  sg1  vss  sg13_lv_nmos w=0.5u l=0.13u    ; NAND2, one small gate on the strobe line
+xgn2  sg1  pdb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u
+xgp1  clkn clk  vdda vdda sg13_lv_pmos w=0.5u l=0.13u
+xgp2  clkn pdb  vdda vdda sg13_lv_pmos w=0.5u l=0.13u
+xgin  lclk clkn vss  vss  sg13_lv_nmos w=0.3u  l=2u     ; weak: lclk edges ~1 ns, not ~0.1 ns (kick-back); not
+*                                                          longer: on in pd, its gate tunnels ~4 nA/um^2 (ff 70 C)
+xgip  lclk clkn vdda vdda sg13_lv_pmos w=0.3u  l=2u
+
 * ---- StrongARM latch: inputs ap (rises when inp > inn) and an; d1 falls when inp > inn
-xlt   ns   clk  vss  vss  sg13_lv_nmos w=1u l=0.13u       ; clocked tail
+xlt   ns   lclk nt   vss  sg13_lv_nmos w=0.3u l=4u       ; weak clocked tail: ns and x1/x2 fall in a few ns, so
+*                                                           their swing reaches ap/an and the inputs slowly
+*                                                           (kick-back 0.2 mV, 1 mV decides in ~14 ns at tt)
+xlts  nt   pdb  vss  vss  sg13_lv_nmos w=1u l=0.13u      ; pd: second off device under the latch (held in reset,
+*                                                           x1/x2 at vdda, ns floats up): leakage / 5 at ff 70 C
 xl1   x1   ap   ns   vss  sg13_lv_nmos w=1u l=0.25u       ; small: its Cgd kicks ap/an; offset / preamp gain
 xl2   x2   an   ns   vss  sg13_lv_nmos w=1u l=0.25u
-xln1  d1   d2   x1   vss  sg13_lv_nmos w=1u l=0.13u
+xln1  d1   d2   x1   vss  sg13_lv_nmos w=1u l=0.13u       ; cross-coupled pair, min L: regeneration
 xln2  d2   d1   x2   vss  sg13_lv_nmos w=1u l=0.13u
 xlp1  d1   d2   vdda vdda sg13_lv_pmos w=1u l=0.13u
 xlp2  d2   d1   vdda vdda sg13_lv_pmos w=1u l=0.13u
-xr1   d1   clk  vdda vdda sg13_lv_pmos w=0.5u l=0.13u     ; reset to vdda while clk is low
-xr2   d2   clk  vdda vdda sg13_lv_pmos w=0.5u l=0.13u
-xr3   x1   clk  vdda vdda sg13_lv_pmos w=0.5u l=0.13u
-xr4   x2   clk  vdda vdda sg13_lv_pmos w=0.5u l=0.13u
+xr1   d1   lclk vdda vdda sg13_lv_pmos w=0.3u l=4u       ; reset to vdda while clk is low; weak (~10 ns) for the
+xr2   d2   lclk vdda vdda sg13_lv_pmos w=0.3u l=4u       ;   same reason, the reset phase lasts 1.3 us
+xr3   x1   lclk vdda vdda sg13_lv_pmos w=0.3u l=4u
+xr4   x2   lclk vdda vdda sg13_lv_pmos w=0.3u l=4u
 
-* ---- NAND SR latch: qbi = NAND(d1, qi); qi = NAND(d2, qbi, pdb). Both d high (reset) holds.
-xa1n  qbi  d1   s1   vss  sg13_lv_nmos w=0.9u l=0.13u    ; d1 and d2 see equal gate loads (latch offset)
-xa2n  s1   qi   vss  vss  sg13_lv_nmos w=0.9u l=0.13u
-xa1p  qbi  d1   vdda vdda sg13_lv_pmos w=0.5u l=0.13u
-xa2p  qbi  qi   vdda vdda sg13_lv_pmos w=0.5u l=0.13u
-xb1n  qi   d2   s2   vss  sg13_lv_nmos w=0.9u l=0.13u
-xb2n  s2   qbi  s3   vss  sg13_lv_nmos w=0.9u l=0.13u
-xb3n  s3   pdb  vss  vss  sg13_lv_nmos w=0.9u l=0.13u
-xb1p  qi   d2   vdda vdda sg13_lv_pmos w=0.5u l=0.13u
-xb2p  qi   qbi  vdda vdda sg13_lv_pmos w=0.5u l=0.13u
-xb3p  qi   pdb  vdda vdda sg13_lv_pmos w=0.5u l=0.13u     ; pd: qi high, so q low
+* ---- latch output inverters: equal gate loads on d1/d2 whatever q holds (both outputs low in reset)
+xe1n  e1   d1   vss  vss  sg13_lv_nmos w=0.3u l=0.13u    ; small: adds ~1 fF to d1/d2
+xe1p  e1   d1   vdda vdda sg13_lv_pmos w=0.3u l=0.13u
+xe2n  e2   d2   vss  vss  sg13_lv_nmos w=0.3u l=0.13u
+xe2p  e2   d2   vdda vdda sg13_lv_pmos w=0.3u l=0.13u
 
-* ---- output inverters (drive ~10 fF and wire)
-xoqn  q    qi   vss  vss  sg13_lv_nmos w=0.5u l=0.13u
-xoqp  q    qi   vdda vdda sg13_lv_pmos w=1u   l=0.13u
-xobn  qb   qbi  vss  vss  sg13_lv_nmos w=0.5u l=0.13u
-xobp  qb   qbi  vdda vdda sg13_lv_pmos w=1u   l=0.13u
+* ---- NOR SR latch: qbi = NOR(e1, qi) falls when inp > inn; qi = NOR(e2, qbi, pd). Both e low holds.
+xa1n  qbi  e1   vss  vss  sg13_lv_nmos w=0.3u l=0.13u
+xa2n  qbi  qi   vss  vss  sg13_lv_nmos w=0.3u l=0.13u
+xa1p  sa   e1   vdda vdda sg13_lv_pmos w=1u   l=0.13u    ; two in series: 2x the inverter PMOS
+xa2p  qbi  qi   sa   vdda sg13_lv_pmos w=1u   l=0.13u
+xb1n  qi   e2   vss  vss  sg13_lv_nmos w=0.3u l=0.13u
+xb2n  qi   qbi  vss  vss  sg13_lv_nmos w=0.3u l=0.13u
+xb3n  qi   pd   vss  vss  sg13_lv_nmos w=0.3u l=0.13u    ; pd: qi low, so q low and qb high
+xb3p  sb1  pd   vdda vdda sg13_lv_pmos w=1.5u l=0.13u   ; three in series: 3x
+xb1p  sb2  e2   sb1  vdda sg13_lv_pmos w=1.5u l=0.13u
+xb2p  qi   qbi  sb2  vdda sg13_lv_pmos w=1.5u l=0.13u
+
+* ---- output inverters (drive ~10 fF and wire, < 1 ns; the register samples 1.3 us later): q = not qbi,
+*      qb = not qi; small, an off min-L PMOS leaks ~2.5 nA/um at ff 70 C
+xoqn  q    qbi  vss  vss  sg13_lv_nmos w=0.3u l=0.13u
+xoqp  q    qbi  vdda vdda sg13_lv_pmos w=0.5u l=0.13u
+xobn  qb   qi   vss  vss  sg13_lv_nmos w=0.3u l=0.13u
+xobp  qb   qi   vdda vdda sg13_lv_pmos w=0.5u l=0.13u
 
 .ends jb_comp

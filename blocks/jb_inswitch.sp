@@ -14,24 +14,24 @@
 
 * ---- electrode path: outer switch, always on (gates tied to the rails) ----
 * W = 8 um PMOS + 4 um NMOS: ~4 kOhm at ss 1.08 V, half the path's 10 kOhm budget
-xeop we me vss  vdda sg13_lv_pmos w=8u l=0.13u ng=2
-xeon we me vdda vss  sg13_lv_nmos w=4u l=0.13u ng=2
+xeop we   vss  me   vdda sg13_lv_pmos w=8u l=0.13u ng=2
+xeon we   vdda me   vss  sg13_lv_nmos w=4u l=0.13u ng=2
 * ---- electrode path: inner switch (X side), on in measuring mode ----
 * same size as the outer one for R_on; two fingers share the drain on X, halving its diffusion
-xeip x  me tst  vdda sg13_lv_pmos w=8u l=0.13u ng=2
-xein x  me tstb vss  sg13_lv_nmos w=4u l=0.13u ng=2
+xeip x    tst  me   vdda sg13_lv_pmos w=8u l=0.13u ng=2
+xein x    tstb me   vss  sg13_lv_nmos w=4u l=0.13u ng=2
 * ---- electrode path: shunt of the middle node to vref, on in TEST (holds we at vref) ----
 * small: it carries only the electrode's current in TEST (<= 100 nA), R_on ~20 kOhm is plenty
-xesp me vref tstb vdda sg13_lv_pmos w=1u l=0.13u
-xesn me vref tst  vss  sg13_lv_nmos w=1u l=0.13u
+xesp me   tstb vref vdda sg13_lv_pmos w=1u l=0.13u
+xesn me   tst  vref vss  sg13_lv_nmos w=1u l=0.13u
 
 * ---- test path: outer switch, on in TEST; it sits in series with 2.2 MOhm, so minimum size ----
-xtop rt mt tstb vdda sg13_lv_pmos w=0.5u l=0.13u
-xton rt mt tst  vss  sg13_lv_nmos w=0.5u l=0.13u
+xtop rt   tstb mt   vdda sg13_lv_pmos w=0.5u l=0.13u
+xton rt   tst  mt   vss  sg13_lv_nmos w=0.5u l=0.13u
 * ---- test path: inner switch (X side), on in TEST; minimum size for the least X-side junction ----
-xtip x  mt tstb vdda sg13_lv_pmos w=0.5u l=0.13u
-xtin x  mt tst  vss  sg13_lv_nmos w=0.5u l=0.13u
+xtip x    tstb mt   vdda sg13_lv_pmos w=0.5u l=0.13u
+xtin x    tst  mt   vss  sg13_lv_nmos w=0.5u l=0.13u
 * ---- test path: shunt of its middle node to vref, on in measuring mode ----
-xtsp mt vref tst  vdda sg13_lv_pmos w=0.5u l=0.13u
-xtsn mt vref tstb vss  sg13_lv_nmos w=0.5u l=0.13u
+xtsp mt   tst  vref vdda sg13_lv_pmos w=0.5u l=0.13u
+xtsn mt   tstb vref vss  sg13_lv_nmos w=0.5u l=0.13u
 .ends jb_inswitch

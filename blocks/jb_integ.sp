@@ -8,7 +8,9 @@
 *   vdda vss  supply
 *   inp       vref (0.6 V), the OTA's non-inverting input; also the T-switch shunt level
 *   inn       X, the picoamp node: inverting input and top plate (PLUS) of C_INT
-*   out       vo, integrator output, 0.35..0.85 V at vdda 1.08 V (bottom plate, MINUS, of C_INT)
+*   out       vo, integrator output, 0.35..0.85 V at vdda 1.08 V
+*   cfb       feedback side of C_INT (its MINUS plate) and of the reset switch; tied to out in the
+*             channel, kept apart only so that a stability bench can break the loop there
 *   rst       high (vdda level): reset, X -[S1]- m -[S2]- vo closed, C_INT discharged, OTA a follower
 *             low: integrate, S1/S2 open and m shunted to inp, so S1 sees ~0 V across it
 *   ib        bias current 0.5 uA flowing INTO this pin (from jb_bias); own NMOS diode terminates it
@@ -18,7 +20,7 @@
 * plus 2.5 uA cascode branch, so either cascode branch keeps current while the pair fully slews),
 * bias legs 3 x 0.5 uA. A0 >= 70 dB, PM >= 45 deg at feedback 0.75, X gate leakage <= 5 pA at ff 70 C.
 *
-.subckt jb_integ vdda vss inp inn out rst ib pd
+.subckt jb_integ vdda vss inp inn out cfb rst ib pd
 
 * ---- control: own inverters on vdda (rstb for the T-switch, pdb for the PMOS bias clamps)
 xirn  rstb rst vss  vss  sg13_lv_nmos w=0.3u l=0.13u
@@ -65,15 +67,15 @@ xmn1  n1   o1   vss  vss  sg13_lv_nmos w=2u  l=4u        ; strong-ish inversion:
 xmn2  n2   o1   vss  vss  sg13_lv_nmos w=2u  l=4u
 
 * ---- integrating capacitor, 3 pF: 1.5 fF/um^2 * 44.67^2 + 40 aF/um * 178.7 = 3.000 pF (typ)
-xcint inn  out  cap_cmim w=44.67u l=44.67u
+xcint inn  cfb  cap_cmim w=44.67u l=44.67u
 
-* ---- reset T-switch: X -[S1]- m -[S2]- out, m shunted to inp while open
+* ---- reset T-switch: X -[S1]- m -[S2]- cfb (= out), m shunted to inp while open
 * S1 on X: minimum TG, its X-side diffusions are the only junctions on X (leakage)
 xs1n  inn  rst  m    vss  sg13_lv_nmos w=0.3u l=0.13u
 xs1p  inn  rstb m    vdda sg13_lv_pmos w=0.3u l=0.13u
 * S2 on vo: TG over the whole output range
-xs2n  m    rst  out  vss  sg13_lv_nmos w=1u   l=0.13u
-xs2p  m    rstb out  vdda sg13_lv_pmos w=1u   l=0.13u
+xs2n  m    rst  cfb  vss  sg13_lv_nmos w=1u   l=0.13u
+xs2p  m    rstb cfb  vdda sg13_lv_pmos w=1u   l=0.13u
 * shunt m -> inp while integrating
 xshn  m    rstb inp  vss  sg13_lv_nmos w=0.5u l=0.13u
 xshp  m    rst  inp  vdda sg13_lv_pmos w=0.5u l=0.13u

@@ -18,7 +18,7 @@ xpstat vdda vss vre re ce ib_pstat pd jb_pstat
 xsw    vdda vss we rt x vref tst tstb jb_inswitch
 xrt    vforce rt vss jb_rtest
 * ---- integrator: C_INT between X and vo, reset T-switch ----
-xint   vdda vss vref x vo rst ib_integ pd jb_integ
+xint   vdda vss vref x vo vo rst ib_integ pd jb_integ
 * ---- comparators: the bit (vo below vref) and the overrange flag (vo above vovr) ----
 xcmp   vdda vss vref vo strobe bit bitb ib_comp pd jb_comp
 xovr   vdda vss vo vovr strobe ovr ovrb ib_ovr pd jb_comp

@@ -53,6 +53,13 @@ rpd pds pd 1k
 * ---- device under test ----
 xdut vddd vss clk pd test bit_in ovr dis con conb strobe rst tst tstb bs jb_clkgen
 
+* ---- input wiring: each driven pin sees its wire and the driver's output (20 fF) ----
+cwclk clk 0 20f
+cwbit bit_in 0 20f
+cwovr ovr 0 20f
+cwtst test 0 20f
+cwpd  pd 0 20f
+
 * ---- loads: the next stages' gates ----
 cdis dis 0 10f      $ DAC discharge switch
 ccon con 0 10f      $ DAC X-side switch

@@ -32,7 +32,7 @@ rpd0   pd0 pd_a 1k
 * ---- (a) AC instance: DC loop closed through 1e9 H plus a level shift (out = vref + vsh), feedback
 *      at high frequency C_INT / (C_INT + 1 pF) = 0.75; loop gain T = v(x)/(v(inp)-v(x)),
 *      open-loop gain A = v(out)/(v(inp)-v(x))
-xa   vdda_a 0 vref xa out_a rst_a ib_a pd_a jb_integ
+xa   vdda_a 0 vref xa out_a out_a rst_a ib_a pd_a jb_integ
 vrsta rst_a 0 0
 cxa  xa 0 {cxw+cdacx}
 coa  out_a 0 {clo}
@@ -42,7 +42,7 @@ vsh  kfb xa 0
 * ---- (b) transient instance: reset until 3 us, 10 nA into X (ideal source through the X node) until
 *      12 us, a DAC packet at 10 us: 500 fF cap_cmim discharged to 0 V then switched onto X by a kit TG
 *      for half a cycle (1.3 us); pd raised at 14 us
-xt   vdda_t 0 vref xt out_t rst_t ib_t pd_t jb_integ
+xt   vdda_t 0 vref xt out_t out_t rst_t ib_t pd_t jb_integ
 cxt  xt 0 {cxw}
 cot  out_t 0 {clo}
 iin  0 xt pwl(0 {iinv} 11.9u {iinv} 12u 0)
@@ -64,7 +64,7 @@ xdp  xt p2b dac vdda_t sg13_lv_pmos w=2u l=0.13u
 
 * ---- (d) leakage instance: no input, reset until 3 us, then X held at vref by the loop; the current
 *      integrated on C_INT is everything on X (reset-switch junctions and the OTA gate)
-xl   vdda_l 0 vref xl out_l rst_l ib_l pd_a jb_integ
+xl   vdda_l 0 vref xl out_l out_l rst_l ib_l pd_a jb_integ
 cxl  xl 0 {cxw}
 col  out_l 0 {clo}
 vrstl rstlg 0 pwl(0 {vdd} 3u {vdd} '3u+tedge' 0)
