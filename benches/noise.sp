@@ -66,7 +66,7 @@ op
 * DAC kT/C: C_DAC nominal (4 units of 9.13 um), 384 kHz, 1.5 kHz band
 let in_dac_pa = 1e12*sqrt(2*1.380649e-23*(v(tc)+273.15)*4*(1.5e-15*9.13*9.13+40e-18*4*9.13))*384e3*sqrt(2*1.5e3/384e3)
 set dacpa = "$&in_dac_pa"
-noise v(nout) vref_s dec 50 1 1.5k
+noise v(nout) vref dec 50 1 1.5k
 setplot noise2
 let in_amps_pa = 1e12*onoise_total
 let in_rms_pa = sqrt(in_amps_pa^2 + $dacpa^2)

@@ -59,22 +59,31 @@ cw_we  we 0 130f
 cw_ce  ce 0 130f
 cw_re  re 0 130f
 
-* ---- loop break at the OTA output ----
-lbrk out cfb 1e9
-cinj inj cfb 1
-vinj inj 0 dc 0 ac 1
-rdc  cfb x 1g
-
-* ---- measurement: loop gain out/cfb (180 deg at low frequency) ----
+* ---- loop probe between out (driver side) and cfb (load side): double injection (Middlebrook) ----
+* no break: both sides keep their loads. vprb: V(cfb) - V(out) = vinj; iprb: current into cfb.
+vprb cfb out dc 0 ac 1
+iprb 0 cfb dc 0 ac 0
+* DC path across C_INT for the operating point: 10 MOhm || 3 pF is a 5 kHz zero, far below the MHz crossover
+rdc  cfb x 10meg
+* ---- measurement: loop gain out/cfb (T = -returned/injected, 0 deg at low frequency) ----
 .control
 op
+* voltage injection: Tv = -v(out)/v(cfb)
 ac dec 40 0.1 1g
-let lg = v(out)/v(cfb)
+let tv = -v(out)/v(cfb)
+* current injection into cfb: I1 = current out -> cfb through vprb, I2 = current into the load
+alter @vprb[acmag] = 0
+alter @iprb[acmag] = 1
+ac dec 40 0.1 1g
+let i1 = -i(vprb)
+let ti = -i1/(i1 + 1)
+* loop gain with both sides loaded: T = (Tv Ti - 1)/(Tv + Ti + 2); 0 deg at low frequency
+let lg = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 let lgdb = db(lg)
 let ph = 180/pi*cph(lg)
 meas ac fc when lgdb=0 fall=1
 meas ac phc find ph at=fc
-let pm_deg = 180 + phc - 180*sgn(ph[0])
+let pm_deg = 180 + phc
 let fc_mhz = fc/1e6
 echo "pm_deg = $&pm_deg"
 echo "fc_mhz = $&fc_mhz"

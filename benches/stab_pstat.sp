@@ -55,21 +55,29 @@ cw_we  we 0 130f
 cw_ce  ce 0 130f
 cw_re  re 0 130f
 
-* ---- loop break at re ----
-lbrk re inn 1e9
-cinj inj inn 1
-vinj inj 0 dc 0 ac 1
-
-* ---- measurement: loop gain re/inn (180 deg at low frequency) ----
+* ---- loop probe between re (driver side) and inn (load side): double injection (Middlebrook) ----
+* no break: both sides keep their loads. vprb: V(inn) - V(re) = vinj; iprb: current into inn.
+vprb inn re dc 0 ac 1
+iprb 0 inn dc 0 ac 0
+* ---- measurement: loop gain re/inn (T = -returned/injected, 0 deg at low frequency) ----
 .control
 op
+* voltage injection: Tv = -v(re)/v(inn)
 ac dec 40 0.1 1g
-let lg = v(re)/v(inn)
+let tv = -v(re)/v(inn)
+* current injection into inn: I1 = current re -> inn through vprb, I2 = current into the load
+alter @vprb[acmag] = 0
+alter @iprb[acmag] = 1
+ac dec 40 0.1 1g
+let i1 = -i(vprb)
+let ti = -i1/(i1 + 1)
+* loop gain with both sides loaded: T = (Tv Ti - 1)/(Tv + Ti + 2); 0 deg at low frequency
+let lg = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 let lgdb = db(lg)
 let ph = 180/pi*cph(lg)
 meas ac fc when lgdb=0 fall=1
 meas ac phc find ph at=fc
-let pm_deg = 180 + phc - 180*sgn(ph[0])
+let pm_deg = 180 + phc
 let fc_khz = fc/1e3
 echo "pm_deg = $&pm_deg"
 echo "fc_khz = $&fc_khz"

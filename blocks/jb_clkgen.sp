@@ -10,10 +10,10 @@
 *   dis and con never overlap: cross-coupled generator, each waits for the other's fall through
 *     an RC delay of rhigh and cap_cmim between two inverters (>= 20 ns at ff 1.32 V 70 C).
 * rst (high = integrator reset, DAC idle, bs = 0) is high for 32 cycles after power-on, after pd
-*   falls (held high while pd is high) and after any change of test (test synchronised by two
-*   flops at the clk falling edge), and for one cycle after a falling edge that saw ovr = 1.
-*   The 32 cycles are counted by a saturating 6-bit counter; nothing is timed by delays or RC
-*   except the power-on detector.
+*   falls (held high while pd is high) and after any change of test (test sampled by one flop at
+*   the clk rising edge), and for one cycle after a falling edge that saw ovr = 1.
+*   The 32 cycles are counted by a 5-bit ripple counter and a done flop, whose clock is gated off
+*   once done; nothing is timed by delays or RC except the power-on detector and the phase gap.
 * Async resets (power-on, pd) are released at a clk RISING edge by a synchroniser flop, half a
 *   cycle away from the falling edge that clocks the counter, so the count is exact.
 *
@@ -55,42 +55,33 @@ xporb rbp porb vddd vss sg13g2_buf_1           $ rbp: reset of the synchroniser 
 xfen  enq enqn ckp pdn rbp vddd vss sg13g2_dfrbp_1
 xrbm  rbm enq pdn vddd vss sg13g2_and2_2       $ rbm: async reset of counter, rst and bit flops (8 loads)
 
-* ---- test synchroniser: two flops at clk falling edge; nchg = 0 for one cycle after a change ----
-xft1  t1 t1n ckn tp rbp vddd vss sg13g2_dfrbp_1
-xft2  t2 t2n ckn t1 rbp vddd vss sg13g2_dfrbp_1
-xchg  nchg t1 t2 vddd vss sg13g2_xnor2_1
+* ---- test synchroniser: one flop at clk RISING edge; nchg = 0 from a test change to that edge ----
+* (test is a slow control pin; its change resets the hold counter at once, and the reset is released
+* at a rising edge, half a cycle away from the falling edges that the counter counts)
+xft1  t1 t1n ckp tp rbp vddd vss sg13g2_dfrbp_1
+xchg  nchg t1 tp vddd vss sg13g2_xnor2_1
+xcrb  crb rbm nchg vddd vss sg13g2_and2_1       $ crb: async reset of the hold counter (power-on, pd, test change)
 
-* ---- 32-cycle counter: 5 bits + saturating done bit c5; synchronous clear on a test change ----
-xk1   k1 c5n c0 vddd vss sg13g2_and2_1         $ carry chain, enabled while c5 = 0
-xk2   k2 k1 c1 vddd vss sg13g2_and2_1
-xk3   k3 k2 c2 vddd vss sg13g2_and2_1
-xk4   k4 k3 c3 vddd vss sg13g2_and2_1
-xk5   k5 k4 c4 vddd vss sg13g2_and2_1
-xx0   x0 c0 c5n vddd vss sg13g2_xor2_1         $ toggle terms
-xx1   x1 c1 k1 vddd vss sg13g2_xor2_1
-xx2   x2 c2 k2 vddd vss sg13g2_xor2_1
-xx3   x3 c3 k3 vddd vss sg13g2_xor2_1
-xx4   x4 c4 k4 vddd vss sg13g2_xor2_1
-xo5   o5 c5 k5 vddd vss sg13g2_or2_1           $ c5 sets at the 32nd edge and stays
-xd0   d0 x0 nchg vddd vss sg13g2_and2_1        $ synchronous clear
-xd1   d1 x1 nchg vddd vss sg13g2_and2_1
-xd2   d2 x2 nchg vddd vss sg13g2_and2_1
-xd3   d3 x3 nchg vddd vss sg13g2_and2_1
-xd4   d4 x4 nchg vddd vss sg13g2_and2_1
-xd5   d5 o5 nchg vddd vss sg13g2_and2_1
-xfc0  c0 c0n ckn d0 rbm vddd vss sg13g2_dfrbp_1
-xfc1  c1 c1n ckn d1 rbm vddd vss sg13g2_dfrbp_1
-xfc2  c2 c2n ckn d2 rbm vddd vss sg13g2_dfrbp_1
-xfc3  c3 c3n ckn d3 rbm vddd vss sg13g2_dfrbp_1
-xfc4  c4 c4n ckn d4 rbm vddd vss sg13g2_dfrbp_1
-xfc5  c5 c5n ckn d5 rbm vddd vss sg13g2_dfrbp_1
+* ---- 32-cycle hold counter: 5-bit ripple counter and a done flop; nothing is timed ----
+* s0 counts clk falling edges; each next stage toggles when the one before falls (binary up count),
+* so s4 falls at the 32nd edge and clocks done high. Once done, s0's clock is gated off: the counter
+* stands still until the next reset (done low only while crb holds it, so the gate cannot miscount).
+xckg  ckg ckn donen vddd vss sg13g2_and2_1      $ counter clock, off once done
+xfc0  c0 c0n ckg c0n crb vddd vss sg13g2_dfrbp_1
+xfc1  c1 c1n c0n c1n crb vddd vss sg13g2_dfrbp_1
+xfc2  c2 c2n c1n c2n crb vddd vss sg13g2_dfrbp_1
+xfc3  c3 c3n c2n c3n crb vddd vss sg13g2_dfrbp_1
+xfc4  c4 c4n c3n c4n crb vddd vss sg13g2_dfrbp_1
+xfdn  done donen c4n vddd crb vddd vss sg13g2_dfrbp_1
 
-* ---- reset register (also the overrange register) and bit register, clk falling edge ----
-* nrd = not(next rst) = counter done next and ovr = 0 and no test change
-xnrd  nrd ovr d5 vddd vss sg13g2_nor2b_1       $ nrd = not ovr and d5
-xfr   nrq nrqn ckn nrd rbm vddd vss sg13g2_dfrbp_1
-xrst  rst nrq vddd vss sg13g2_inv_2            $ rst = not nrq (high in reset), drives 10 fF
-xbd   bd bit_in nrd vddd vss sg13g2_and2_1     $ bit forced to 0 in every cycle with rst high
+* ---- overrange register, reset output, bit register (clk falling edge) ----
+* rst = not(done and not ovq): high through the hold, and for the cycle after an edge that saw ovr
+xfo   ovq ovqn ckn ovr rbm vddd vss sg13g2_dfrbp_1
+xrst  rst done ovqn vddd vss sg13g2_nand2_2      $ rst drives the integrator's reset switch, 10 fF
+xnrq  nrq rst vddd vss sg13g2_inv_1              $ nrq = not rst, gates con
+* bit forced to 0 for any cycle that follows an overrange edge or lies in the hold
+xnrd  nrd ovr done vddd vss sg13g2_nor2b_1       $ nrd = not ovr and done
+xbd   bd bit_in nrd vddd vss sg13g2_and2_1
 xfb   bq bqn ckn bd rbm vddd vss sg13g2_dfrbp_1
 xbs   bs bq vddd vss sg13g2_buf_2              $ bs drives 50 fF
 

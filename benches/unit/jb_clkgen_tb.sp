@@ -25,7 +25,7 @@
 .lib cornerCAP.lib cap_typ
 .include sg13g2_stdcell.spice
 .include blocks/jb_clkgen.sp
-.option method=gear reltol=1e-4
+.option reltol=1e-3 cshunt=3e-14 rshunt=1e12 trtol=30
 
 * ---- conditions: supply ramps 0 -> vdd in tramp ----
 vddd vddd 0 pwl(0 0 {tramp} {vdd})

@@ -29,3 +29,28 @@ runs (`signoff sim` or `signoff run`) named where they appear.
   tail; now 8.5 nA.
 - **The unit bench printed empty transient figures.** Cause: `meas` results live in the transient
   plot and are not visible once `ac` switches the current plot. Fix: print them before `ac`.
+
+## jb_comp
+- **Wrong decisions at 1 mV and a metastable latch at common mode 0.85 V** (unit bench by hand, three
+  corners). Cause: the NAND SR latch loaded the StrongARM outputs d1/d2 unequally, depending on the
+  state it held, an offset of ~8.5 mV that followed q. Fix: an inverter on each of d1/d2 and a NOR SR
+  latch, so d1/d2 see equal loads; decisions at 1 mV now take 12..18 ns at every corner.
+- **31 nA "in pd"** was the latch firing every cycle with the clock running. Fix: the latch clock is
+  gated by pd; 2 nA at tt, 13 nA at ff_hot.
+- **Kick-back up to 2.5 mV with fast strobe edges.** Fix: weak latch clock inverter, tail and reset
+  devices (edges of nanoseconds), and a separate pd inverter for the preamp tail; now <= 0.33 mV.
+- **The unit bench itself misread decision time and kick-back** (no time window; the source's own RC
+  step taken as kick-back). Fix: windowed measurements, trip points by bisection.
+
+## jb_clkgen
+- **The first non-overlap delay, 2 x 80 delay cells per direction, stalled ngspice** ("timestep too
+  small" at the first clock edge; ~125 s for the 1 us supply ramp alone). Cause: 160 cells of slow
+  internal nodes in a loop. Fix: one RC delay per direction (rhigh 163 kOhm into 0.34 pF cap_cmim
+  between two inverters), 48 ns tt, 29 ns ff_hot, 72 ns ss_cold.
+
+## jb_inswitch and jb_cdac
+- **The integrator sat at 0 V in the first channel run** (channel deck by hand at tt). Cause: every
+  switch transistor of these two blocks was written with its pins as (drain, source, gate, bulk)
+  instead of the kit's (drain, gate, source, bulk), so X was tied to the control lines through the
+  devices. Neither block had had a bench of its own. Fix: pins reordered; each block now has a
+  short unit bench (benches/unit/).
