@@ -4,17 +4,35 @@ PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 SPICEINIT := build/spiceinit/.spiceinit
 NGSPICE := SPICE_USERINIT_DIR=$(CURDIR)/build/spiceinit PDK_ROOT=$(PDK_ROOT) PDK=$(PDK) ngspice -b
+PYTHON ?= python3
 
-.PHONY: spiceinit unit
+.PHONY: channel test pytest signoff spiceinit unit clean
+# The main job: the whole channel at typical, from power-up, converting 50 nA; prints its reading.
+channel:
+	signoff sim signoff/jabot.toml channel --corner tt
+
+# The tests: the measurement tests, then the whole sign-off (its last line is the verdict).
+test: pytest signoff
+
+pytest: $(SPICEINIT)
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run signoff/jabot.toml
+
 # ngspice's start-up file for running decks by hand: the kit's device models (OSDI), one thread,
 # and the project's root on the source path. Written at run time, outside the sources.
 spiceinit: $(SPICEINIT)
 $(SPICEINIT):
 	mkdir -p $(dir $@)
-	{ ls $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/osdi/*.osdi | sed "s/^/osdi '/; s/$$/'/"; \
+	set -o pipefail; ls $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/osdi/*.osdi >/dev/null
+	set -o pipefail; { ls $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/osdi/*.osdi | sed "s/^/osdi '/; s/$$/'/"; \
 	  echo "set num_threads=1"; echo "set ng_nomodcheck"; \
 	  echo "setcs sourcepath = ( \$$sourcepath $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/models $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/spice '$(CURDIR)' )"; } > $@
 
 # Each block's own short bench, run by hand at typical: make unit B=jb_pstat
 unit: $(SPICEINIT)
 	mkdir -p build/unit && cd build/unit && $(NGSPICE) $(CURDIR)/benches/unit/$(B)_tb.sp | tee $(B).log
+
+clean:
+	rm -rf build

@@ -1,0 +1,218 @@
+"""Known-answer tests of the transient benches' measurement lines.
+
+Each test copies a real bench deck (benches/*.sp) to a temporary folder, puts the test stand-in
+tests/cases/fake_channel*.sp where `.include top/jb_channel.sp` stood, runs it with ngspice from
+the repository root and reads the "name = value" lines that its .meas lines print. The fake lays
+down bs, vo, x, rst, ovr, ce and we from parameters, so every figure has a value worked out by hand
+here, independently of the deck: the windows are the architecture's (cycles 46..302, then 256-cycle
+windows after 8 warm-up cycles), the nominal capacitors the drawn sizes on the kit's typical cap_cmim.
+A run takes 1 to 4 seconds.
+"""
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+SPICEINIT = ROOT / "build" / "spiceinit" / ".spiceinit"
+DUT_LINE = ".include top/jb_channel.sp"
+
+# ---- hand values ----
+FS = 384e3
+T = 1 / FS
+CDAC = 4 * (1.5e-15 * 9.13**2 + 40e-18 * 4 * 9.13)  # four 9.13 um cmim units
+QNOM = CDAC * 0.6  # packet at vref
+CINT = 1.5e-15 * 44.67**2 + 40e-18 * 4 * 44.67  # one 44.67 um cmim
+U = FS * QNOM / 256  # reading per one of bs over a 256-cycle window (A)
+K = FS * CINT / 256  # reading per volt of vo change over the window (A/V)
+# window cycles (first, last): clean or 1 nA, then 10 nA, 80 nA or the rippled ones
+WINDOWS = {"a": (46, 302), "b": (310, 566), "c": (574, 830), "d": (838, 1094), "e": (1102, 1358)}
+NEVER = 1.0  # a flag pulse time past every run (s)
+
+
+def reading(n, v0, v1):
+    """The benches' reading by hand: fs * (N1 * Q_nom - C_INT_nom * dVo) / 256."""
+    return U * n - K * (v1 - v0)
+
+
+def close_for(target, n, v0):
+    """vo at a window's closing instant that makes the reading equal target (A) with n ones."""
+    return v0 + (U * n - target) / K
+
+
+def fake(**over):
+    """All parameters of tests/cases/fake_channel.sp: quiet defaults, then the case's own."""
+    p = {"fk_T": T, "fk_loop": 1, "fk_rst_t": NEVER, "fk_ovr_t": NEVER, "fk_rload": 1e9}
+    for w, (k0, k1) in WINDOWS.items():
+        p.update({f"fk_{w}0": k0, f"fk_{w}1": k1, f"fk_{w}na": 1, f"fk_{w}nb": 1,
+                  f"fk_{w}v0": 0.7, f"fk_{w}v1": 0.7, f"fk_{w}x": 0, f"fk_{w}ce": 0, f"fk_{w}wd": 0})
+    for k, v in over.items():
+        assert "fk_" + k in p, k
+        p["fk_" + k] = v
+    return p
+
+
+def window(w, target, n, v0=0.72):
+    """Window w reading target (A) with n ones split over both ends; vo set to match."""
+    return {f"{w}na": n - n // 2, f"{w}nb": n // 2, f"{w}v0": v0, f"{w}v1": close_for(target, n, v0)}
+
+
+@pytest.fixture(scope="session")
+def ngspice_env():
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    made = subprocess.run(["make", "-s", "spiceinit"], cwd=ROOT, capture_output=True, text=True)
+    if made.returncode != 0 or not SPICEINIT.is_file():
+        pytest.fail(f"`make -s spiceinit` did not write {SPICEINIT}:\n{made.stdout}{made.stderr}")
+    if "osdi " not in SPICEINIT.read_text():
+        pytest.fail(f"{SPICEINIT} loads no OSDI model (kit missing under PDK_ROOT?); remove it and rerun")
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(SPICEINIT.parent), PDK="ihp-sg13g2")
+    env.setdefault("PDK_ROOT", "/opt/pdk")
+    return env
+
+
+@pytest.fixture
+def run_bench(ngspice_env, tmp_path):
+    """run_bench(bench, params, fake_file) -> (ngspice's output, {figure: float or 'failed'})."""
+
+    def run(bench, params=None, fake_file="fake_channel.sp"):
+        deck = (ROOT / "benches" / f"{bench}.sp").read_text()
+        assert deck.count(DUT_LINE + "\n") == 1, f"{bench}.sp: no single '{DUT_LINE}' line"
+        stand_in = "".join(f".param {k}={v!r}\n" for k, v in (params or {}).items())
+        stand_in += f".include {CASES / fake_file}\n"
+        path = tmp_path / f"{bench}.sp"
+        path.write_text(deck.replace(DUT_LINE + "\n", stand_in))
+        done = subprocess.run(["ngspice", "-b", str(path)], cwd=ROOT, env=ngspice_env,
+                              capture_output=True, text=True, timeout=120)
+        log = done.stdout + done.stderr
+        (tmp_path / f"{bench}.log").write_text(log)
+        _, found, meas = log.partition("Measurements for Transient Analysis")
+        if not found:
+            pytest.fail(f"{bench}: ngspice printed no measurements:\n" + log[-3000:])
+        figures = {}
+        for line in meas.splitlines():
+            m = re.match(r"\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)", line)
+            if m:
+                try:
+                    figures[m[1]] = float(m[2])
+                except ValueError:
+                    figures[m[1]] = m[2]
+        return log, figures
+
+    return run
+
+
+# ---- 1. channel bench: the reading, the power, the reset count ----
+
+# bs: ones on cycles 46..105 and 252..301 (110, so a window moved by a cycle loses one);
+# vo: 0.75 V at the opening, 0.55 V at the closing (a residue term of +0.90 nA)
+CHANNEL = dict(ana=60, anb=50, av0=0.75, av1=0.55)
+
+
+def test_channel_reading(run_bench):
+    log, f = run_bench("channel", fake(**CHANNEL, rload=80e3))
+    i = reading(110, 0.75, 0.55)  # 50.99 nA
+    assert f["n1"] == 110
+    assert f["i_50n_na"] == pytest.approx(i * 1e9, rel=1e-3)
+    assert f["err_50n_pct"] == pytest.approx((i - 50e-9) / 1e-9, abs=1e-3)
+    # 80 kOhm on vdda behind the rig's 1 ohm: P = I * vdd
+    assert f["p_analog_uw"] == pytest.approx(1.2 / 80001 * 1.2 * 1e6, rel=1e-4)
+    assert f["resets_in_window"] == 0
+
+
+A0, A1 = WINDOWS["a"]
+
+
+@pytest.mark.parametrize("flags, count", [
+    (dict(rst_t=150 * T), 1),                           # reset pulse mid-window
+    (dict(ovr_t=200 * T), 1),                           # overrange pulse mid-window
+    (dict(rst_t=150 * T, ovr_t=200 * T), 2),            # both
+    (dict(rst_t=(A0 - 0.5) * T - 40e-9, ovr_t=A1 * T - 10e-9), 0),  # 15 ns before, 10 ns after
+], ids=["rst_in", "ovr_in", "both_in", "outside"])
+def test_channel_resets_in_window(run_bench, flags, count):
+    log, f = run_bench("channel", fake(**CHANNEL, **flags))
+    assert f["resets_in_window"] == count
+    assert f["i_50n_na"] == pytest.approx(reading(110, 0.75, 0.55) * 1e9, rel=1e-3)
+
+
+# ---- zero and testmode read the same way: their own figure names ----
+
+def test_zero_signed_and_absolute(run_bench):
+    target = -37e-12  # a negative zero-input error: two ones, vo rising
+    log, f = run_bench("zero", fake(**window("a", target, 2, v0=0.60)))
+    assert f["zero_signed_pa"] == pytest.approx(-37.0, abs=0.01)
+    assert f["err_pa"] == pytest.approx(37.0, abs=0.01)
+    assert f["resets_in_window"] == 0
+
+
+def test_testmode_reading(run_bench):
+    log, f = run_bench("testmode", fake(**CHANNEL, rst_t=100 * T))
+    assert f["current_na"] == pytest.approx(reading(110, 0.75, 0.55) * 1e9, rel=1e-3)
+    assert f["resets_in_window"] == 1
+
+
+# ---- 2. supply bench: the worst window is picked wherever it lies ----
+
+@pytest.mark.parametrize("shift_pa, x_mv, ce_mv", [
+    ((+300, -120, +50, -200), (+0.10, -0.15, +0.05, -0.40), (3, 10, 4, 6)),    # worst early / late
+    ((-200, +50, -120, -310), (-0.45, +0.05, -0.15, +0.10), (6, 4, 9, 3)),     # worst late / early
+    ((+20, -260, +180, -40), (+0.02, -0.08, +0.30, -0.01), (2, 3, 2, 7)),      # worst in the middle
+], ids=["early", "late", "middle"])
+def test_supply_worst_window(run_bench, shift_pa, x_mv, ce_mv):
+    ia = 10.02e-9
+    p = dict(window("a", ia, 22), ax=0.01e-3, ace=2e-3, loop=0)
+    for w, s, x, ce in zip("bcde", shift_pa, x_mv, ce_mv):
+        p.update(window(w, ia + s * 1e-12, 22))
+        p.update({f"{w}x": 0.01e-3 + x * 1e-3, f"{w}ce": ce * 1e-3})
+    log, f = run_bench("supply", fake(**p))
+    assert f["i_clean_na"] == pytest.approx(10.02, rel=1e-4)
+    assert f["shift_10n_pa"] == pytest.approx(max(abs(s) for s in shift_pa), abs=0.05)
+    assert f["x_at_dac_mv"] == pytest.approx(max(abs(x) for x in x_mv), abs=1e-4)
+    assert f["ce_ripple_mv"] == pytest.approx(max(ce_mv) - 2, abs=1e-3)
+    assert f["resets_in_window"] == 0
+
+
+# ---- 3. transfer bench: errors, linearity at 10 nA, charge left on Cp ----
+
+@pytest.mark.parametrize("off_pct", [0.0, 0.25], ids=["on_line", "off_line"])
+def test_transfer_linearity(run_bench, off_pct):
+    i1, i80 = 1.05e-9, 79.6e-9
+    i10 = i1 + (i80 - i1) * 9 / 79 + off_pct * 1e-9  # the line through 1 and 80 nA, then off it
+    p = dict(**window("a", i1, 2), **window("b", i10, 22), **window("c", i80, 175))
+    p.update(awd=0.2e-3, bwd=-0.9e-3, cwd=0.5e-3)  # V(we) moves: Cp's charge, worst in window b
+    log, f = run_bench("transfer", fake(**p))
+    assert f["lin_10n_pct"] == pytest.approx(off_pct, abs=1e-3)
+    assert f["err_1n_pct"] == pytest.approx((i1 - 1e-9) / 1e-9, abs=1e-3)
+    assert f["err_10n_pct"] == pytest.approx((i10 - 10e-9) / 1e-9, abs=1e-3)
+    assert f["err_80n_pct"] == pytest.approx((i80 - 80e-9) / 1e-9, abs=1e-3)
+    # 100 pF * 0.9 mV over 256 cycles
+    assert f["cp_residue_pa"] == pytest.approx(100e-12 * 0.9e-3 / (256 * T) * 1e12, rel=1e-3)
+    assert f["resets_in_window"] == 0
+
+
+# ---- 4. missing input: no node vo, or nothing on bs ----
+
+@pytest.mark.parametrize("bench, names", [
+    ("channel", ["i_50n_na", "err_50n_pct"]),
+    ("zero", ["err_pa", "zero_signed_pa"]),
+    ("testmode", ["current_na"]),
+    ("transfer", ["err_1n_pct", "err_10n_pct", "err_80n_pct", "lin_10n_pct"]),
+    ("supply", ["shift_10n_pa"]),
+])
+def test_missing_vo_gives_no_figure(run_bench, bench, names):
+    log, f = run_bench(bench, fake_file="fake_channel_novo.sp")
+    assert "no such vector as v(xdut.vo)" in log
+    assert re.search(r"find v\(xdut\.vo\).*failed", log)
+    for name in names:
+        assert not isinstance(f.get(name), float), f"{bench}: {name} = {f.get(name)} with no vo"
+
+
+@pytest.mark.xfail(strict=True, reason="an open bs reads as zero ones: the benches print a number")
+def test_open_bs_gives_no_figure(run_bench):
+    log, f = run_bench("channel", fake_file="fake_channel_nobs.sp")
+    assert "singular matrix:  check node bs" in log  # ngspice does see it, and goes on
+    assert not isinstance(f.get("i_50n_na"), float), f"i_50n_na = {f.get('i_50n_na')} with bs open"
