@@ -40,7 +40,9 @@ vrip rip 0 0
 .meas tran vo_close find v(xdut.vo) at=tw1
 .meas tran bs_integ integ v(bs) from='k0*T+T/4' to='k1*T+T/4'
 .meas tran n1 param='floor(bs_integ/(T*vddd)+0.5)'
-.meas tran i_50n param='fs*(n1*qnom-cint_nom*(vo_close-vo_open))/(k1-k0)'
+* a bitstream that never rises is no reading (an open bs would read as zero ones): the reading fails
+.meas tran bs_max max v(bs) from=tw0 to=tw1
+.meas tran i_50n param='fs*(n1*qnom-cint_nom*(vo_close-vo_open))/(k1-k0)/(bs_max>vddd/2)'
 .meas tran i_50n_na param='i_50n*1e9'
 .meas tran err_50n_pct param='(i_50n-50n)/100n*100'
 .meas tran ia_avg avg i(vsa) from=tw0 to=tw1

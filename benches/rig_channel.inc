@@ -1,6 +1,8 @@
 * rig_channel.inc: the bench around the whole channel, shared by the transient benches.
-* Supplies ramp from 0 in 1 us through 1 ohm; clock, reference and control pins come through 1 kOhm
-* from sources with 5 ns edges; the three-electrode model hangs on ce, re and we.
+* Supplies ramp from 0 in 1 us through 1 ohm, with 100 pF of decoupling at each supply pin; clock,
+* reference and control pins come through 1 kOhm from sources with 5 ns edges, each pin with its pad and
+* wiring (100 fF on clk, 1 pF on the control pins) and the references with 10 pF of bench decoupling;
+* the three-electrode model hangs on ce, re and we.
 * The deck sets, before including this file: ifar, ifar2, t2, ifar3, t3 (electrode current schedule),
 * vre_set, vforce_set, tpd (pd release), and the test pin's waveform through ttest1/ttest2 (rise and fall);
 * and a source from the node rip to ground: the supply ripple both supplies ride on (0 V for none).
@@ -17,24 +19,32 @@
 * ---- supplies: 0 -> vdd in 1 us, 1 ohm of source resistance, on top of the deck's ripple ----
 vsa  va_s rip pwl(0 0 1u {vdd})
 rsa  va_s vdda 1
+cdeca vdda 0 100p
 vsd  vd_s rip pwl(0 0 1u {vddd})
 rsd  vd_s vddd 1
+cdecd vddd 0 100p
 
 * ---- clock 384 kHz, 50 %, 5 ns edges, 1 kOhm ----
 vclk clk_s 0 pulse(0 {vddd} {T/2} 5n 5n {T/2-5n} {T})
 rclk clk_s clk 1k
+cpclk clk 0 100f
 
 * ---- references and control pins, 1 kOhm each ----
 vref vref_s 0 0.6
 rref vref_s vref 1k
+cpref vref 0 10p
 vvre vre_s 0 {vre_set}
 rvre vre_s vre 1k
+cpvre vre 0 10p
 vfor vfor_s 0 {vforce_set}
 rfor vfor_s vforce 1k
+cpfor vforce 0 1p
 vpd  pd_s 0 pwl(0 {vddd} {tpd} {vddd} {tpd+5n} 0)
 rpd  pd_s pd 1k
+cppd pd 0 1p
 vtst tst_s 0 pwl(0 0 {ttest1} 0 {ttest1+5n} {vddd} {ttest2} {vddd} {ttest2+5n} 0)
 rtst tst_s test 1k
+cptst test 0 1p
 
 * ---- the channel and the electrode ----
 xdut vdda vddd 0 clk vref vre test pd vforce ce re we bs jb_channel

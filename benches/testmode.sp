@@ -38,7 +38,9 @@ vrip rip 0 0
 .meas tran vo_close find v(xdut.vo) at='k1*T-20n'
 .meas tran bs_integ integ v(bs) from='k0*T+T/4' to='k1*T+T/4'
 .meas tran n1 param='floor(bs_integ/(T*vddd)+0.5)'
-.meas tran itest param='fs*(n1*qnom-cint_nom*(vo_close-vo_open))/(k1-k0)'
+* a bitstream that never rises is no reading (an open bs would read as zero ones): the reading fails
+.meas tran bs_max max v(bs) from='k0*T-20n' to='k1*T-20n'
+.meas tran itest param='fs*(n1*qnom-cint_nom*(vo_close-vo_open))/(k1-k0)/(bs_max>vddd/2)'
 .meas tran current_na param='itest*1e9'
 .meas tran rst_max max v(xdut.rst) from='k0*T-20n' to='k1*T-20n'
 .meas tran ovr_max max v(xdut.ovr) from='k0*T-20n' to='k1*T-20n'

@@ -211,7 +211,6 @@ def test_missing_vo_gives_no_figure(run_bench, bench, names):
         assert not isinstance(f.get(name), float), f"{bench}: {name} = {f.get(name)} with no vo"
 
 
-@pytest.mark.xfail(strict=True, reason="an open bs reads as zero ones: the benches print a number")
 def test_open_bs_gives_no_figure(run_bench):
     log, f = run_bench("channel", fake_file="fake_channel_nobs.sp")
     assert "singular matrix:  check node bs" in log  # ngspice does see it, and goes on
