@@ -51,7 +51,35 @@ I = fs (N1 C_DAC,nom vref - C_INT,nom dVo) / 256.
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff run signoff/jabot.toml` at commit cdef1c9, 2026-12-23 (the run's report:
+`build/signoff/jabot/report.json`, not committed), all on the schematic (no layout is drawn yet).
+Transistor rows need a transient of the whole channel; every such run stopped before its window
+closed (see Open items), so those rows have no figure yet.
+
+| row | figure | limit | corners | view | stands |
+|---|---|---|---|---|---|
+| stability_integrator | 54.1 deg worst (ff_hot, TEST 1); 62.8 tt TEST 1; 105.3 tt TEST 0 | >= 45 deg | tt, ss_cold, ff_hot x TEST 0, 1 | schematic | met |
+| stability_potentiostat | 65.7 deg worst (ff_hot, vre 0.6); 65.9..68.0 tt | >= 45 deg | tt, ss_cold, ff_hot x vre 0.3, 0.6, 0.9 | schematic | met |
+| noise (estimate) | 17.4 pA tt, 17.5 ss_cold, 19.4 ff_hot | <= 10 pA rms | all three | schematic | missed, pending |
+| startup | 88.3 us tt, 93.7 ss_cold, 58.7 ff_hot | <= 50 us | all three | schematic | missed, pending |
+| function_tt, function_corners, power, gain_1n/10n/80n, linearity_10n (and mismatch), zero_error (and mismatch), supply_shift, test_current, window_clean_*, modes_* | none: the run stops at "Timestep too small" after 4..110 cycles | see the limits | as the limits name | schematic | pending (tool) |
+| sndr, model_agreement, logic_* | not built | see the limits | | model, RTL, flow | pending |
+| planted fault pstat_miller_to_vss | the Miller capacitor's far plate on vss must fail stability_potentiostat (30.5..34.4 deg by hand at tt) | fails the row | tt, ss_cold, ff_hot | schematic | see the run |
+
+Block figures by hand (each block's own bench in `benches/unit/`, at tt unless said; not sign-off
+runs): bias outputs 0.498 / 0.387 / 0.675 uA (tt / ss / ff), start-up 1.1 us; potentiostat phase
+margin 63..67 deg, offset < 0.9 mV, ce moves 0.3..0.5 mV for a 30 mV vdda step; integrator A0
+71.7 dB, 7.0 MHz at feedback 0.75 with 59.8 deg, 9.8 uA, X leakage 2.7 pA; comparator decides
+1 mV in 12..18 ns at every corner; DAC packet 505 fF x 0.6 V, none with bit 0; electrode switch
+2.36 kOhm, test switch 32 kOhm; clock generator: 32-cycle hold after power-up and after a TEST
+change, one cycle on overrange, dis/con gap 48 ns.
+
+One whole-channel run reached its window's end, by hand, only with 300 fF from every node to
+ground (a setting CI does not use, since it loads every node beyond any real wiring): it read
+31.1 nA for 50 nA because the overrange comparator reset the integrator twice inside the window
+(resets_in_window = 2), which is what the window_clean rows exist to catch; analog power was
+23.8 uW. The overrange trips because a DAC packet lifts vo by ~0.3 V instead of 0.1 V while the
+slowed integrator lets X dip 160 mV and charge parks on the electrode's Cp (docs/failures.md).
 
 ## The sign-off, and what it needs
 
@@ -81,7 +109,27 @@ sign-off ends in SIGNOFF PASS or SIGNOFF OPEN.
 
 ## Run times (design review R7)
 
-RUN_TIMES
+CPU time of one run of each bench at tt in the run above (ngspice's own count; the transient
+benches stopped early, at the cycle given, so their full length is estimated from the ~2.3 s a
+cycle they ran at):
+
+| bench | cycles simulated | CPU s (to the stop) | full length | estimate for a full run |
+|---|---|---|---|---|
+| channel | ~16 of 302 | 146 | 302 cycles | ~12 min |
+| transfer | ~28 of 830 | 276 | 830 cycles | ~32 min |
+| zero | ~24 of 302 | 249 | 302 cycles | ~12 min |
+| supply | ~34 of 1358 | 327 | 1358 cycles | ~52 min |
+| testmode | ~4 of 302 | 49 | 302 cycles | ~12 min |
+| modes (two channels) | ~18 of ~150 | 347 | ~150 cycles x 2 | ~12 min |
+| startup (clock held low) | whole | 262 | 1.3 ms | 4.4 min |
+| stab_integ, stab_pstat, noise | whole | < 10 each | | |
+
+The one complete 302-cycle channel run (by hand, 300 fF on every node) took 717 s of CPU. At full
+length the sign-off would need ~10 CPU-hours (three corners and the mismatch samples), far beyond
+CI's aim of 30 minutes on 8 cores: most of it is the standard-cell clock generator (about 600 PSP
+devices, ~1.7 s a cycle on its own). The whole `.ci/run` as it stands: see the closing note of
+this landing's run (the transient runs stop early, so it ends well inside 30 minutes of wall time
+apart from the runs that survive longest).
 
 ## Open items
 

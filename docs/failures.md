@@ -54,3 +54,46 @@ runs (`signoff sim` or `signoff run`) named where they appear.
   instead of the kit's (drain, gate, source, bulk), so X was tied to the control lines through the
   devices. Neither block had had a bench of its own. Fix: pins reordered; each block now has a
   short unit bench (benches/unit/).
+
+## The whole channel in ngspice
+- **Every transient run of the whole channel stops with "Timestep too small" after 40..160
+  clock cycles** (channel deck by hand at tt, and `signoff sim ... channel --corner tt`). With
+  `set ngdebug` ngspice reports "non-convergence, node clk is nan": a device evaluation returns
+  NaN at a clock edge, and no smaller step recovers. The kit here carries PSP 103.6; the kit's
+  own tracker reports PSP 103.6 convergence faults mended in 103.8.2. Runs of parts complete:
+  the clock generator alone (134 and 150 cycles), the analog blocks and both comparators driven
+  by ideal phases (153 cycles, with 0.1 ns and with 5 ns edges), the comparators with their
+  outputs left open. Only the closed loop with the standard-cell clock generator stops.
+  Attempts, each on the whole channel to 200..800 us:
+  1. Simulator settings: gear and trapezoidal, maxord 1 and 2, reltol 1e-4 to 1e-2, trtol 1 to
+     50, itl4 3 to 1000, gmin 1e-15 to 1e-9, rshunt 1e11 to 1e14, cshunt 1e-16 to 3e-13 F, KLU,
+     bypass off, maximum step 2 to 100 ns. Larger cshunt only delays the stop (30 fF: ~100 cycles;
+     100 fF: ~160 cycles). Adopted for every run: trapezoidal, reltol 1e-3, trtol 30, cshunt 30 fF,
+     rshunt 1 TOhm, the fastest of those that reach 60 cycles and more.
+  2. Circuit: the clock generator's 2 x 80 delay cells replaced by one RC delay per direction;
+     the hold counter made a ripple counter whose clock is gated off once done (4 flops clocked a
+     cycle instead of 11); 17 fF and 9 fF on the latch nodes of the comparator. Each moved the stop
+     later, none removed it.
+  3. Bench: 100 pF of decoupling at each supply pin, 10 pF on the references, pad loads on the
+     control pins. No change.
+  The rows that need a whole-channel transient are pending (signoff/pending) with this reason.
+
+## jb_bias, jb_pstat and jb_integ together: start-up
+- **startup 88 us against 50 us at tt** (`signoff sim ... startup --corner tt`). The bias node
+  settles in 2.2 us after the ramp, but X and re take ~88 us: the potentiostat sources ce slowly
+  (~1 uA, ~10 mV/us, found in its own bench) and the integrator's follower charges the electrode's
+  100 pF through the reset switch. After pd release both settle in 26 us. Not fixed yet.
+
+## Noise estimate
+- **noise 17.4 pA rms against 10 pA at tt** (`signoff sim ... noise --corner tt`; 17.3 pA from the
+  amplifiers, 2.2 pA DAC kT/C). Not yet split by contributor or fixed.
+
+## The loop: overrange resets inside the window
+- **The one whole-channel run that reached its window's end read 31.1 nA for 50 nA** (channel deck
+  by hand at tt, with 300 fF from every node to ground so that it would not stop). Cause, from its
+  waveforms: each DAC packet lifts vo by ~0.3 V instead of the 0.1 V of Q/C_INT, because X (and we
+  with it, through the 2.4 kOhm electrode switch) dips 160 mV and the slowed integrator takes
+  ~600 ns to restore it, so charge parks on the electrode's Cp; vo then sits above vovr (0.8 V) at
+  the next strobe, the overrange comparator resets the integrator, and the packet's charge is
+  lost. The window_clean_channel row reports it (resets_in_window = 2). How much of this is the
+  300 fF load is not known yet, since the adopted 30 fF stops the run first. Not fixed yet.
