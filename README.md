@@ -64,7 +64,7 @@ closed (see Open items), so those rows have no figure yet.
 | startup | 88.3 us tt, 93.7 ss_cold, 58.7 ff_hot | <= 50 us | all three | schematic | missed, pending |
 | function_tt, function_corners, power, gain_1n/10n/80n, linearity_10n (and mismatch), zero_error (and mismatch), supply_shift, test_current, window_clean_*, modes_* | none: the run stops at "Timestep too small" after 4..110 cycles | see the limits | as the limits name | schematic | pending (tool) |
 | sndr, model_agreement, logic_* | not built | see the limits | | model, RTL, flow | pending |
-| planted fault pstat_miller_to_vss | the Miller capacitor's far plate on vss must fail stability_potentiostat (30.5..34.4 deg by hand at tt) | fails the row | tt, ss_cold, ff_hot | schematic | see the run |
+| planted fault pstat_miller_to_vss | the Miller capacitor's far plate on vss: stability_potentiostat falls to 30.5..37.6 deg (in the `.ci/run` below) | fails the row | tt, ss_cold, ff_hot | schematic | caught |
 
 Block figures by hand (each block's own bench in `benches/unit/`, at tt unless said; not sign-off
 runs): bias outputs 0.498 / 0.387 / 0.675 uA (tt / ss / ff), start-up 1.1 us; potentiostat phase
@@ -127,9 +127,10 @@ cycle they ran at):
 The one complete 302-cycle channel run (by hand, 300 fF on every node) took 717 s of CPU. At full
 length the sign-off would need ~10 CPU-hours (three corners and the mismatch samples), far beyond
 CI's aim of 30 minutes on 8 cores: most of it is the standard-cell clock generator (about 600 PSP
-devices, ~1.7 s a cycle on its own). The whole `.ci/run` as it stands: see the closing note of
-this landing's run (the transient runs stop early, so it ends well inside 30 minutes of wall time
-apart from the runs that survive longest).
+devices, ~1.7 s a cycle on its own). The whole `.ci/run` on a clean clone of commit 6b6c1ec (2026-12-23, 8 cores): 37 minutes of wall time,
+164 CPU-minutes, ending in SIGNOFF OPEN; the measurement tests took 2.3 minutes of it. Most
+transient runs stop within minutes; the ss_cold runs of testmode and transfer ran into the
+sign-off's 30-minute limit a run, which sets the wall time.
 
 ## Open items
 
