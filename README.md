@@ -62,7 +62,7 @@ closed (see Open items), so those rows have no figure yet.
 | stability_potentiostat | 65.7 deg worst (ff_hot, vre 0.6); 65.9..68.0 tt | >= 45 deg | tt, ss_cold, ff_hot x vre 0.3, 0.6, 0.9 | schematic | met |
 | noise (estimate) | 17.4 pA tt, 17.5 ss_cold, 19.4 ff_hot | <= 10 pA rms | all three | schematic | missed, pending |
 | startup | 88.3 us tt, 93.7 ss_cold, 58.7 ff_hot | <= 50 us | all three | schematic | missed, pending |
-| function_tt, function_corners, power, gain_1n/10n/80n, linearity_10n (and mismatch), zero_error (and mismatch), supply_shift, test_current, window_clean_*, modes_* | none: the run stops at "Timestep too small" after 4..110 cycles | see the limits | as the limits name | schematic | pending (tool) |
+| function_tt, function_corners, power, gain_1n/10n/80n, linearity_10n (and mismatch), zero_error (and mismatch), supply_shift, test_current, window_clean_*, modes_* | none: each run stops at "Timestep too small", after 4..90 cycles in the run above | see the limits | as the limits name | schematic | pending (tool) |
 | sndr, model_agreement, logic_* | not built | see the limits | | model, RTL, flow | pending |
 | planted fault pstat_miller_to_vss | the Miller capacitor's far plate on vss: stability_potentiostat falls to 30.5..37.6 deg (in the `.ci/run` below) | fails the row | tt, ss_cold, ff_hot | schematic | caught |
 
@@ -72,7 +72,7 @@ margin 63..67 deg, offset < 0.9 mV, ce moves 0.3..0.5 mV for a 30 mV vdda step; 
 71.7 dB, 7.0 MHz at feedback 0.75 with 59.8 deg, 9.8 uA, X leakage 2.7 pA; comparator decides
 1 mV in 12..18 ns at every corner; DAC packet 505 fF x 0.6 V, none with bit 0; electrode switch
 2.36 kOhm, test switch 32 kOhm; clock generator: 32-cycle hold after power-up and after a TEST
-change, one cycle on overrange, dis/con gap 48 ns.
+change, one cycle on overrange, dis/con gap ~57 ns.
 
 One whole-channel run reached its window's end, by hand, only with 300 fF from every node to
 ground (a setting CI does not use, since it loads every node beyond any real wiring): it read

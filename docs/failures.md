@@ -56,7 +56,7 @@ runs (`signoff sim` or `signoff run`) named where they appear.
   short unit bench (benches/unit/).
 
 ## The whole channel in ngspice
-- **Every transient run of the whole channel stops with "Timestep too small" after 40..160
+- **Every transient run of the whole channel stops with "Timestep too small" after 4..160
   clock cycles** (channel deck by hand at tt, and `signoff sim ... channel --corner tt`). With
   `set ngdebug` ngspice reports "non-convergence, node clk is nan": a device evaluation returns
   NaN at a clock edge, and no smaller step recovers. The kit here carries PSP 103.6; the kit's
