@@ -30,15 +30,15 @@
 *   rst        out, integrator reset (high = reset)
 *   tst, tstb  out, buffered test and its complement
 *   bs         out, bitstream (bit register Q, buffered)
-* Budget: vddd current a few uA at 384 kHz (mostly the crowbar current of the two RC delays); power-on detector
+* Budget: vddd current ~1.3 uA at 384 kHz (unit bench, tt; much of it the crowbar current of the two RC delays); power-on detector
 *   < 50 nA once released.
 
 .subckt jb_clkgen vddd vss clk pd test bit_in ovr dis con conb strobe rst tst tstb bs
 
 * ---- input buffers ----
 xick  ckn0 clk vddd vss sg13g2_inv_1           $ clk input: one small gate on the 1 kOhm source
-xickp ckp ckn0 vddd vss sg13g2_inv_4           $ ckp = clk: strobe, pd synchroniser, phase 2 gate
-xickn ckn ckp vddd vss sg13g2_inv_4            $ ckn = not clk: clocks the 10 falling-edge flops
+xickp ckp ckn0 vddd vss sg13g2_inv_4           $ ckp = clk: strobe, pd and test synchronisers, phase 2 gate
+xickn ckn ckp vddd vss sg13g2_inv_4            $ ckn = not clk: clocks the overrange and bit registers and the hold counter
 xstb  strobe ckp vddd vss sg13g2_buf_2         $ strobe = buffered clk, drives 20 fF
 xipd  pdn pd vddd vss sg13g2_inv_1             $ pdn = not pd
 xits  tn test vddd vss sg13g2_inv_1            $ tn = not test
@@ -53,7 +53,7 @@ xporb rbp porb vddd vss sg13g2_buf_1           $ rbp: reset of the synchroniser 
 * ---- reset release synchroniser: flop on clk RISING edge ----
 * enq = 0 while porb is low or pd was high at the last rising edge; rbm = enq and not pd
 xfen  enq enqn ckp pdn rbp vddd vss sg13g2_dfrbp_1
-xrbm  rbm enq pdn vddd vss sg13g2_and2_2       $ rbm: async reset of counter, rst and bit flops (8 loads)
+xrbm  rbm enq pdn vddd vss sg13g2_and2_2       $ rbm: async reset of the overrange and bit registers, and of the counter through crb
 
 * ---- test synchroniser: one flop at clk RISING edge; nchg = 0 from a test change to that edge ----
 * (test is a slow control pin; its change resets the hold counter at once, and the reset is released
