@@ -51,8 +51,9 @@ I = fs (N1 C_DAC,nom vref - C_INT,nom dVo) / 256.
 
 ## Results
 
-Figures from `signoff run signoff/jabot.toml` at commit cdef1c9, 2026-12-23 (the run's report:
-`build/signoff/jabot/report.json`, not committed), all on the schematic (no layout is drawn yet).
+Figures from the sign-off run inside `.ci/run` on a clean clone of commit 6b6c1ec, 2026-12-23 (its
+report, `build/signoff/jabot/report.json`, is not committed), all on the schematic (no layout is
+drawn yet); an earlier run at commit cdef1c9, stopped before its end, gave the same figures.
 Transistor rows need a transient of the whole channel; every such run stopped before its window
 closed (see Open items), so those rows have no figure yet.
 
@@ -109,7 +110,7 @@ sign-off ends in SIGNOFF PASS or SIGNOFF OPEN.
 
 ## Run times (design review R7)
 
-CPU time of one run of each bench at tt in the run above (ngspice's own count; the transient
+CPU time of one run of each bench at tt in the run at commit cdef1c9 (ngspice's own count; the transient
 benches stopped early, at the cycle given, so their full length is estimated from the ~2.3 s a
 cycle they ran at):
 
