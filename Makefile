@@ -25,8 +25,8 @@ signoff:
 spiceinit: $(SPICEINIT)
 $(SPICEINIT):
 	mkdir -p $(dir $@)
-	set -o pipefail; ls $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/osdi/*.osdi >/dev/null
-	set -o pipefail; { ls $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/osdi/*.osdi | sed "s/^/osdi '/; s/$$/'/"; \
+	ls $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/osdi/*.osdi >/dev/null   # fails when the kit is missing
+	{ ls $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/osdi/*.osdi | sed "s/^/osdi '/; s/$$/'/"; \
 	  echo "set num_threads=1"; echo "set ng_nomodcheck"; \
 	  echo "setcs sourcepath = ( \$$sourcepath $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/models $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/spice '$(CURDIR)' )"; } > $@
 

@@ -4,8 +4,8 @@
 * One cycle (clk 384 kHz, 50 %):
 *   clk high = phase 1: dis high (DAC capacitor discharged); strobe (= buffered clk) rises, the
 *     comparators decide and hold bit_in / ovr from ~100 ns after it.
-*   clk falling edge: bit register captures bit_in (Q = bs), the reset register captures the
-*     reset condition (counter, test change, ovr); both change only at this edge.
+*   clk falling edge: the bit register captures bit_in (Q = bs), the overrange register captures
+*     ovr, and the hold counter counts; these change only at this edge.
 *   clk low = phase 2: con high only if bit = 1 and rst = 0; conb = not con.
 *   dis and con never overlap: cross-coupled generator, each waits for the other's fall through
 *     an RC delay of rhigh and cap_cmim between two inverters (>= 20 ns at ff 1.32 V 70 C).

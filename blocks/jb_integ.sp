@@ -10,7 +10,7 @@
 *   inn       X, the picoamp node: inverting input and top plate (PLUS) of C_INT
 *   out       vo, integrator output, 0.35..0.85 V at vdda 1.08 V
 *   cfb       feedback side of C_INT (its MINUS plate) and of the reset switch; tied to out in the
-*             channel, kept apart only so that a stability bench can break the loop there
+*             channel, kept apart only so that the stability bench can put its loop probe there
 *   rst       high (vdda level): reset, X -[S1]- m -[S2]- vo closed, C_INT discharged, OTA a follower
 *             low: integrate, S1/S2 open and m shunted to inp, so S1 sees ~0 V across it
 *   ib        bias current 0.5 uA flowing INTO this pin (from jb_bias); own NMOS diode terminates it
