@@ -2,7 +2,9 @@
 
 Each finding of the design review of the plan (Jabot-redox: design review of the plan), with the
 row, bench or run that shows it closed, and where it stands. "Pending" means the row is on the
-list that CI prints (`signoff/pending`); the README's table gives the figures and the run.
+list that CI prints (`signoff/pending`); the README's table gives the figures and the run. Figures
+here come from the sign-off inside `.ci/run` on a clean clone of commit 6b6c1ec (schematic) unless
+they say "by hand".
 
 | id | finding | closed by | shown by | stands |
 |---|---|---|---|---|
