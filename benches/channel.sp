@@ -31,7 +31,6 @@ vrip rip 0 0
 
 * ---- window: cycles 46 .. 302 ----
 .param k0=46 k1=302 tw0='k0*T-20n' tw1='k1*T-20n'
-.option method=gear reltol=1e-4
 .tran 20n '(k1+0.5)*T'
 .save v(bs) v(xdut.vo) v(xdut.rst) v(xdut.ovr) i(vsa)
 

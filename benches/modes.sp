@@ -61,7 +61,6 @@ xdut2 vdda vddd 0 clk vref2 vre2 test2 pd2 vforce2 ce2 re2 we2 bs2 jb_channel
 xel2  ce2 re2 we2 jb_electrode ifar=0
 cbs2  bs2 0 50f
 
-.option method=gear reltol=1e-4
 .tran 20n '150.5*T'
 .save v(we1) v(we2) v(vref1) v(vref2) v(bs1)
 

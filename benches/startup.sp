@@ -47,7 +47,6 @@ rfor vfor_s vforce 1k
 xdut vdda vddd 0 clk vref vre test pd vforce ce re we bs jb_channel
 xel  ce re we jb_electrode ifar=0
 cbs  bs 0 50f
-.option method=gear reltol=1e-4
 .save v(xdut.ib_integ) v(xdut.x) v(re)
 
 * ---- measurement: the last time each node leaves its band before the event's end ----

@@ -44,7 +44,6 @@ vr4  r6   r7 pulse(0  30m '(e0-8+0.75)*Tr'   5n 5n 'Tr/2-5n' Tr)
 vroff r7  0  pwl(0 0 '(b0-8)*Tr' 0 '(b0-8)*Tr+5n' -15m)
 .include benches/rig_channel.inc
 
-.option method=gear reltol=1e-4
 .tran 20n '(e1+0.5)*T'
 .save v(bs) v(xdut.vo) v(xdut.rst) v(xdut.ovr) v(xdut.x) v(ce)
 

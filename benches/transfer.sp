@@ -31,7 +31,6 @@
 vrip rip 0 0
 .include benches/rig_channel.inc
 
-.option method=gear reltol=1e-4
 .tran 20n '(c1+0.5)*T'
 .save v(bs) v(xdut.vo) v(xdut.rst) v(xdut.ovr) v(xel.s) v(we)
 

@@ -29,7 +29,6 @@ vrip rip 0 0
 
 * ---- window: cycles 46 .. 302 ----
 .param k0=46 k1=302
-.option method=gear reltol=1e-4
 .tran 20n '(k1+0.5)*T'
 .save v(bs) v(xdut.vo) v(xdut.rst) v(xdut.ovr)
 
