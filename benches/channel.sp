@@ -1,9 +1,11 @@
 * channel: the whole Jabot-redox channel from power-up, converting 50 nA (transistors)
-* Supplies ramp in 1 us with pd high; pd falls at 10 us; the clock generator holds the reset for
-* 32 cycles, then 8 cycles of warm-up; the window is 256 cycles from the end of phase 1 of cycle 46.
+* Supplies ramp in 1 us with pd high; pd falls at 10 us; the clock generator holds the reset until the
+* 35th rising clock edge after that (38.5 T), then 8.5 cycles of warm-up; the window is 256 cycles from
+* the end of phase 1 of cycle 47.
 * Reading: I = fs * (N1 * C_DAC * vref - C_INT * dVo) / 256, with the nominal C_DAC and C_INT;
-* N1 counts the bitstream's ones, dVo is the integrator output's change over the window.
-* Figures: i_50n_na (reading), err_50n_pct (reading - 50 nA, % of the 100 nA full scale),
+* N1 counts the ones of bs over the window, dVo is the integrator output's change over it.
+* Figures: i_50n_na (reading), err_50n_pct (|reading - 50 nA|, % of the 100 nA full scale; with its
+* sign: err_50n_signed_pct),
 * p_analog_uw (vdda power over the window), resets_in_window (reset or overrange inside the window).
 
 * ---- kit and circuit ----
@@ -21,17 +23,18 @@
 .include blocks/jb_cdac.sp
 .include blocks/jb_clkgen.sp
 .include top/jb_channel.sp
+.include benches/ctrl.inc
 .include tests/cases/electrode.sp
 
-* ---- conditions: 50 nA from the start, vre = vref, measuring mode ----
+* ---- conditions: from power-up, 50 nA from the start, vre = vref, measuring mode ----
 .param ifar=50n ifar2=50n t2=1 ifar3=50n t3=2
-.param vre_set=0.6 vforce_set=0.6 tpd=10u ttest1=1 ttest2=2
+.param vre_set=0.6 vforce_set=0.6 sup0=0 tpd=10u test0=0 ttest1=1 ttest2=2
 vrip rip 0 0
 .include benches/rig_channel.inc
 
-* ---- window: cycles 46 .. 302 ----
-.param k0=46 k1=302 tw0='k0*T-20n' tw1='k1*T-20n'
-.tran 20n '(k1+0.5)*T'
+* ---- window: cycles 47 .. 303 ----
+.param k0=47 k1=303 tw0='k0*T-20n' tw1='k1*T-20n'
+.tran 0.2u '(k1+0.25)*T'
 .save v(bs) v(xdut.vo) v(xdut.rst) v(xdut.ovr) i(vsa)
 
 * ---- measurement ----
@@ -43,7 +46,8 @@ vrip rip 0 0
 .meas tran bs_max max v(bs) from=tw0 to=tw1
 .meas tran i_50n param='fs*(n1*qnom-cint_nom*(vo_close-vo_open))/(k1-k0)/(bs_max>vddd/2)'
 .meas tran i_50n_na param='i_50n*1e9'
-.meas tran err_50n_pct param='(i_50n-50n)/100n*100'
+.meas tran err_50n_signed_pct param='(i_50n-50n)/100n*100'
+.meas tran err_50n_pct param='abs(err_50n_signed_pct)'
 .meas tran ia_avg avg i(vsa) from=tw0 to=tw1
 .meas tran p_analog_uw param='-ia_avg*vdd*1e6'
 .meas tran rst_max max v(xdut.rst) from=tw0 to=tw1

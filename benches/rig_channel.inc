@@ -1,13 +1,19 @@
 * rig_channel.inc: the bench around the whole channel, shared by the transient benches.
-* Supplies ramp from 0 in 1 us through 1 ohm, with 100 pF of decoupling at each supply pin; clock,
+* Supplies through 1 ohm, with 100 pF of decoupling at each supply pin: they ramp from sup0 * vdd to vdd
+* in 1 us (sup0 = 0: from power-up; sup0 = 1: already up at the operating point); clock,
 * reference and control pins come through 1 kOhm from sources with 5 ns edges, each pin with its pad and
 * wiring (100 fF on clk, 1 pF on the control pins) and the references with 10 pF of bench decoupling;
 * the three-electrode model hangs on ce, re and we.
 * The deck sets, before including this file: ifar, ifar2, t2, ifar3, t3 (electrode current schedule),
-* vre_set, vforce_set, tpd (pd release), and the test pin's waveform through ttest1/ttest2 (rise and fall);
+* vre_set, vforce_set, sup0, tpd (pd release), and the test pin's waveform: test0 (its level at 0) and the
+* times ttest1, ttest2 at which it toggles;
 * and a source from the node rip to ground: the supply ripple both supplies ride on (0 V for none).
 * Clock: rising edges at (k + 1/2) T start phase 1; falling edges at k T end it. Windows open and
 * close at k T - 20 ns, the end of phase 1, when X has settled (architecture, section 1).
+* The reset hold ends at the 35th rising edge after pd falls (jb_ctrl: 3 to synchronise, 32 counted).
+* bs is high from k T to (k + 1) T for a packet that lands at k T: the ones of a window from k0 T to
+* k1 T are the integral of bs from (k0 + 1/4) T to (k1 + 1/4) T, divided by T vddd and rounded (the
+* first bit counts 3/4, the one after the window 1/4).
 
 * ---- clock and nominal constants ----
 .param fs=384k T='1/fs'
@@ -16,11 +22,11 @@
 .param qnom='cdac_nom*0.6'
 .param cint_nom='1.5f*44.67*44.67+40a*4*44.67'
 
-* ---- supplies: 0 -> vdd in 1 us, 1 ohm of source resistance, on top of the deck's ripple ----
-vsa  va_s rip pwl(0 0 1u {vdd})
+* ---- supplies: sup0 * vdd -> vdd in 1 us, 1 ohm of source resistance, on top of the deck's ripple ----
+vsa  va_s rip pwl(0 {sup0*vdd} 1u {vdd})
 rsa  va_s vdda 1
 cdeca vdda 0 100p
-vsd  vd_s rip pwl(0 0 1u {vddd})
+vsd  vd_s rip pwl(0 {sup0*vddd} 1u {vddd})
 rsd  vd_s vddd 1
 cdecd vddd 0 100p
 
@@ -42,7 +48,8 @@ cpfor vforce 0 1p
 vpd  pd_s 0 pwl(0 {vddd} {tpd} {vddd} {tpd+5n} 0)
 rpd  pd_s pd 1k
 cppd pd 0 1p
-vtst tst_s 0 pwl(0 0 {ttest1} 0 {ttest1+5n} {vddd} {ttest2} {vddd} {ttest2+5n} 0)
+vtst tst_s 0 pwl(0 {test0*vddd} {ttest1} {test0*vddd} {ttest1+5n} {(1-test0)*vddd} {ttest2} {(1-test0)*vddd}
++ {ttest2+5n} {test0*vddd})
 rtst tst_s test 1k
 cptst test 0 1p
 

@@ -1,11 +1,13 @@
 * supply: input-referred shift at 10 nA under a 30 mV p-p square wave on the supplies at the clock rate
-* (transistors). One run at 10 nA: a clean 256-cycle window, then four windows with the ripple on both
-* vdda and vddd at 0, 90, 180 and 270 degrees of the clock, each after 8 cycles of warm-up.
+* (transistors). One run at 10 nA from the operating point with the supplies up and pd high, pd released
+* at 1 us; after the reset hold (to 34.5 T) a clean 256-cycle window, then four windows with the ripple on
+* both vdda and vddd at 0, 90, 180 and 270 degrees of the clock, each after 8 cycles of warm-up.
 * Sampling folds clock-synchronous supply noise to DC (architecture, principle 4): the shift is each
 * rippled reading minus the clean one. The ripple is centred on the supply (+-15 mV, 5 ns edges).
 * Figures: shift_10n_pa (worst absolute shift), ce_ripple_mv (worst rise of the counter electrode's
 * peak-to-peak over the clean window), x_at_dac_mv (worst change of V(X) at the end of phase 2, when the
-* DAC switch opens, against the clean window), resets_in_window.
+* DAC switch opens, against the clean window), resets_in_window. A window whose bitstream never rises
+* gives no reading (an open bs would read as zero ones).
 
 * ---- kit and circuit ----
 .lib cornerMOSlv.lib mos_tt
@@ -22,14 +24,15 @@
 .include blocks/jb_cdac.sp
 .include blocks/jb_clkgen.sp
 .include top/jb_channel.sp
+.include benches/ctrl.inc
 .include tests/cases/electrode.sp
 
 * ---- conditions: 10 nA, vre = vref, measuring mode ----
 .param ifar=10n ifar2=10n t2=1 ifar3=10n t3=2
-.param vre_set=0.6 vforce_set=0.6 tpd=10u ttest1=1 ttest2=2
+.param vre_set=0.6 vforce_set=0.6 sup0=1 tpd=1u test0=0 ttest1=1 ttest2=2
 * windows (cycle numbers): clean, then ripple at 0, 90, 180, 270 degrees
 .param fsr=384k Tr='1/fsr'
-.param a0=46 a1=302 b0=310 b1=566 c0=574 c1=830 d0=838 d1=1094 e0=1102 e1=1358
+.param a0=43 a1=299 b0=307 b1=563 c0=571 c1=827 d0=835 d1=1091 e0=1099 e1=1355
 
 * ---- stimulus: the ripple, switched on at the start of each warm-up (cycle b0-8 ...) with its phase,
 * and off again at the same phase 264 cycles later (a train minus the same train), centred by a
@@ -44,38 +47,43 @@ vr4  r6   r7 pulse(0  30m '(e0-8+0.75)*Tr'   5n 5n 'Tr/2-5n' Tr)
 vroff r7  0  pwl(0 0 '(b0-8)*Tr' 0 '(b0-8)*Tr+5n' -15m)
 .include benches/rig_channel.inc
 
-.tran 20n '(e1+0.5)*T'
+.tran 0.2u '(e1+0.25)*T'
 .save v(bs) v(xdut.vo) v(xdut.rst) v(xdut.ovr) v(xdut.x) v(ce)
 
 * ---- five windows: reading, V(X) at the end of phase 2 in the window's last cycle, ce peak-to-peak ----
 .meas tran va0 find v(xdut.vo) at='a0*T-20n'
 .meas tran va1 find v(xdut.vo) at='a1*T-20n'
 .meas tran ba  integ v(bs) from='a0*T+T/4' to='a1*T+T/4'
-.meas tran ia param='fs*(floor(ba/(T*vddd)+0.5)*qnom-cint_nom*(va1-va0))/256'
+.meas tran ma  max v(bs) from='a0*T-20n' to='a1*T-20n'
+.meas tran ia param='fs*(floor(ba/(T*vddd)+0.5)*qnom-cint_nom*(va1-va0))/256/(ma>vddd/2)'
 .meas tran xa find v(xdut.x) at='(a1-0.5)*T-10n'
 .meas tran cea pp v(ce) from='a0*T' to='a1*T'
 .meas tran vb0 find v(xdut.vo) at='b0*T-20n'
 .meas tran vb1 find v(xdut.vo) at='b1*T-20n'
 .meas tran bb  integ v(bs) from='b0*T+T/4' to='b1*T+T/4'
-.meas tran ib param='fs*(floor(bb/(T*vddd)+0.5)*qnom-cint_nom*(vb1-vb0))/256'
+.meas tran mb  max v(bs) from='b0*T-20n' to='b1*T-20n'
+.meas tran ib param='fs*(floor(bb/(T*vddd)+0.5)*qnom-cint_nom*(vb1-vb0))/256/(mb>vddd/2)'
 .meas tran xb find v(xdut.x) at='(b1-0.5)*T-10n'
 .meas tran ceb pp v(ce) from='b0*T' to='b1*T'
 .meas tran vc0 find v(xdut.vo) at='c0*T-20n'
 .meas tran vc1 find v(xdut.vo) at='c1*T-20n'
 .meas tran bc  integ v(bs) from='c0*T+T/4' to='c1*T+T/4'
-.meas tran ic param='fs*(floor(bc/(T*vddd)+0.5)*qnom-cint_nom*(vc1-vc0))/256'
+.meas tran mc  max v(bs) from='c0*T-20n' to='c1*T-20n'
+.meas tran ic param='fs*(floor(bc/(T*vddd)+0.5)*qnom-cint_nom*(vc1-vc0))/256/(mc>vddd/2)'
 .meas tran xc find v(xdut.x) at='(c1-0.5)*T-10n'
 .meas tran cec pp v(ce) from='c0*T' to='c1*T'
 .meas tran vd0 find v(xdut.vo) at='d0*T-20n'
 .meas tran vd1 find v(xdut.vo) at='d1*T-20n'
 .meas tran bd  integ v(bs) from='d0*T+T/4' to='d1*T+T/4'
-.meas tran id param='fs*(floor(bd/(T*vddd)+0.5)*qnom-cint_nom*(vd1-vd0))/256'
+.meas tran md  max v(bs) from='d0*T-20n' to='d1*T-20n'
+.meas tran id param='fs*(floor(bd/(T*vddd)+0.5)*qnom-cint_nom*(vd1-vd0))/256/(md>vddd/2)'
 .meas tran xd find v(xdut.x) at='(d1-0.5)*T-10n'
 .meas tran ced pp v(ce) from='d0*T' to='d1*T'
 .meas tran ve0 find v(xdut.vo) at='e0*T-20n'
 .meas tran ve1 find v(xdut.vo) at='e1*T-20n'
 .meas tran be  integ v(bs) from='e0*T+T/4' to='e1*T+T/4'
-.meas tran ie param='fs*(floor(be/(T*vddd)+0.5)*qnom-cint_nom*(ve1-ve0))/256'
+.meas tran me  max v(bs) from='e0*T-20n' to='e1*T-20n'
+.meas tran ie param='fs*(floor(be/(T*vddd)+0.5)*qnom-cint_nom*(ve1-ve0))/256/(me>vddd/2)'
 .meas tran xe find v(xdut.x) at='(e1-0.5)*T-10n'
 .meas tran cee pp v(ce) from='e0*T' to='e1*T'
 

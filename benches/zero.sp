@@ -1,7 +1,8 @@
 * zero: zero-input error current with leakage, equal electrode potentials, faradaic source off (transistors)
 * vre = vref = 0.6 V and I_f = 0, so the only current into X is leakage (switch junctions, OTA gate),
-* switch injection and what the offset drives through Rp. Power-up, pd released at 10 us, reset hold,
-* 8 cycles of warm-up, one 256-cycle window.
+* switch injection and what the offset drives through Rp. From the operating point with the supplies up
+* and pd high; pd released at 1 us; the reset hold ends at the 35th rising edge after it (34.5 T), then
+* 8.5 cycles of warm-up and one 256-cycle window from the end of phase 1 of cycle 43.
 * Figures: err_pa (absolute reading in pA), zero_signed_pa (the reading with its sign), resets_in_window.
 
 * ---- kit and circuit ----
@@ -19,17 +20,18 @@
 .include blocks/jb_cdac.sp
 .include blocks/jb_clkgen.sp
 .include top/jb_channel.sp
+.include benches/ctrl.inc
 .include tests/cases/electrode.sp
 
 * ---- conditions: no faradaic current, vre = vref, measuring mode ----
 .param ifar=0 ifar2=0 t2=1 ifar3=0 t3=2
-.param vre_set=0.6 vforce_set=0.6 tpd=10u ttest1=1 ttest2=2
+.param vre_set=0.6 vforce_set=0.6 sup0=1 tpd=1u test0=0 ttest1=1 ttest2=2
 vrip rip 0 0
 .include benches/rig_channel.inc
 
-* ---- window: cycles 46 .. 302 ----
-.param k0=46 k1=302
-.tran 20n '(k1+0.5)*T'
+* ---- window: cycles 43 .. 299 ----
+.param k0=43 k1=299
+.tran 0.2u '(k1+0.25)*T'
 .save v(bs) v(xdut.vo) v(xdut.rst) v(xdut.ovr)
 
 * ---- measurement ----

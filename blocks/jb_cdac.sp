@@ -6,8 +6,10 @@
 * the OTA's offset nor supply ripple on X can make a zero error (architecture, principle 2).
 * I_FS = C_DAC * vref * fs = 115 nA at typical (design review R2).
 * Ports: vdda vss (gate and body levels), vref (0.6 V, the T-switch shunt), x (picoamp node),
-*        dis (phase 1), con/conb (phase 2 AND bit AND NOT rst, and its complement; from jb_clkgen).
-.subckt jb_cdac vdda vss vref x dis con conb
+*        dis (phase 1), con/conb (phase 2 AND bit AND NOT rst, and its complement, ~100 ns turn-on
+*        ramps: the series switches), cf/cfb (the same with fast edges: the shunt, open before the
+*        series switches start to conduct; all from jb_clkgen).
+.subckt jb_cdac vdda vss vref x dis con conb cf cfb
 
 * ---- capacitor array: 4 x 125 fF, top plate (PLUS, Metal3) switched, bottom plate on vss ----
 * unit 9.13 um x 9.13 um: 1.5 fF/um^2 x 83.4 um^2 + 40 aF/um x 36.5 um = 126.5 fF at typical
@@ -42,7 +44,8 @@ xxn  x    con  m    vss  sg13_lv_nmos w=1u l=0.13u
 * plate-side gate: twice the X-side one, it sees the whole 0..0.6 V swing of t
 xtp  m    conb t    vdda sg13_lv_pmos w=4u l=0.13u
 xtn  m    con  t    vss  sg13_lv_nmos w=2u l=0.13u
-* shunt of the middle node to vref while the T is open (bit = 0, or phase 1)
-xsp  m    con  vref vdda sg13_lv_pmos w=0.5u l=0.13u
-xsn  m    conb vref vss  sg13_lv_nmos w=0.5u l=0.13u
+* shunt of the middle node to vref while the T is open (bit = 0, or phase 1); driven by the fast copies,
+* so it opens at the clock edge, before the slow con/conb ramps let the series switches conduct
+xsp  m    cf   vref vdda sg13_lv_pmos w=0.5u l=0.13u
+xsn  m    cfb  vref vss  sg13_lv_nmos w=0.5u l=0.13u
 .ends jb_cdac

@@ -1,114 +1,118 @@
 * jb_clkgen: clock generator and control logic of the Jabot-redox channel
 *
-* Built from the kit's sg13g2 standard cells at transistor level, plus a power-on detector of kit MOS.
-* One cycle (clk 384 kHz, 50 %):
-*   clk high = phase 1: dis high (DAC capacitor discharged); strobe (= buffered clk) rises, the
-*     comparators decide and hold bit_in / ovr from ~100 ns after it.
-*   clk falling edge: the bit register captures bit_in (Q = bs), the overrange register captures
-*     ovr, and the hold counter counts; these change only at this edge.
-*   clk low = phase 2: con high only if bit = 1 and rst = 0; conb = not con.
-*   dis and con never overlap: cross-coupled generator, each waits for the other's fall through
-*     an RC delay of rhigh and cap_cmim between two inverters (>= 20 ns at ff 1.32 V 70 C).
-* rst (high = integrator reset, DAC idle, bs = 0) is high for 32 cycles after power-on, after pd
-*   falls (held high while pd is high) and after any change of test (test sampled by one flop at
-*   the clk rising edge), and for one cycle after a falling edge that saw ovr = 1.
-*   The 32 cycles are counted by a 5-bit ripple counter and a done flop, whose clock is gated off
-*   once done; nothing is timed by delays or RC except the power-on detector and the phase gap.
-* Async resets (power-on, pd) are released at a clk RISING edge by a synchroniser flop, half a
-*   cycle away from the falling edge that clocks the counter, so the count is exact.
+* Every fast edge of this block happens at an edge of the bench clock, and every delay is a slow ramp
+* that drives a switch's gate and nothing after it: no standard-cell flip-flop, no RC delay into a
+* gate that snaps, so no node jumps by a volt inside a step that the simulator took large (review of
+* the first landing, F1; docs/failures.md, "The whole channel in ngspice").
+*   Kit sg13g2 cells (combinational only) buffer the clock, pd and TEST and gate the phases.
+*   Own drivers ramp the DAC's series-switch gates (con, conb) and the discharge gate (dis) slowly in
+*   the direction that turns a switch on and fast in the one that turns it off: the non-overlap of
+*   phase 1 and phase 2 is the turned-off switch's fast edge against the other's slow ramp.
+*   The state logic that acts only at power-up, pd release and TEST changes (the 32-cycle hold) is
+*   rtl/jb_ctrl.sv, run in the same transient through ngspice's d_cosim (Icarus): its inputs are
+*   sensed at kit-cell outputs, its one output leaves through a kit buffer on vddd. The bench compiles
+*   rtl/jb_ctrl.sv to jb_ctrl.vvp in its run folder (benches/ctrl.inc).
+*
+* One cycle (clk 384 kHz, 50 %), k-th falling edge at k T:
+*   clk rising edge ((k - 1/2) T): phase 1. con falls and conb rises at once (DAC off X); dis ramps up
+*     over ~100 ns (the DAC plate discharges to vss); strobe rises and the comparators decide, their SR
+*     latches holding bit_in and ovr from ~20 ns after this edge to ~20 ns after the next one.
+*   clk falling edge (k T): phase 2. dis falls at once; the shunt of the DAC's T-switch opens at once
+*     (cf, cfb) and, if bit_in = 1 and rst = 0, con and conb ramp over ~100 ns and connect the DAC to X.
+*     bs takes the bit of this phase 2 through a transmission gate that is open while clk is low, and
+*     holds it on a capacitor through the next phase 1: bs changes only at falling edges, and is high
+*     from k T to (k + 1) T for a packet that lands at k T.
+* rst (high = integrator reset, DAC idle, bs = 0) = hold OR ovr:
+*   hold, from jb_ctrl: high while the supply comes up and while pd is high, and for 32 cycles after
+*     that and after any TEST change; it changes only at a clk rising edge;
+*   ovr, the overrange comparator's latch: a decision that vo is above its range resets the
+*     integrator from that strobe to the next one, when the comparator sees vo back at vref: one cycle.
 *
 * Ports:
 *   vddd vss   digital supply 1.08..1.32 V
 *   clk        in, 384 kHz clock (bench through 1 kOhm, 5 ns edges)
-*   pd         in, power down (high): rst high, con low, dis held high, delays idle
+*   pd         in, power down (high): rst high, con and cf low, dis high
 *   test       in, test mode; tst = test buffered, tstb = not test (input T-switches, ~20 fF each)
-*   bit_in     in, modulator comparator output, valid ~100 ns after strobe rises
-*   ovr        in, overrange comparator output, same timing
-*   dis        out, phase 1 (DAC discharge)
-*   con, conb  out, phase 2 gated by bit and not rst (DAC to picoamp node), and its complement
+*   bit_in     in, modulator comparator's latch (q), valid ~20 ns after strobe rises
+*   ovr        in, overrange comparator's latch (q), same timing
+*   dis        out, phase 1 (DAC discharge): fast fall, ~100 ns rise
+*   con, conb  out, phase 2 AND bit AND NOT rst, to the DAC's series switches: ~100 ns turn-on ramps,
+*              fast turn-off
+*   cf, cfb    out, the same with fast edges, to the DAC T-switch's shunt (off before the ramps start)
 *   strobe     out, comparator strobe (buffered clk)
 *   rst        out, integrator reset (high = reset)
 *   tst, tstb  out, buffered test and its complement
-*   bs         out, bitstream (bit register Q, buffered)
-* Budget: vddd current ~1.3 uA at 384 kHz (unit bench, tt; much of it the crowbar current of the two RC delays); power-on detector
-*   < 50 nA once released.
+*   bs         out, bitstream
+* Budget: vddd current ~1 uA at 384 kHz; power-on detector < 50 nA once released.
 
-.subckt jb_clkgen vddd vss clk pd test bit_in ovr dis con conb strobe rst tst tstb bs
+.subckt jb_clkgen vddd vss clk pd test bit_in ovr dis con conb cf cfb strobe rst tst tstb bs
 
 * ---- input buffers ----
 xick  ckn0 clk vddd vss sg13g2_inv_1           $ clk input: one small gate on the 1 kOhm source
-xickp ckp ckn0 vddd vss sg13g2_inv_4           $ ckp = clk: strobe, pd and test synchronisers, phase 2 gate
-xickn ckn ckp vddd vss sg13g2_inv_4            $ ckn = not clk: clocks the overrange and bit registers and the hold counter
+xickp ckp ckn0 vddd vss sg13g2_inv_2           $ ckp = clk: strobe, state logic, bs gate
+xickn ckn ckp vddd vss sg13g2_inv_2            $ ckn = not clk: phase 2 gate, bs gate
 xstb  strobe ckp vddd vss sg13g2_buf_2         $ strobe = buffered clk, drives 20 fF
 xipd  pdn pd vddd vss sg13g2_inv_1             $ pdn = not pd
+xipp  pdp pdn vddd vss sg13g2_inv_1            $ pdp = pd, sensed by the state logic
 xits  tn test vddd vss sg13g2_inv_1            $ tn = not test
 xtst  tst tn vddd vss sg13g2_inv_2             $ tst = test, drives the T-switches (20 fF)
-xitp  tp tn vddd vss sg13g2_inv_1              $ tp = test, D of the test synchroniser
+xitp  tp tn vddd vss sg13g2_inv_1              $ tp = test, sensed by the state logic
 xtstb tstb tp vddd vss sg13g2_inv_2            $ tstb = not test, same two-stage delay as tst
 
-* ---- power-on reset ----
+* ---- power-on detector ----
 xpor  vddd vss porb jb_clkgen_por              $ porb low while vddd < ~0.8 V
-xporb rbp porb vddd vss sg13g2_buf_1           $ rbp: reset of the synchroniser flops
+xporb porq porb vddd vss sg13g2_buf_1          $ porq = porb, sensed by the state logic
 
-* ---- reset release synchroniser: flop on clk RISING edge ----
-* enq = 0 while porb is low or pd was high at the last rising edge; rbm = enq and not pd
-xfen  enq enqn ckp pdn rbp vddd vss sg13g2_dfrbp_1
-xrbm  rbm enq pdn vddd vss sg13g2_and2_2       $ rbm: async reset of the overrange and bit registers, and of the counter through crb
+* ---- state logic (rtl/jb_ctrl.sv through d_cosim): in = {porb, pd, test, clk}, out = {hold} ----
+* The bridges only sense kit-cell outputs (threshold 0.55 V: mid-swing at 1.08..1.32 V) and drive the
+* gate of one kit buffer; no analog node sees an ideal element.
+asns  [porq pdp tp ckp] [d_porb d_pd d_test d_clk] jb_clkgen_sense
+actrl [d_porb d_pd d_test d_clk] [d_hold] jb_clkgen_ctrl
+adrv  [d_hold] [holdg] jb_clkgen_drive
+.model jb_clkgen_sense adc_bridge(in_low=0.55 in_high=0.55)
+.model jb_clkgen_ctrl  d_cosim simulation="ivlng" sim_args=["jb_ctrl.vvp"]
+.model jb_clkgen_drive dac_bridge(out_low=0 out_high={vddd} t_rise=2n t_fall=2n)
+xhld  hold holdg vddd vss sg13g2_buf_1          $ hold: the logic's output through a kit buffer
 
-* ---- test synchroniser: one flop at clk RISING edge; nchg = 0 from a test change to that edge ----
-* (test is a slow control pin; its change resets the hold counter at once, and the reset is released
-* at a rising edge, half a cycle away from the falling edges that the counter counts)
-xft1  t1 t1n ckp tp rbp vddd vss sg13g2_dfrbp_1
-xchg  nchg t1 tp vddd vss sg13g2_xnor2_1
-xcrb  crb rbm nchg vddd vss sg13g2_and2_1       $ crb: async reset of the hold counter (power-on, pd, test change)
+* ---- reset: the hold, or the overrange comparator's decision ----
+xrst  rst hold ovr vddd vss sg13g2_or2_2        $ rst drives the integrator's reset switch, 10 fF
+xnrq  nrq rst vddd vss sg13g2_inv_1             $ nrq = not rst
 
-* ---- 32-cycle hold counter: 5-bit ripple counter and a done flop; nothing is timed ----
-* s0 counts clk falling edges; each next stage toggles when the one before falls (binary up count),
-* so s4 falls at the 32nd edge and clocks done high. Once done, s0's clock is gated off: the counter
-* stands still until the next reset (done low only while crb holds it, so the gate cannot miscount).
-xckg  ckg ckn donen vddd vss sg13g2_and2_1      $ counter clock, off once done
-xfc0  c0 c0n ckg c0n crb vddd vss sg13g2_dfrbp_1
-xfc1  c1 c1n c0n c1n crb vddd vss sg13g2_dfrbp_1
-xfc2  c2 c2n c1n c2n crb vddd vss sg13g2_dfrbp_1
-xfc3  c3 c3n c2n c3n crb vddd vss sg13g2_dfrbp_1
-xfc4  c4 c4n c3n c4n crb vddd vss sg13g2_dfrbp_1
-xfdn  done donen c4n vddd crb vddd vss sg13g2_dfrbp_1
+* ---- phase 2 with the bit: fast copies (cf, cfb) for the T-switch shunt ----
+* ncf = not(clk low and bit and not rst); bit_in and rst change only in phase 1, so ncf changes only at
+* clk edges; in pd rst is high and ncf stays high
+xncf  ncf ckn bit_in nrq vddd vss sg13g2_nand3_1
+xcf   cf ncf vddd vss sg13g2_inv_2              $ cf = phase 2 and bit: shunt PMOS gate, 5 fF + wire
+xcfb  cfb cf vddd vss sg13g2_inv_2              $ cfb = not cf: shunt NMOS gate
 
-* ---- overrange register, reset output, bit register (clk falling edge) ----
-* rst = not(done and not ovq): high through the hold, and for the cycle after an edge that saw ovr
-xfo   ovq ovqn ckn ovr rbm vddd vss sg13g2_dfrbp_1
-xrst  rst done ovqn vddd vss sg13g2_nand2_2      $ rst drives the integrator's reset switch, 10 fF
-xnrq  nrq rst vddd vss sg13g2_inv_1              $ nrq = not rst, gates con
-* bit forced to 0 for any cycle that follows an overrange edge or lies in the hold
-xnrd  nrd ovr done vddd vss sg13g2_nor2b_1       $ nrd = not ovr and done
-xbd   bd bit_in nrd vddd vss sg13g2_and2_1
-xfb   bq bqn ckn bd rbm vddd vss sg13g2_dfrbp_1
-xbs   bs bq vddd vss sg13g2_buf_2              $ bs drives 50 fF
+* ---- con: ramps up over ~100 ns when ncf falls, falls at once when ncf rises ----
+* The rise is the channel current of a long narrow PMOS (~0.5 uA tt) into the gates of the series
+* switches and 20 fF of wire, ~1.2 V in ~100 ns: the X-side switch conducts ~70 ns after the edge,
+* long after dis has fallen and the shunt has opened (>= 30 ns at ff 1.32 V 70 C); the fall is a
+* 1 um NMOS (~ns), at the clock's edge.
+xcnp  con ncf vddd vddd sg13_lv_pmos w=0.15u l=3u    ; slow turn-on ramp
+xcnn  con ncf vss  vss  sg13_lv_nmos w=1u    l=0.13u ; fast turn-off
+* ---- conb: the mirror image, ramps down over ~100 ns, rises at once ----
+xcbn  conb cf vss  vss  sg13_lv_nmos w=0.15u l=8u    ; slow turn-on ramp (NMOS ~2.5x the PMOS's mobility)
+xcbp  conb cf vddd vddd sg13_lv_pmos w=2u    l=0.13u ; fast turn-off
 
-* ---- non-overlapping phases: dis (phase 1) and con (phase 2) ----
-* dis rises only after con's delayed copy has fallen; con rises only after dis's delayed copy.
-* In pd the clock is gated off here: dis stays high, con low, the delays idle.
-xp1   p1 ckn pdn cond vddd vss sg13g2_a21oi_1  $ p1 = not((ckn and pdn) or cond)
-xdis  dis p1 vddd vss sg13g2_buf_2            $ dis drives 10 fF
-xdla  disd2 dis vddd vss jb_clkgen_dly        $ RC delay: ~48 ns tt, >= 29 ns ff hot
-xp2   p2 ckp disd2 vddd vss sg13g2_nor2_1      $ p2 = clk low and dis (delayed) low
-xcon  ncon p2 bq nrq vddd vss sg13g2_nand3_1   $ con = p2 and bit and not rst
-xcob  con ncon vddd vss sg13g2_inv_2           $ con drives 10 fF
-xconb conb con vddd vss sg13g2_inv_2           $ conb = not con, drives 10 fF
-xdlc  cond con vddd vss jb_clkgen_dly          $ RC delay back to the phase 1 gate
+* ---- dis: falls at once at the clk falling edge, ramps up over ~100 ns at the rising edge ----
+* dis = not(clk low and not pd): in pd dis is high (DAC plate held at vss)
+xdsn1 dis  ckn vsd  vss  sg13_lv_nmos w=1u    l=0.13u ; fast turn-off, two in series
+xdsn2 vsd  pdn vss  vss  sg13_lv_nmos w=1u    l=0.13u
+xdsp1 dis  ckn vddd vddd sg13_lv_pmos w=0.15u l=3u    ; slow turn-on ramp into the 1 um discharge gate
+xdsp2 dis  pdn vddd vddd sg13_lv_pmos w=0.15u l=3u    ;   and 10 fF of wire
+
+* ---- bitstream: the bit of each phase 2, held through the next phase 1 ----
+* bsi = bit and not rst; a transmission gate open while clk is low (ckn high) passes it to bsd, where
+* 28 fF of cap_cmim holds it while the comparator decides the next bit in phase 1 (off-leakage at
+* ff 70 C ~1 nA: < 50 mV over the 1.3 us phase); bs is bsd buffered. No regenerative loop.
+xbsg  bsi bit_in nrq vddd vss sg13g2_and2_1
+xbtn  bsi ckn bsd vss  sg13_lv_nmos w=0.5u l=0.13u
+xbtp  bsi ckp bsd vddd sg13_lv_pmos w=0.5u l=0.13u
+xbsc  bsd vss cap_cmim w=4u l=4u                      ; 25 fF + 0.6 fF perimeter
+xbs   bs bsd vddd vss sg13g2_buf_2                      $ bs drives 50 fF
 .ends jb_clkgen
-
-* ---- non-overlap delay: inverter, rhigh into cap_cmim, inverter (y = a, both edges delayed) ----
-* tau = 163 kOhm * 0.34 pF = 55 ns at typical; the second inverter trips near vddd/2, so the delay is
-* ~0.7 tau: ~48 ns tt, ~72 ns ss 0 C, ~29 ns ff 70 C (rhigh bcs and its -2300 ppm/K, cap bcs).
-* A chain of 80 delay cells per direction did the same job first but stalled the simulator (docs/failures.md).
-* The slow edge into the second inverter costs ~0.2 uA of crowbar current per delay at 384 kHz.
-.subckt jb_clkgen_dly y a vddd vss
-xi1  an a   vddd vss sg13g2_inv_1
-xr   an r   vss  rhigh w=0.5u l=60u b=0             $ 120 squares, ~163 kOhm at 1360 ohm/sq
-xc   r  vss cap_cmim w=15u l=15u                    $ ~0.34 pF
-xi2  y  r   vddd vss sg13g2_inv_1
-.ends jb_clkgen_dly
 
 * ---- power-on detector: kit MOS only, no standard cells ----
 * Sensor a = vddd - Vsg(mp1) against the weak mn1; the skewed inverter mn2/mp2 flips when a

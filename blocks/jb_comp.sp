@@ -74,10 +74,14 @@ xlts  nt   pdb  vss  vss  sg13_lv_nmos w=1u l=0.13u      ; pd: second off device
 *                                                           x1/x2 at vdda, ns floats up): leakage / 5 at ff 70 C
 xl1   x1   ap   ns   vss  sg13_lv_nmos w=1u l=0.25u       ; small: its Cgd kicks ap/an; offset / preamp gain
 xl2   x2   an   ns   vss  sg13_lv_nmos w=1u l=0.25u
-xln1  d1   d2   x1   vss  sg13_lv_nmos w=1u l=0.13u       ; cross-coupled pair, min L: regeneration
-xln2  d2   d1   x2   vss  sg13_lv_nmos w=1u l=0.13u
-xlp1  d1   d2   vdda vdda sg13_lv_pmos w=1u l=0.13u
-xlp2  d2   d1   vdda vdda sg13_lv_pmos w=1u l=0.13u
+xln1  d1   d2   x1   vss  sg13_lv_nmos w=1u l=0.5u        ; cross-coupled pair; L = 0.5 um and the 38 fF below set
+xln2  d2   d1   x2   vss  sg13_lv_nmos w=1u l=0.5u        ;   the regeneration time constant to ~1 ns instead of
+xlp1  d1   d2   vdda vdda sg13_lv_pmos w=1u l=0.5u        ;   ~30 ps, slow enough for Newton at every step (review
+xlp2  d2   d1   vdda vdda sg13_lv_pmos w=1u l=0.5u        ;   of the first landing, F1); 1 mV still decides in tens of ns
+xcd1  d1   vss  cap_cmim w=5u l=5u                          ; 38 fF each: 1.5 fF/um^2 * 25 um^2 + perimeter
+xcd2  d2   vss  cap_cmim w=5u l=5u
+xcx1  x1   vss  cap_cmim w=3u l=3u                          ; 14 fF each on the pair's sources: the same for the
+xcx2  x2   vss  cap_cmim w=3u l=3u                          ;   first, integrating phase of the decision
 xr1   d1   lclk vdda vdda sg13_lv_pmos w=0.3u l=4u       ; reset to vdda while clk is low; weak (~10 ns) for the
 xr2   d2   lclk vdda vdda sg13_lv_pmos w=0.3u l=4u       ;   same reason, the reset phase lasts 1.3 us
 xr3   x1   lclk vdda vdda sg13_lv_pmos w=0.3u l=4u
@@ -90,22 +94,28 @@ xe2n  e2   d2   vss  vss  sg13_lv_nmos w=0.3u l=0.13u
 xe2p  e2   d2   vdda vdda sg13_lv_pmos w=0.3u l=0.13u
 
 * ---- NOR SR latch: qbi = NOR(e1, qi) falls when inp > inn; qi = NOR(e2, qbi, pd). Both e low holds.
-xa1n  qbi  e1   vss  vss  sg13_lv_nmos w=0.3u l=0.13u
-xa2n  qbi  qi   vss  vss  sg13_lv_nmos w=0.3u l=0.13u
-xa1p  sa   e1   vdda vdda sg13_lv_pmos w=1u   l=0.13u    ; two in series: 2x the inverter PMOS
-xa2p  qbi  qi   sa   vdda sg13_lv_pmos w=1u   l=0.13u
-xb1n  qi   e2   vss  vss  sg13_lv_nmos w=0.3u l=0.13u
-xb2n  qi   qbi  vss  vss  sg13_lv_nmos w=0.3u l=0.13u
-xb3n  qi   pd   vss  vss  sg13_lv_nmos w=0.3u l=0.13u    ; pd: qi low, so q low and qb high
-xb3p  sb1  pd   vdda vdda sg13_lv_pmos w=1.5u l=0.13u   ; three in series: 3x
-xb1p  sb2  e2   sb1  vdda sg13_lv_pmos w=1.5u l=0.13u
-xb2p  qi   qbi  sb2  vdda sg13_lv_pmos w=1.5u l=0.13u
+*      L = 0.5 um on every device: its edges take a few ns instead of tens of ps, slow enough for Newton at
+*      every step (a minimum-size latch stopped the channel's transient: review of the first landing, F1);
+*      the latch still settles within ~5 ns of the StrongARM's decision, inside the 1.3 us phase
+xa1n  qbi  e1   vss  vss  sg13_lv_nmos w=0.3u l=0.5u
+xa2n  qbi  qi   vss  vss  sg13_lv_nmos w=0.3u l=0.5u
+xa1p  sa   e1   vdda vdda sg13_lv_pmos w=1u   l=0.5u     ; two in series: 2x the inverter PMOS
+xa2p  qbi  qi   sa   vdda sg13_lv_pmos w=1u   l=0.5u
+xb1n  qi   e2   vss  vss  sg13_lv_nmos w=0.3u l=0.5u
+xb2n  qi   qbi  vss  vss  sg13_lv_nmos w=0.3u l=0.5u
+xb3n  qi   pd   vss  vss  sg13_lv_nmos w=0.3u l=0.5u     ; pd: qi low, so q low and qb high
+xb3p  sb1  pd   vdda vdda sg13_lv_pmos w=1.5u l=0.5u    ; three in series: 3x
+xb1p  sb2  e2   sb1  vdda sg13_lv_pmos w=1.5u l=0.5u
+xb2p  qi   qbi  sb2  vdda sg13_lv_pmos w=1.5u l=0.5u
+xcq1  qi   vss  cap_cmim w=3u l=3u                          ; 14 fF each: the latch's own flip takes ~ns
+xcq2  qbi  vss  cap_cmim w=3u l=3u
 
-* ---- output inverters (drive ~10 fF and wire, < 1 ns; the register samples 1.3 us later): q = not qbi,
-*      qb = not qi; small, an off min-L PMOS leaks ~2.5 nA/um at ff 70 C
-xoqn  q    qbi  vss  vss  sg13_lv_nmos w=0.3u l=0.13u
-xoqp  q    qbi  vdda vdda sg13_lv_pmos w=0.5u l=0.13u
-xobn  qb   qi   vss  vss  sg13_lv_nmos w=0.3u l=0.13u
-xobp  qb   qi   vdda vdda sg13_lv_pmos w=0.5u l=0.13u
+* ---- output inverters (drive ~20 fF of wire and gates in ~1 ns; the clock generator uses q from ~20 ns
+*      after the strobe to the next strobe): q = not qbi, qb = not qi; L = 0.5 um: slow edges for Newton
+*      and little off-leakage at ff 70 C
+xoqn  q    qbi  vss  vss  sg13_lv_nmos w=0.5u l=0.5u
+xoqp  q    qbi  vdda vdda sg13_lv_pmos w=1u   l=0.5u
+xobn  qb   qi   vss  vss  sg13_lv_nmos w=0.5u l=0.5u
+xobp  qb   qi   vdda vdda sg13_lv_pmos w=1u   l=0.5u
 
 .ends jb_comp

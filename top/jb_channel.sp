@@ -23,9 +23,9 @@ xint   vdda vss vref x vo vo rst ib_integ pd jb_integ
 xcmp   vdda vss vref vo strobe bit bitb ib_comp pd jb_comp
 xovr   vdda vss vo vovr strobe ovr ovrb ib_ovr pd jb_comp
 * ---- charge DAC ----
-xdac   vdda vss vref x dis con conb jb_cdac
+xdac   vdda vss vref x dis con conb cf cfb jb_cdac
 * ---- clock generator, bit register, reset hold ----
-xclk   vddd vss clk pd test bit ovr dis con conb strobe rst tst tstb bs jb_clkgen
+xclk   vddd vss clk pd test bit ovr dis con conb cf cfb strobe rst tst tstb bs jb_clkgen
 
 * ---- estimated wire loads ----
 * X: short and shielded, 40 um of Metal2 between switch, DAC, integrator
@@ -42,6 +42,8 @@ cw_vref vref vss 40f
 cw_dis  dis vss 20f
 cw_con  con vss 20f
 cw_conb conb vss 20f
+cw_cf   cf vss 20f
+cw_cfb  cfb vss 20f
 cw_stb  strobe vss 25f
 cw_rst  rst vss 20f
 cw_tst  tst vss 20f
