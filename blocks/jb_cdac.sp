@@ -1,9 +1,10 @@
 * jb_cdac: the one-bit charge DAC of Jabot-redox.
 * C_DAC ~ 500 fF of cap_cmim, four 125 fF units in a 2 x 2 common-centroid array inside a ring of
 * twelve dummy units (plates tied to vss). Phase 1 (dis high): the top plate t is discharged to vss.
-* Phase 2 with bit = 1 (con high): t is connected to X through a T-switch and takes Q = C_DAC * V(X)
-* (~0.3 pC) from X. With bit = 0 the X-side switch never closes, so no DAC charge moves and neither
-* the OTA's offset nor supply ripple on X can make a zero error (architecture, principle 2).
+* Phase 2 with bit = 1 (con high): t is connected to X through a T-switch and a 77 kOhm rppd resistor
+* and takes Q = C_DAC * V(X) (~0.3 pC) from X with a time constant of ~50 ns, while jb_inswitch keeps
+* the electrode off X (its t_iso, ~0.3 us from the start of phase 2). With bit = 0 the X-side switch
+* never closes, so no DAC charge moves and neither the OTA's offset nor supply ripple on X can make a zero error (architecture, principle 2).
 * I_FS = C_DAC * vref * fs = 115 nA at typical (design review R2).
 * Ports: vdda vss (gate and body levels), vref (0.6 V, the T-switch shunt), x (picoamp node),
 *        dis (phase 1), con/conb (phase 2 AND bit AND NOT rst, and its complement; from jb_clkgen).
@@ -30,18 +31,29 @@ xcd11 vss vss cap_cmim w=9.13u l=9.13u
 xcd12 vss vss cap_cmim w=9.13u l=9.13u
 
 * ---- phase-1 discharge of the top plate to vss ----
-* NMOS 1 um at full gate drive: ~2 kOhm, 500 fF discharges in a few ns of a 1.3 us phase
+* NMOS 1 um at full gate drive: ~2 kOhm, 500 fF discharges in a few ns of a 1.3 us phase. L stays at
+* 0.13 um: in phase 2 it holds off 0.6 V, and at ff_hot a 0.5 um device leaks 5.2 nA against 0.63 nA
+* (the kit's halo implants lower Vth of longer devices); 0.63 nA leaves the packet ~1e-4 short there
 xdis t dis vss vss sg13_lv_nmos w=1u l=0.13u
 
-* ---- phase-2 T-switch between t and X ----
-* X-side gate: PMOS 2 um + NMOS 1 um, ~15 kOhm at ss: the packet settles (tau ~ 8 ns) far inside the
-* phase; small so that its X-side junction leaks little and its channel charge (~1 fC) is 0.3 % of Q,
-* partly cancelled between the NMOS and the PMOS
-xxp  x    conb m    vdda sg13_lv_pmos w=2u l=0.13u
-xxn  x    con  m    vss  sg13_lv_nmos w=1u l=0.13u
-* plate-side gate: twice the X-side one, it sees the whole 0..0.6 V swing of t
-xtp  m    conb t    vdda sg13_lv_pmos w=4u l=0.13u
-xtn  m    con  t    vss  sg13_lv_nmos w=2u l=0.13u
+* ---- phase-2 path from X to the plate: X-side switch, series resistor, plate-side switch ----
+* A packet that lands in ~8 ns pulls X down by ~260 mV and the OTA slews (review of the first landing,
+* F3). A rppd resistor sets the path's time constant to ~50 ns at tt, ~60 ns at ss_cold (rppd spreads
+* only +-10 %; rhigh 1.3:1 cold against 0.7:1 hot): the packet peaks at ~5 uA, X dips 45..85 mV and is
+* back within ~0.3 mV after ~0.3 us, before jb_inswitch puts the electrode back on X (t_iso), and the
+* packet is complete to < 1e-4 long before con falls. A slower packet (100..200 ns) does not help by
+* itself: whatever X does while the electrode is on it, Cp takes a share (~23 % of each packet at
+* tt) that the potentiostat's loop returns only over ~20 us (unit bench, scan of the series R).
+* X-side switch: one PMOS in an n-well tied to vref (no junction leakage to its well, no body effect):
+* 1 um is ~19 kOhm at ss_cold, part of the path's resistance; off, its gate at vdda.
+xxp  x    conb m    vref sg13_lv_pmos w=1u l=0.13u
+* series resistor between the two switches: with the T open, both its ends sit at vref (shunt on m),
+* so its capacitance to the substrate carries no charge from cycle to cycle.
+* 0.5 x 150 um: 77 kOhm tt (255 Ohm/sq), ~9 fF to the substrate
+xrs  m    m2   vss  rppd w=0.5u l=150u
+* plate-side gate: TG, it sees the whole 0..0.6 V swing of t; ~5 kOhm at ss_cold
+xtp  m2   conb t    vdda sg13_lv_pmos w=2u l=0.13u
+xtn  m2   con  t    vss  sg13_lv_nmos w=1u l=0.13u
 * shunt of the middle node to vref while the T is open (bit = 0, or phase 1)
 xsp  m    con  vref vdda sg13_lv_pmos w=0.5u l=0.13u
 xsn  m    conb vref vss  sg13_lv_nmos w=0.5u l=0.13u

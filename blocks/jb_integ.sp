@@ -69,6 +69,12 @@ xmn2  n2   o1   vss  vss  sg13_lv_nmos w=2u  l=4u
 * ---- integrating capacitor, 3 pF: 1.5 fF/um^2 * 44.67^2 + 40 aF/um * 178.7 = 3.000 pF (typ)
 xcint inn  cfb  cap_cmim w=44.67u l=44.67u
 
+* ---- capacitance from X to vss, 1 pF cap_cmim: keeps the loop's feedback factor <= 0.75 when X carries
+*      nothing else (phase 2 with bit = 0, the electrode cut off, or TEST): with C_INT, the OTA's gate and
+*      ~10 fF of wiring alone, X's feedback is ~0.9 and the phase margin was 8..19 deg (stab_integ's deck
+*      with con low in TEST, tt/ss_cold/ff_hot); with it 58..61 deg (jb_integ_tb, X alone). cmim: no junction
+xcx   inn  vss  cap_cmim w=25.5u l=25.5u
+
 * ---- reset T-switch: X -[S1]- m -[S2]- cfb (= out), m shunted to inp while open
 * S1 on X: minimum TG, its X-side diffusions are the only junctions on X (leakage)
 xs1n  inn  rst  m    vss  sg13_lv_nmos w=0.3u l=0.13u

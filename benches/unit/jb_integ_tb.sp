@@ -1,12 +1,13 @@
-* jb_integ unit bench: open-loop gain, loop phase margin at feedback 0.75, input noise, offset, reset,
+* jb_integ unit bench: open-loop gain, loop phase margin with X alone (C_INT, the block's own 1 pF C_X,
+* wiring) and with the DAC's 0.5 pF added, input noise, offset, reset,
 * 10 nA ramp (C_INT), DAC-packet recovery of X, supply and pd current, leakage integrated from X
 *
 * Parameters (units in the names' comments)
 .param vdd=1.2
 .param vrefv=0.6        ; V, DAC reference and working potential
 .param iinv=10n         ; A, red-ox current into X in the transient
-.param cxw=0.5p         ; F, wiring on X to vss
-.param cdacx=0.5p       ; F, DAC capacitor seen on X in the AC run (switch closed)
+.param cxw=30f          ; F, wiring and switch diffusions on X to vss (C_X, 1 pF, is inside jb_integ)
+.param cdacx=0          ; F, DAC capacitor seen on X in the AC run (swept: 0 and 0.5 pF)
 .param clo=70f          ; F, output load: two comparator inputs ~20 fF and 50 fF wire
 .param tedge=5n         ; s, logic edges
 
@@ -29,8 +30,9 @@ iib_l  vbi ib_l 0.5u
 vpd0   pd0 0 0
 rpd0   pd0 pd_a 1k
 
-* ---- (a) AC instance: DC loop closed through 1e9 H plus a level shift (out = vref + vsh), feedback
-*      at high frequency C_INT / (C_INT + 1 pF) = 0.75; loop gain T = v(x)/(v(inp)-v(x)),
+* ---- (a) AC instance: DC loop closed through 1e9 H plus a level shift (out = vref + vsh); X carries
+*      C_INT, C_X and cxa: feedback at high frequency 0.74 (X alone) or 0.66 (DAC on, through its series
+*      resistor it is less); loop gain T = v(x)/(v(inp)-v(x)),
 *      open-loop gain A = v(out)/(v(inp)-v(x))
 xa   vdda_a 0 vref xa out_a out_a rst_a ib_a pd_a jb_integ
 vrsta rst_a 0 0
@@ -80,7 +82,9 @@ let idd_ua = -i(vdda_a)*1e6
 echo "vos_sys_mv = $&vos_mv"
 echo "idd_op_ua = $&idd_ua"
 * open-loop gain and loop gain at out = vref, vref-0.25 V, vref+0.25 V
-foreach sh 0 -0.25 0.25
+foreach cx 30f 530f
+ alter cxa c = $cx
+ foreach sh 0 -0.25 0.25
   alter vsh dc = $sh
   ac dec 20 1 1e9
   let a = v(out_a)/(v(vref)-v(xa))
@@ -92,10 +96,11 @@ foreach sh 0 -0.25 0.25
   meas ac fu_hz when tdb=0
   meas ac tphu find tph when tdb=0
   let pmd = 180 + tphu
-  echo "at_out_shift_v = $sh"
+  echo "cx_on_x = $cx at_out_shift_v = $sh"
   echo "a0_db = $&a0db"
   echo "fu_hz = $&fu_hz"
   echo "pm_deg = $&pmd"
+ end
 end
 alter vsh dc = 0
 * input-referred noise (closed loop, noise of v(out) referred to vref)
