@@ -32,6 +32,8 @@ vpd  pd 0 0
 vrst rst 0 0
 vtst tst 0 0
 vtsb tstb 0 {vddd}
+* phase 1 held: the electrode switch on (measuring mode)
+vdis vdis 0 {vddd}
 
 * ---- the amplifiers as followers ----
 xbias  vdda 0 pd vref ib_pstat ib_integ ib_comp ib_ovr vovr jb_bias
@@ -46,7 +48,7 @@ xld2 ib_ovr  ib_ovr  0 0 sg13_lv_nmos w=2u l=2u
 * ---- weighting: noiseless copies of each v_n drive the electrode admittance into vsen ----
 * OTA: X's noise across the electrode T-switch (measuring mode), then Rp || (Cp + C_X)
 eota a1 0 x 0 1
-xsw  vdda 0 b1 rtn a1 vref tst tstb jb_inswitch
+xsw  vdda 0 b1 rtn a1 vref tst tstb vdis jb_inswitch
 rtn  rtn vref 1g
 rp1  b1 sen 1g
 cp1  b1 sen '100p+cx'

@@ -41,12 +41,12 @@ vpd  pd 0 0
 * ---- the chain ----
 xbias  vdda 0 pd vref ib_pstat ib_integ ib_comp ib_ovr vovr jb_bias
 xpstat vdda 0 vre inn ce ib_pstat pd jb_pstat
-xsw    vdda 0 we rt x vref tst tstb jb_inswitch
+xsw    vdda 0 we rt x vref tst tstb dis jb_inswitch
 xrt    vforce rt 0 jb_rtest
 xint   vdda 0 vref x vo vo rst ib_integ pd jb_integ
 xcmp   vdda 0 vref vo strobe bit bitb ib_comp pd jb_comp
 xovr   vdda 0 vo vovr strobe ovr ovrb ib_ovr pd jb_comp
-xdac   vdda 0 vref x dis con conb jb_cdac
+xdac   vdda 0 vref x dis con conb con conb jb_cdac
 xel    ce re we jb_electrode ifar=0
 * wire loads as in jb_channel
 cw_x   x  0 10f
