@@ -3,7 +3,6 @@ SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 SPICEINIT := build/spiceinit/.spiceinit
-NGSPICE := SPICE_USERINIT_DIR=$(CURDIR)/build/spiceinit PDK_ROOT=$(PDK_ROOT) PDK=$(PDK) ngspice -b
 PYTHON ?= python3
 
 .PHONY: channel test pytest signoff spiceinit unit clean
@@ -20,8 +19,10 @@ pytest: $(SPICEINIT)
 signoff:
 	signoff run signoff/jabot.toml
 
-# ngspice's start-up file for running decks by hand: the kit's device models (OSDI), one thread,
-# and the project's root on the source path. Written at run time, outside the sources.
+# ngspice's start-up files, written at run time outside the sources: the kit's device models (OSDI), one
+# thread and the project's root on the source path. build/spiceinit serves the measurement tests, whose
+# stand-in waveforms need no tolerances; build/spiceinit-unit adds the simulator settings of [spice] in
+# signoff/jabot.toml, for the blocks' own benches run by hand.
 spiceinit: $(SPICEINIT)
 $(SPICEINIT):
 	mkdir -p $(dir $@)
@@ -30,9 +31,15 @@ $(SPICEINIT):
 	  echo "set num_threads=1"; echo "set ng_nomodcheck"; \
 	  echo "setcs sourcepath = ( \$$sourcepath $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/models $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/spice '$(CURDIR)' )"; } > $@
 
+UNITINIT := build/spiceinit-unit/.spiceinit
+$(UNITINIT): $(SPICEINIT) signoff/jabot.toml
+	mkdir -p $(dir $@)
+	{ cat $(SPICEINIT); sed -n 's/^options = "\(.*\)"/option \1/p' signoff/jabot.toml; \
+	  sed -n 's/^init = \["\(.*\)"\]/\1/p' signoff/jabot.toml; } > $@
+
 # Each block's own short bench, run by hand at typical: make unit B=jb_pstat
-unit: $(SPICEINIT)
-	mkdir -p build/unit && cd build/unit && $(NGSPICE) $(CURDIR)/benches/unit/$(B)_tb.sp | tee $(B).log
+unit: $(UNITINIT)
+	mkdir -p build/unit && cd build/unit && SPICE_USERINIT_DIR=$(CURDIR)/build/spiceinit-unit PDK_ROOT=$(PDK_ROOT) PDK=$(PDK) ngspice -b $(CURDIR)/benches/unit/$(B)_tb.sp | tee $(B).log
 
 clean:
 	rm -rf build

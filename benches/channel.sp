@@ -1,5 +1,5 @@
 * channel: the whole Jabot-redox channel from power-up, converting 50 nA (transistors)
-* Supplies ramp in 1 us with pd high; pd falls at 10 us; the clock generator holds the reset until the
+* Supplies ramp in 1 us with pd high; pd falls at 10.5 us (in phase 2); the clock generator holds the reset until the
 * 35th rising clock edge after that (38.5 T), then 8.5 cycles of warm-up; the window is 256 cycles from
 * the end of phase 1 of cycle 47.
 * Reading: I = fs * (N1 * C_DAC * vref - C_INT * dVo) / 256, with the nominal C_DAC and C_INT;
@@ -28,7 +28,7 @@
 
 * ---- conditions: from power-up, 50 nA from the start, vre = vref, measuring mode ----
 .param ifar=50n ifar2=50n t2=1 ifar3=50n t3=2
-.param vre_set=0.6 vforce_set=0.6 sup0=0 tpd=10u test0=0 ttest1=1 ttest2=2
+.param vre_set=0.6 vforce_set=0.6 sup0=0 tpd=10.5u test0=0 ttest1=1 ttest2=2
 vrip rip 0 0
 .include benches/rig_channel.inc
 

@@ -1,7 +1,7 @@
 * modes: the working node after each reset hold, and no bits on an anodic input (transistors)
 * Zero is the loop's edge (design review R5): the DAC only removes charge, so the reset hold must park
 * the working node at vref after power-up, pd release and TEST changes, and a negative input must read 0.
-* One channel from power-up with the electrode's Cp discharged, pd released at 10 us (hold to 38.5 T);
+* One channel from power-up with the electrode's Cp discharged, pd released at 10.5 us, in phase 2 (hold to 38.5 T);
 * the faradaic current is -2 nA (anodic) from cycle 45. Swept by the rows: mode =
 *   0: vre = 0.3 V;
 *   1: vre = 0.9 V, TEST high from cycle 60.25 to 100.25 (hold from 62.5 T to 94.5 T, and from 102.5 T
@@ -32,7 +32,7 @@
 * ---- conditions ----
 .param fsr=384k Tr='1/fsr'
 .param ifar=0 ifar2=-2n t2='45*Tr' ifar3=-2n t3=1
-.param vre_set='0.3+0.6*mode' vforce_set=0.6 sup0=0 tpd=10u
+.param vre_set='0.3+0.6*mode' vforce_set=0.6 sup0=0 tpd=10.5u
 .param test0=0 ttest1='mode*60.25*Tr+(1-mode)*1' ttest2='mode*100.25*Tr+(1-mode)*2'
 vrip rip 0 0
 .include benches/rig_channel.inc

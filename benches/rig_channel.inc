@@ -32,6 +32,13 @@ cdecd vddd 0 100p
 
 * ---- clock 384 kHz, 50 %, 5 ns edges, 1 kOhm ----
 vclk clk_s 0 pulse(0 {vddd} {T/2} 5n 5n {T/2-5n} {T})
+* Step marks: a source that drives only its own 1 MOhm and has its corners 2 ns and 1 ns before each clock
+* edge. ngspice starts the step after a breakpoint at a tenth of the step before it; without these marks
+* it arrived at each clock edge with a ~200 ns step and took the next one ~20 ns long, across the whole
+* 5 ns edge, so the clock tree switched inside one step and Newton diverged (docs/failures.md, "The whole
+* channel in ngspice"). The marks change no node of the channel.
+vmark mark 0 pulse(0 1 {T/2-2n} 1n 1n {T/2-1n} {T})
+rmark mark 0 1meg
 rclk clk_s clk 1k
 cpclk clk 0 100f
 

@@ -37,8 +37,8 @@ rtsb tsb_s tstb 1k
 * DAC switch closed (con high), discharge open; comparators' clock low; no reset, no power-down
 vcon con 0 {vddd}
 vconb conb 0 0
-vcf  cf 0 {vddd}
-vcfb cfb 0 0
+vcf  dcf 0 {vddd}
+vcfb dcfb 0 0
 vdis dis 0 0
 vstb strobe 0 0
 vrst rst 0 0
@@ -52,7 +52,7 @@ xrt    vforce rt 0 jb_rtest
 xint   vdda 0 vref x out cfb rst ib_integ pd jb_integ
 xcmp   vdda 0 vref out strobe bit bitb ib_comp pd jb_comp
 xovr   vdda 0 out vovr strobe ovr ovrb ib_ovr pd jb_comp
-xdac   vdda 0 vref x dis con conb cf cfb jb_cdac
+xdac   vdda 0 vref x dis con conb dcf dcfb jb_cdac
 xel    ce re we jb_electrode ifar=0
 * wire loads as in jb_channel
 cw_x   x  0 10f

@@ -18,7 +18,7 @@
 *     over ~100 ns (the DAC plate discharges to vss); strobe rises and the comparators decide, their SR
 *     latches holding bit_in and ovr from ~20 ns after this edge to ~20 ns after the next one.
 *   clk falling edge (k T): phase 2. dis falls at once; the shunt of the DAC's T-switch opens at once
-*     (cf, cfb) and, if bit_in = 1 and rst = 0, con and conb ramp over ~100 ns and connect the DAC to X.
+*     (cf, cfb) and, if bit_in = 1 and rst = 0, con and conb ramp over ~50 ns and connect the DAC to X.
 *     bs takes the bit of this phase 2 through a transmission gate that is open while clk is low, and
 *     holds it on a capacitor through the next phase 1: bs changes only at falling edges, and is high
 *     from k T to (k + 1) T for a packet that lands at k T.
@@ -36,10 +36,10 @@
 *   bit_in     in, modulator comparator's latch (q), valid ~20 ns after strobe rises
 *   ovr        in, overrange comparator's latch (q), same timing
 *   dis        out, phase 1 (DAC discharge): fast fall, ~100 ns rise
-*   con, conb  out, phase 2 AND bit AND NOT rst, to the DAC's series switches: ~100 ns turn-on ramps,
+*   con, conb  out, phase 2 AND bit AND NOT rst, to the DAC's series switches: ~50 ns turn-on ramps,
 *              fast turn-off
 *   cf, cfb    out, the same with fast edges, to the DAC T-switch's shunt (off before the ramps start)
-*   strobe     out, comparator strobe (buffered clk)
+*   strobe     out, comparator strobe (clk, buffered)
 *   rst        out, integrator reset (high = reset)
 *   tst, tstb  out, buffered test and its complement
 *   bs         out, bitstream
@@ -47,71 +47,95 @@
 
 .subckt jb_clkgen vddd vss clk pd test bit_in ovr dis con conb cf cfb strobe rst tst tstb bs
 
+* Every kit cell here is a single stage (inverter, NAND), so that each node it drives is reachable, and
+* each such node carries a cap_cmim that sets its edge to ~1 ns (cell output current ~50..100 uA):
+* a node that can jump a volt within the simulator's step is what makes Newton diverge (no PSP voltage
+* limiting), and no node here moves faster than the step that follows a clock edge.
+
 * ---- input buffers ----
 xick  ckn0 clk vddd vss sg13g2_inv_1           $ clk input: one small gate on the 1 kOhm source
-xickp ckp ckn0 vddd vss sg13g2_inv_2           $ ckp = clk: strobe, state logic, bs gate
-xickn ckn ckp vddd vss sg13g2_inv_2            $ ckn = not clk: phase 2 gate, bs gate
-xstb  strobe ckp vddd vss sg13g2_buf_2         $ strobe = buffered clk, drives 20 fF
+xc1   ckn0 vss cap_cmim w=4u l=4u              ; 25 fF
+xickp ckp ckn0 vddd vss sg13g2_inv_2           $ ckp = clk: state logic, bs gate
+xc2   ckp vss cap_cmim w=6u l=6u               ; 55 fF
+xickn ckn ckp vddd vss sg13g2_inv_2            $ ckn = not clk: phase 2 gate, bs gate, strobe
+xc3   ckn vss cap_cmim w=6u l=6u               ; 55 fF
+xstb  strobe ckn vddd vss sg13g2_inv_2         $ strobe = clk, drives two comparators and 25 fF of wire
+xc4   strobe vss cap_cmim w=5u l=5u            ; 38 fF
 xipd  pdn pd vddd vss sg13g2_inv_1             $ pdn = not pd
+xc5   pdn vss cap_cmim w=3u l=3u               ; 14 fF
 xipp  pdp pdn vddd vss sg13g2_inv_1            $ pdp = pd, sensed by the state logic
+xc6   pdp vss cap_cmim w=3u l=3u
 xits  tn test vddd vss sg13g2_inv_1            $ tn = not test
+xc7   tn vss cap_cmim w=3u l=3u
 xtst  tst tn vddd vss sg13g2_inv_2             $ tst = test, drives the T-switches (20 fF)
 xitp  tp tn vddd vss sg13g2_inv_1              $ tp = test, sensed by the state logic
+xc8   tp vss cap_cmim w=3u l=3u
 xtstb tstb tp vddd vss sg13g2_inv_2            $ tstb = not test, same two-stage delay as tst
 
 * ---- power-on detector ----
-xpor  vddd vss porb jb_clkgen_por              $ porb low while vddd < ~0.8 V
-xporb porq porb vddd vss sg13g2_buf_1          $ porq = porb, sensed by the state logic
+xpor  vddd vss porb jb_clkgen_por              $ porb low while vddd < ~0.8 V; sensed by the state logic
 
 * ---- state logic (rtl/jb_ctrl.sv through d_cosim): in = {porb, pd, test, clk}, out = {hold} ----
-* The bridges only sense kit-cell outputs (threshold 0.55 V: mid-swing at 1.08..1.32 V) and drive the
-* gate of one kit buffer; no analog node sees an ideal element.
-asns  [porq pdp tp ckp] [d_porb d_pd d_test d_clk] jb_clkgen_sense
+* The bridges only sense the outputs of gates (threshold 0.55 V: mid-swing at 1.08..1.32 V) and drive the
+* gate of one kit inverter; no analog node sees an ideal element.
+asns  [porb pdp tp ckp] [d_porb d_pd d_test d_clk] jb_clkgen_sense
 actrl [d_porb d_pd d_test d_clk] [d_hold] jb_clkgen_ctrl
 adrv  [d_hold] [holdg] jb_clkgen_drive
 .model jb_clkgen_sense adc_bridge(in_low=0.55 in_high=0.55)
 .model jb_clkgen_ctrl  d_cosim simulation="ivlng" sim_args=["jb_ctrl.vvp"]
 .model jb_clkgen_drive dac_bridge(out_low=0 out_high={vddd} t_rise=2n t_fall=2n)
-xhld  hold holdg vddd vss sg13g2_buf_1          $ hold: the logic's output through a kit buffer
+xhld  holdn holdg vddd vss sg13g2_inv_1         $ holdn = not hold: the logic's output through a kit inverter
+xc9   holdn vss cap_cmim w=3u l=3u
 
-* ---- reset: the hold, or the overrange comparator's decision ----
-xrst  rst hold ovr vddd vss sg13g2_or2_2        $ rst drives the integrator's reset switch, 10 fF
+* ---- reset: the hold, or the overrange comparator's decision: rst = not(holdn and not ovr) ----
+xovn  ovrn ovr vddd vss sg13g2_inv_1
+xc10  ovrn vss cap_cmim w=3u l=3u
+xrst  rst holdn ovrn vddd vss sg13g2_nand2_2    $ rst drives the integrator's reset switch, 20 fF of wire
+xc11  rst vss cap_cmim w=4u l=4u
 xnrq  nrq rst vddd vss sg13g2_inv_1             $ nrq = not rst
+xc12  nrq vss cap_cmim w=3u l=3u
 
 * ---- phase 2 with the bit: fast copies (cf, cfb) for the T-switch shunt ----
 * ncf = not(clk low and bit and not rst); bit_in and rst change only in phase 1, so ncf changes only at
 * clk edges; in pd rst is high and ncf stays high
 xncf  ncf ckn bit_in nrq vddd vss sg13g2_nand3_1
-xcf   cf ncf vddd vss sg13g2_inv_2              $ cf = phase 2 and bit: shunt PMOS gate, 5 fF + wire
-xcfb  cfb cf vddd vss sg13g2_inv_2              $ cfb = not cf: shunt NMOS gate
+xc13  ncf vss cap_cmim w=3u l=3u
+xcf   cf ncf vddd vss sg13g2_inv_2              $ cf = phase 2 and bit: shunt PMOS gate, 20 fF of wire
+xc14  cf vss cap_cmim w=4u l=4u
+xcfb  cfb cf vddd vss sg13g2_inv_2              $ cfb = not cf: shunt NMOS gate, 20 fF of wire
+xc15  cfb vss cap_cmim w=4u l=4u
 
-* ---- con: ramps up over ~100 ns when ncf falls, falls at once when ncf rises ----
-* The rise is the channel current of a long narrow PMOS (~0.5 uA tt) into the gates of the series
-* switches and 20 fF of wire, ~1.2 V in ~100 ns: the X-side switch conducts ~70 ns after the edge,
-* long after dis has fallen and the shunt has opened (>= 30 ns at ff 1.32 V 70 C); the fall is a
-* 1 um NMOS (~ns), at the clock's edge.
-xcnp  con ncf vddd vddd sg13_lv_pmos w=0.15u l=3u    ; slow turn-on ramp
-xcnn  con ncf vss  vss  sg13_lv_nmos w=1u    l=0.13u ; fast turn-off
-* ---- conb: the mirror image, ramps down over ~100 ns, rises at once ----
-xcbn  conb cf vss  vss  sg13_lv_nmos w=0.15u l=8u    ; slow turn-on ramp (NMOS ~2.5x the PMOS's mobility)
+* ---- con: ramps up over ~50 ns when ncf falls, falls at once when ncf rises ----
+* The rise is the channel current of a long narrow PMOS into the gates of the series switches and
+* 20 fF of wire: the X-side switch conducts ~30 ns after the edge, after dis has fallen and the shunt
+* has opened (>= 20 ns at ff 1.32 V 70 C); the fall is a 1 um NMOS (~ns), at the clock's edge.
+xcnp  con ncf vddd vddd sg13_lv_pmos w=0.15u l=6u    ; slow turn-on ramp
+xcnn  con ncf vss  vss  sg13_lv_nmos w=1u   l=0.13u  ; fast turn-off
+* ---- conb: the mirror image, ramps down over ~50 ns, rises at once ----
+xcbn  conb cf vss  vss  sg13_lv_nmos w=0.15u l=16u   ; slow turn-on ramp
 xcbp  conb cf vddd vddd sg13_lv_pmos w=2u    l=0.13u ; fast turn-off
 
 * ---- dis: falls at once at the clk falling edge, ramps up over ~100 ns at the rising edge ----
 * dis = not(clk low and not pd): in pd dis is high (DAC plate held at vss)
 xdsn1 dis  ckn vsd  vss  sg13_lv_nmos w=1u    l=0.13u ; fast turn-off, two in series
 xdsn2 vsd  pdn vss  vss  sg13_lv_nmos w=1u    l=0.13u
-xdsp1 dis  ckn vddd vddd sg13_lv_pmos w=0.15u l=3u    ; slow turn-on ramp into the 1 um discharge gate
-xdsp2 dis  pdn vddd vddd sg13_lv_pmos w=0.15u l=3u    ;   and 10 fF of wire
+xdsp1 dis  ckn vddd vddd sg13_lv_pmos w=0.15u l=16u   ; slow turn-on ramp into the 1 um discharge gate,
+xdsp2 dis  pdn vddd vddd sg13_lv_pmos w=0.15u l=16u   ;   the input switches' delay and 10 fF of wire
 
 * ---- bitstream: the bit of each phase 2, held through the next phase 1 ----
 * bsi = bit and not rst; a transmission gate open while clk is low (ckn high) passes it to bsd, where
-* 28 fF of cap_cmim holds it while the comparator decides the next bit in phase 1 (off-leakage at
+* 25 fF of cap_cmim holds it while the comparator decides the next bit in phase 1 (off-leakage at
 * ff 70 C ~1 nA: < 50 mV over the 1.3 us phase); bs is bsd buffered. No regenerative loop.
-xbsg  bsi bit_in nrq vddd vss sg13g2_and2_1
+xbsg  bsn bit_in nrq vddd vss sg13g2_nand2_1
+xc16  bsn vss cap_cmim w=3u l=3u
+xbsi  bsi bsn vddd vss sg13g2_inv_1
+xc17  bsi vss cap_cmim w=3u l=3u
 xbtn  bsi ckn bsd vss  sg13_lv_nmos w=0.5u l=0.13u
 xbtp  bsi ckp bsd vddd sg13_lv_pmos w=0.5u l=0.13u
 xbsc  bsd vss cap_cmim w=4u l=4u                      ; 25 fF + 0.6 fF perimeter
-xbs   bs bsd vddd vss sg13g2_buf_2                      $ bs drives 50 fF
+xbs1  bsdn bsd vddd vss sg13g2_inv_1
+xc18  bsdn vss cap_cmim w=3u l=3u
+xbs   bs bsdn vddd vss sg13g2_inv_2                     $ bs drives 50 fF
 .ends jb_clkgen
 
 * ---- power-on detector: kit MOS only, no standard cells ----
@@ -133,5 +157,7 @@ xcc  c vss cap_cmim w=3u l=3u                     $ 14 fF: c stays low on fast r
 xmp4 bn c vddd vddd sg13_lv_pmos w=1u l=0.13u     $ bn = not c, skewed high (reset state)
 xmn4 bn c vss vss sg13_lv_nmos w=0.15u l=0.5u
 xmp5 porb bn vddd vddd sg13_lv_pmos w=0.3u l=0.13u $ porb = not bn (high = released)
+xcbn bn vss cap_cmim w=3u l=3u                    $ 14 fF on the last two nodes too: no fast edge
+xcpb porb vss cap_cmim w=3u l=3u
 xmn5 porb bn vss vss sg13_lv_nmos w=0.15u l=0.13u
 .ends jb_clkgen_por

@@ -67,48 +67,54 @@ xgin  lclk clkn vss  vss  sg13_lv_nmos w=0.3u  l=2u     ; weak: lclk edges ~1 ns
 xgip  lclk clkn vdda vdda sg13_lv_pmos w=0.3u  l=2u
 
 * ---- StrongARM latch: inputs ap (rises when inp > inn) and an; d1 falls when inp > inn
-xlt   ns   lclk nt   vss  sg13_lv_nmos w=0.3u l=4u       ; weak clocked tail: ns and x1/x2 fall in a few ns, so
-*                                                           their swing reaches ap/an and the inputs slowly
-*                                                           (kick-back 0.2 mV, 1 mV decides in ~14 ns at tt)
+xlt   ns   lclk nt   vss  sg13_lv_nmos w=0.3u l=8u       ; weak clocked tail (~1 uA): x1/x2 and d1/d2 fall over
+*                                                           tens of ns, so their swing reaches ap/an and the inputs
+*                                                           slowly, and the regeneration below is slow
 xlts  nt   pdb  vss  vss  sg13_lv_nmos w=1u l=0.13u      ; pd: second off device under the latch (held in reset,
 *                                                           x1/x2 at vdda, ns floats up): leakage / 5 at ff 70 C
 xl1   x1   ap   ns   vss  sg13_lv_nmos w=1u l=0.25u       ; small: its Cgd kicks ap/an; offset / preamp gain
 xl2   x2   an   ns   vss  sg13_lv_nmos w=1u l=0.25u
-xln1  d1   d2   x1   vss  sg13_lv_nmos w=1u l=0.5u        ; cross-coupled pair; L = 0.5 um and the 38 fF below set
-xln2  d2   d1   x2   vss  sg13_lv_nmos w=1u l=0.5u        ;   the regeneration time constant to ~1 ns instead of
-xlp1  d1   d2   vdda vdda sg13_lv_pmos w=1u l=0.5u        ;   ~30 ps, slow enough for Newton at every step (review
-xlp2  d2   d1   vdda vdda sg13_lv_pmos w=1u l=0.5u        ;   of the first landing, F1); 1 mV still decides in tens of ns
-xcd1  d1   vss  cap_cmim w=5u l=5u                          ; 38 fF each: 1.5 fF/um^2 * 25 um^2 + perimeter
-xcd2  d2   vss  cap_cmim w=5u l=5u
-xcx1  x1   vss  cap_cmim w=3u l=3u                          ; 14 fF each on the pair's sources: the same for the
-xcx2  x2   vss  cap_cmim w=3u l=3u                          ;   first, integrating phase of the decision
+* Regeneration time constant C/gm ~10 ns (150 fF against ~15 uS at ~0.5 uA a side), not ~30 ps: a
+* latch that flips inside one of the simulator's steps makes Newton's matrix nearly singular and, with
+* no voltage limiting in the kit's PSP, the iterates run away (review of the first landing, F1;
+* docs/failures.md). 1 mV still decides in ~0.2 us, well inside the 1.3 us before phase 2 uses the bit.
+xln1  d1   d2   x1   vss  sg13_lv_nmos w=0.5u l=1u        ; cross-coupled pair
+xln2  d2   d1   x2   vss  sg13_lv_nmos w=0.5u l=1u
+xlp1  d1   d2   vdda vdda sg13_lv_pmos w=0.5u l=1u
+xlp2  d2   d1   vdda vdda sg13_lv_pmos w=0.5u l=1u
+xcd1  d1   vss  cap_cmim w=10u l=10u                        ; 150 fF each: 1.5 fF/um^2 * 100 um^2 + perimeter
+xcd2  d2   vss  cap_cmim w=10u l=10u
+xcx1  x1   vss  cap_cmim w=6u l=6u                          ; 55 fF each on the pair's sources: the same for the
+xcx2  x2   vss  cap_cmim w=6u l=6u                          ;   first, integrating phase of the decision
 xr1   d1   lclk vdda vdda sg13_lv_pmos w=0.3u l=4u       ; reset to vdda while clk is low; weak (~10 ns) for the
 xr2   d2   lclk vdda vdda sg13_lv_pmos w=0.3u l=4u       ;   same reason, the reset phase lasts 1.3 us
 xr3   x1   lclk vdda vdda sg13_lv_pmos w=0.3u l=4u
 xr4   x2   lclk vdda vdda sg13_lv_pmos w=0.3u l=4u
 
 * ---- latch output inverters: equal gate loads on d1/d2 whatever q holds (both outputs low in reset)
-xe1n  e1   d1   vss  vss  sg13_lv_nmos w=0.3u l=0.13u    ; small: adds ~1 fF to d1/d2
-xe1p  e1   d1   vdda vdda sg13_lv_pmos w=0.3u l=0.13u
-xe2n  e2   d2   vss  vss  sg13_lv_nmos w=0.3u l=0.13u
-xe2p  e2   d2   vdda vdda sg13_lv_pmos w=0.3u l=0.13u
+xe1n  e1   d1   vss  vss  sg13_lv_nmos w=0.3u l=0.5u     ; small: adds ~2 fF to d1/d2
+xe1p  e1   d1   vdda vdda sg13_lv_pmos w=0.6u l=0.5u
+xe2n  e2   d2   vss  vss  sg13_lv_nmos w=0.3u l=0.5u
+xe2p  e2   d2   vdda vdda sg13_lv_pmos w=0.6u l=0.5u
+xce1  e1   vss  cap_cmim w=3u l=3u                          ; 14 fF: e1/e2 move in a few ns
+xce2  e2   vss  cap_cmim w=3u l=3u
 
 * ---- NOR SR latch: qbi = NOR(e1, qi) falls when inp > inn; qi = NOR(e2, qbi, pd). Both e low holds.
-*      L = 0.5 um on every device: its edges take a few ns instead of tens of ps, slow enough for Newton at
-*      every step (a minimum-size latch stopped the channel's transient: review of the first landing, F1);
-*      the latch still settles within ~5 ns of the StrongARM's decision, inside the 1.3 us phase
-xa1n  qbi  e1   vss  vss  sg13_lv_nmos w=0.3u l=0.5u
-xa2n  qbi  qi   vss  vss  sg13_lv_nmos w=0.3u l=0.5u
-xa1p  sa   e1   vdda vdda sg13_lv_pmos w=1u   l=0.5u     ; two in series: 2x the inverter PMOS
-xa2p  qbi  qi   sa   vdda sg13_lv_pmos w=1u   l=0.5u
-xb1n  qi   e2   vss  vss  sg13_lv_nmos w=0.3u l=0.5u
-xb2n  qi   qbi  vss  vss  sg13_lv_nmos w=0.3u l=0.5u
-xb3n  qi   pd   vss  vss  sg13_lv_nmos w=0.3u l=0.5u     ; pd: qi low, so q low and qb high
-xb3p  sb1  pd   vdda vdda sg13_lv_pmos w=1.5u l=0.5u    ; three in series: 3x
-xb1p  sb2  e2   sb1  vdda sg13_lv_pmos w=1.5u l=0.5u
-xb2p  qi   qbi  sb2  vdda sg13_lv_pmos w=1.5u l=0.5u
-xcq1  qi   vss  cap_cmim w=3u l=3u                          ; 14 fF each: the latch's own flip takes ~ns
-xcq2  qbi  vss  cap_cmim w=3u l=3u
+*      L = 1 um on every device and 55 fF on qi/qbi: its own flip takes ~10 ns instead of tens of ps, slow
+*      enough for Newton at every step (a minimum-size latch stopped the channel's transient: review of the
+*      first landing, F1); it still settles well inside the 1.3 us phase
+xa1n  qbi  e1   vss  vss  sg13_lv_nmos w=0.3u l=1u
+xa2n  qbi  qi   vss  vss  sg13_lv_nmos w=0.3u l=1u
+xa1p  sa   e1   vdda vdda sg13_lv_pmos w=1u   l=1u       ; two in series: 2x the inverter PMOS
+xa2p  qbi  qi   sa   vdda sg13_lv_pmos w=1u   l=1u
+xb1n  qi   e2   vss  vss  sg13_lv_nmos w=0.3u l=1u
+xb2n  qi   qbi  vss  vss  sg13_lv_nmos w=0.3u l=1u
+xb3n  qi   pd   vss  vss  sg13_lv_nmos w=0.3u l=1u       ; pd: qi low, so q low and qb high
+xb3p  sb1  pd   vdda vdda sg13_lv_pmos w=1.5u l=1u      ; three in series: 3x
+xb1p  sb2  e2   sb1  vdda sg13_lv_pmos w=1.5u l=1u
+xb2p  qi   qbi  sb2  vdda sg13_lv_pmos w=1.5u l=1u
+xcq1  qi   vss  cap_cmim w=6u l=6u                          ; 55 fF each
+xcq2  qbi  vss  cap_cmim w=6u l=6u
 
 * ---- output inverters (drive ~20 fF of wire and gates in ~1 ns; the clock generator uses q from ~20 ns
 *      after the strobe to the next strobe): q = not qbi, qb = not qi; L = 0.5 um: slow edges for Newton

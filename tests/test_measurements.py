@@ -1,11 +1,14 @@
 """Known-answer tests of the transient benches' measurement lines.
 
 Each test copies a real bench deck (benches/*.sp) to a temporary folder, puts the test stand-in
-tests/cases/fake_channel*.sp where `.include top/jb_channel.sp` stood, runs it with ngspice from
+tests/cases/fake_channel*.sp where `.include top/jb_channel.sp` stood (and drops the line that builds
+the clock generator's state logic, which the stand-in does not have), runs it with ngspice from
 the repository root and reads the "name = value" lines that its .meas lines print. The fake lays
 down bs, vo, x, rst, ovr, ce and we from parameters, so every figure has a value worked out by hand
-here, independently of the deck: the windows are the architecture's (cycles 46..302, then 256-cycle
-windows after 8 warm-up cycles), the nominal capacitors the drawn sizes on the kit's typical cap_cmim.
+here, independently of the deck: the windows are the benches' (cycles 47..303 in the channel bench,
+which starts from power-up; 43..299 and then 256-cycle windows after 8 warm-up cycles in the others,
+which start from the operating point), the nominal capacitors the drawn sizes on the kit's typical
+cap_cmim.
 A run takes 1 to 4 seconds.
 """
 import os
@@ -20,6 +23,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 SPICEINIT = ROOT / "build" / "spiceinit" / ".spiceinit"
 DUT_LINE = ".include top/jb_channel.sp"
+CTRL_LINE = ".include benches/ctrl.inc"
 
 # ---- hand values ----
 FS = 384e3
@@ -30,7 +34,10 @@ CINT = 1.5e-15 * 44.67**2 + 40e-18 * 4 * 44.67  # one 44.67 um cmim
 U = FS * QNOM / 256  # reading per one of bs over a 256-cycle window (A)
 K = FS * CINT / 256  # reading per volt of vo change over the window (A/V)
 # window cycles (first, last): clean or 1 nA, then 10 nA, 80 nA or the rippled ones
-WINDOWS = {"a": (46, 302), "b": (310, 566), "c": (574, 830), "d": (838, 1094), "e": (1102, 1358)}
+WINDOWS = {"a": (43, 299), "b": (307, 563), "c": (571, 827), "d": (835, 1091), "e": (1099, 1355)}
+# the channel bench starts from power-up: its one window opens four cycles later (the stand-in lays
+# down all five, so the others move with it)
+WINDOWS_CHANNEL = {w: (k0 + 4, k1 + 4) for w, (k0, k1) in WINDOWS.items()}
 NEVER = 1.0  # a flag pulse time past every run (s)
 
 
@@ -44,10 +51,10 @@ def close_for(target, n, v0):
     return v0 + (U * n - target) / K
 
 
-def fake(**over):
+def fake(windows=WINDOWS, **over):
     """All parameters of tests/cases/fake_channel.sp: quiet defaults, then the case's own."""
     p = {"fk_T": T, "fk_loop": 1, "fk_rst_t": NEVER, "fk_ovr_t": NEVER, "fk_rload": 1e9}
-    for w, (k0, k1) in WINDOWS.items():
+    for w, (k0, k1) in windows.items():
         p.update({f"fk_{w}0": k0, f"fk_{w}1": k1, f"fk_{w}na": 1, f"fk_{w}nb": 1,
                   f"fk_{w}v0": 0.7, f"fk_{w}v1": 0.7, f"fk_{w}x": 0, f"fk_{w}ce": 0, f"fk_{w}wd": 0})
     for k, v in over.items():
@@ -82,10 +89,13 @@ def run_bench(ngspice_env, tmp_path):
     def run(bench, params=None, fake_file="fake_channel.sp"):
         deck = (ROOT / "benches" / f"{bench}.sp").read_text()
         assert deck.count(DUT_LINE + "\n") == 1, f"{bench}.sp: no single '{DUT_LINE}' line"
+        assert deck.count(CTRL_LINE + "\n") == 1, f"{bench}.sp: no single '{CTRL_LINE}' line"
         stand_in = "".join(f".param {k}={v!r}\n" for k, v in (params or {}).items())
+        # the stand-in's ideal steps ring under the trapezoidal rule (tiny steps, minutes a run)
+        stand_in += ".option method=gear\n"
         stand_in += f".include {CASES / fake_file}\n"
         path = tmp_path / f"{bench}.sp"
-        path.write_text(deck.replace(DUT_LINE + "\n", stand_in))
+        path.write_text(deck.replace(DUT_LINE + "\n", stand_in).replace(CTRL_LINE + "\n", ""))
         done = subprocess.run(["ngspice", "-b", str(path)], cwd=ROOT, env=ngspice_env,
                               capture_output=True, text=True, timeout=120)
         log = done.stdout + done.stderr
@@ -108,23 +118,33 @@ def run_bench(ngspice_env, tmp_path):
 
 # ---- 1. channel bench: the reading, the power, the reset count ----
 
-# bs: ones on cycles 46..105 and 252..301 (110, so a window moved by a cycle loses one);
+# bs: ones on cycles 47..106 and 253..302 (110, so a window moved by a cycle loses one);
 # vo: 0.75 V at the opening, 0.55 V at the closing (a residue term of +0.90 nA)
 CHANNEL = dict(ana=60, anb=50, av0=0.75, av1=0.55)
 
 
 def test_channel_reading(run_bench):
-    log, f = run_bench("channel", fake(**CHANNEL, rload=80e3))
+    log, f = run_bench("channel", fake(WINDOWS_CHANNEL, **CHANNEL, rload=80e3))
     i = reading(110, 0.75, 0.55)  # 50.99 nA
     assert f["n1"] == 110
     assert f["i_50n_na"] == pytest.approx(i * 1e9, rel=1e-3)
-    assert f["err_50n_pct"] == pytest.approx((i - 50e-9) / 1e-9, abs=1e-3)
+    assert f["err_50n_signed_pct"] == pytest.approx((i - 50e-9) / 1e-9, abs=1e-3)
+    assert f["err_50n_pct"] == pytest.approx(abs(i - 50e-9) / 1e-9, abs=1e-3)
     # 80 kOhm on vdda behind the rig's 1 ohm: P = I * vdd
     assert f["p_analog_uw"] == pytest.approx(1.2 / 80001 * 1.2 * 1e6, rel=1e-4)
     assert f["resets_in_window"] == 0
 
 
-A0, A1 = WINDOWS["a"]
+def test_channel_error_is_absolute(run_bench):
+    """A reading below 50 nA: the row's figure is the error's size, its sign printed beside it."""
+    log, f = run_bench("channel", fake(WINDOWS_CHANNEL, **dict(CHANNEL, av1=0.75 + 3 * 0.2)))
+    i = reading(110, 0.75, 0.75 + 3 * 0.2)  # residue term -3 x -0.90 nA: 47.39 nA
+    assert i < 49e-9
+    assert f["err_50n_signed_pct"] == pytest.approx((i - 50e-9) / 1e-9, abs=1e-3)
+    assert f["err_50n_pct"] == pytest.approx((50e-9 - i) / 1e-9, abs=1e-3)
+
+
+A0, A1 = WINDOWS_CHANNEL["a"]
 
 
 @pytest.mark.parametrize("flags, count", [
@@ -134,7 +154,7 @@ A0, A1 = WINDOWS["a"]
     (dict(rst_t=(A0 - 0.5) * T - 40e-9, ovr_t=A1 * T - 10e-9), 0),  # 15 ns before, 10 ns after
 ], ids=["rst_in", "ovr_in", "both_in", "outside"])
 def test_channel_resets_in_window(run_bench, flags, count):
-    log, f = run_bench("channel", fake(**CHANNEL, **flags))
+    log, f = run_bench("channel", fake(WINDOWS_CHANNEL, **CHANNEL, **flags))
     assert f["resets_in_window"] == count
     assert f["i_50n_na"] == pytest.approx(reading(110, 0.75, 0.55) * 1e9, rel=1e-3)
 
@@ -186,9 +206,14 @@ def test_transfer_linearity(run_bench, off_pct):
     p.update(awd=0.2e-3, bwd=-0.9e-3, cwd=0.5e-3)  # V(we) moves: Cp's charge, worst in window b
     log, f = run_bench("transfer", fake(**p))
     assert f["lin_10n_pct"] == pytest.approx(off_pct, abs=1e-3)
-    assert f["err_1n_pct"] == pytest.approx((i1 - 1e-9) / 1e-9, abs=1e-3)
-    assert f["err_10n_pct"] == pytest.approx((i10 - 10e-9) / 1e-9, abs=1e-3)
-    assert f["err_80n_pct"] == pytest.approx((i80 - 80e-9) / 1e-9, abs=1e-3)
+    assert f["lin_10n_signed_pct"] == pytest.approx(off_pct, abs=1e-3)
+    assert f["err_1n_signed_pct"] == pytest.approx((i1 - 1e-9) / 1e-9, abs=1e-3)
+    assert f["err_10n_signed_pct"] == pytest.approx((i10 - 10e-9) / 1e-9, abs=1e-3)
+    assert f["err_80n_signed_pct"] == pytest.approx((i80 - 80e-9) / 1e-9, abs=1e-3)
+    # the rows' figures are the sizes: 79.6 nA reads -0.4 % FS, printed 0.4
+    assert f["err_1n_pct"] == pytest.approx(abs(i1 - 1e-9) / 1e-9, abs=1e-3)
+    assert f["err_10n_pct"] == pytest.approx(abs(i10 - 10e-9) / 1e-9, abs=1e-3)
+    assert f["err_80n_pct"] == pytest.approx(0.4, abs=1e-3)
     # 100 pF * 0.9 mV over 256 cycles
     assert f["cp_residue_pa"] == pytest.approx(100e-12 * 0.9e-3 / (256 * T) * 1e12, rel=1e-3)
     assert f["resets_in_window"] == 0
@@ -211,7 +236,13 @@ def test_missing_vo_gives_no_figure(run_bench, bench, names):
         assert not isinstance(f.get(name), float), f"{bench}: {name} = {f.get(name)} with no vo"
 
 
-def test_open_bs_gives_no_figure(run_bench):
-    log, f = run_bench("channel", fake_file="fake_channel_nobs.sp")
+@pytest.mark.parametrize("bench, names", [
+    ("channel", ["i_50n_na", "err_50n_pct"]),
+    ("transfer", ["err_1n_pct", "err_10n_pct", "err_80n_pct", "lin_10n_pct"]),
+    ("supply", ["i_clean_na", "shift_10n_pa"]),
+])
+def test_open_bs_gives_no_figure(run_bench, bench, names):
+    log, f = run_bench(bench, fake_file="fake_channel_nobs.sp")
     assert "singular matrix:  check node bs" in log  # ngspice does see it, and goes on
-    assert not isinstance(f.get("i_50n_na"), float), f"i_50n_na = {f.get('i_50n_na')} with bs open"
+    for name in names:
+        assert not isinstance(f.get(name), float), f"{bench}: {name} = {f.get(name)} with bs open"

@@ -15,7 +15,7 @@ xbias  vdda vss pd vref ib_pstat ib_integ ib_comp ib_ovr vovr jb_bias
 * ---- potentiostat: re follows vre, driving the counter electrode ----
 xpstat vdda vss vre re ce ib_pstat pd jb_pstat
 * ---- input T-switches and the test resistor ----
-xsw    vdda vss we rt x vref tst tstb dis jb_inswitch
+xsw    vdda vss we rt x vref tst tstb strobe jb_inswitch
 xrt    vforce rt vss jb_rtest
 * ---- integrator: C_INT between X and vo, reset T-switch ----
 xint   vdda vss vref x vo vo rst ib_integ pd jb_integ

@@ -1,23 +1,15 @@
-* jb_clkgen unit bench: rst cycle counts (power-up, test change, overrange, pd), dis/con gap, con vs bs, vddd current
+* jb_clkgen unit bench: the reset hold (power-up, TEST change, overrange, pd), the phase ramps and their
+* non-overlap, the bitstream, the vddd current (transistors, run by hand: make unit B=jb_clkgen)
+* The state logic runs through d_cosim as in the channel; this deck compiles it into its run folder.
 
 * ---- parameters ----
-.param vdd=1.2                 $ V, digital supply (the corner overrides it)
-.param fclk=384k               $ Hz, clock
-.param tper={1/fclk}           $ s, clock period (2.604 us)
-.param tramp=1u                $ s, vddd ramp 0 -> vdd at start
+.param vdd=1.2 vddd=1.2        $ V, supplies (vdd for the corner scripts)
+.param fclk=384k T='1/fclk'    $ clock, falling edge k at k T, rising edges at (k + 1/2) T
 .param tedge=5n                $ s, rise/fall of every bench input
-.param tcomp=20n               $ s, comparator outputs change this long after strobe rises
-.param novr=41                 $ ovr is high from rising edge novr to novr+1: captured at falling edge novr
-.param ntest=45                $ test rises in phase 2 of cycle ntest (after falling edge ntest)
-.param npdon=88                $ pd high from phase 2 of cycle npdon ...
-.param npdoff=92               $ ... to phase 2 of cycle npdoff
-.param ncyc=134                $ cycles checked (falling edges 1..ncyc)
-.csparam tper={tper}
-.csparam vdd={vdd}
-.csparam novr={novr}
-.csparam ntest={ntest}
-.csparam npdoff={npdoff}
-.csparam ncyc={ncyc}
+.param tcomp=20n               $ s, the comparator outputs change this long after a rising edge
+.param novr=60                 $ ovr is high from rising edge novr-1/2 to novr+1/2
+.param ntest=70                $ test rises in phase 2 of cycle ntest
+.param npdon=110 npdoff=114    $ pd high from phase 2 of cycle npdon to phase 2 of cycle npdoff
 
 * ---- kit ----
 .lib cornerMOSlv.lib mos_tt
@@ -25,144 +17,87 @@
 .lib cornerCAP.lib cap_typ
 .include sg13g2_stdcell.spice
 .include blocks/jb_clkgen.sp
-.option reltol=1e-3 cshunt=3e-14 rshunt=1e12 trtol=30
+.control
+shell iverilog -g2012 -o jb_ctrl.vvp ../../rtl/jb_ctrl.sv
+.endc
 
-* ---- conditions: supply ramps 0 -> vdd in tramp ----
-vddd vddd 0 pwl(0 0 {tramp} {vdd})
-vss vss 0 0
+* ---- supply: ramps 0 -> vddd in 1 us through 1 ohm with 100 pF (the channel's rig) ----
+vsd  vd_s 0 pwl(0 0 1u {vddd})
+rsd  vd_s vddd 1
+cdec vddd 0 100p
+vss  vss 0 0
 
 * ---- stimulus: every input through 1 kOhm with 5 ns edges ----
-* clk: 50 %, first rising edge at tper/2 (after the ramp), falling edge k at k*tper
-vclk clks 0 pulse(0 {vdd} {tper/2-tedge/2} {tedge} {tedge} {tper/2-tedge} {tper})
+vclk clks 0 pulse(0 {vddd} {T/2} {tedge} {tedge} {T/2-tedge} {T})
 rclk clks clk 1k
-* bit_in: 1,1,0,0,... captured at falling edges 1,2 / 3,4 / ...; changes tcomp after strobe rises
-vbit bits 0 pulse(0 {vdd} {tper/2+tcomp} {tedge} {tedge} {2*tper-tedge} {4*tper})
+cclk clk 0 100f
+* bit_in: 1, 1, 0, 0, ... (decided at rising edges (k - 1/2) T, k = 1, 2, 3, ...)
+vbit bits 0 pulse(0 {vddd} {T/2+tcomp} {tedge} {tedge} {2*T-tedge} {4*T})
 rbit bits bit_in 1k
-* ovr: high for one cycle, captured at falling edge novr
-vovr ovrs 0 pwl(0 0 {(novr-0.5)*tper+tcomp} 0 {(novr-0.5)*tper+tcomp+tedge} {vdd}
-+ {(novr+0.5)*tper+tcomp} {vdd} {(novr+0.5)*tper+tcomp+tedge} 0)
+vovr ovrs 0 pwl(0 0 {(novr-0.5)*T+tcomp} 0 {(novr-0.5)*T+tcomp+tedge} {vddd}
++ {(novr+0.5)*T+tcomp} {vddd} {(novr+0.5)*T+tcomp+tedge} 0)
 rovr ovrs ovr 1k
-* test: toggles once (low -> high) mid phase 2 of cycle ntest
-vtest tests 0 pwl(0 0 {(ntest+0.25)*tper} 0 {(ntest+0.25)*tper+tedge} {vdd})
+vtest tests 0 pwl(0 0 {(ntest+0.25)*T} 0 {(ntest+0.25)*T+tedge} {vddd})
 rtest tests test 1k
-* pd: one pulse, falls mid phase 2 of cycle npdoff
-vpd pds 0 pwl(0 0 {(npdon+0.25)*tper} 0 {(npdon+0.25)*tper+tedge} {vdd}
-+ {(npdoff+0.25)*tper} {vdd} {(npdoff+0.25)*tper+tedge} 0)
+vpd pds 0 pwl(0 0 {(npdon+0.25)*T} 0 {(npdon+0.25)*T+tedge} {vddd}
++ {(npdoff+0.25)*T} {vddd} {(npdoff+0.25)*T+tedge} 0)
 rpd pds pd 1k
 
-* ---- device under test ----
-xdut vddd vss clk pd test bit_in ovr dis con conb strobe rst tst tstb bs jb_clkgen
+* ---- device under test and its loads (gates of the next stage and wire, as in jb_channel) ----
+xdut vddd vss clk pd test bit_in ovr dis con conb cf cfb strobe rst tst tstb bs jb_clkgen
+cldis dis 0 20f
+clcon con 0 30f
+clcnb conb 0 30f
+clcf  cf 0 25f
+clcfb cfb 0 25f
+clstb strobe 0 30f
+clrst rst 0 25f
+cltst tst 0 20f
+cltsb tstb 0 20f
+clbs  bs 0 50f
 
-* ---- input wiring: each driven pin sees its wire and the driver's output (20 fF) ----
-cwclk clk 0 20f
-cwbit bit_in 0 20f
-cwovr ovr 0 20f
-cwtst test 0 20f
-cwpd  pd 0 20f
+.tran 0.2u '150.25*T'
+.save v(clk) v(dis) v(con) v(conb) v(cf) v(bs) v(rst) v(strobe) i(vsd)
 
-* ---- loads: the next stages' gates ----
-cdis dis 0 10f      $ DAC discharge switch
-ccon con 0 10f      $ DAC X-side switch
-cconb conb 0 10f    $ its complementary gate
-cstb strobe 0 20f   $ two comparator clocks
-crst rst 0 10f      $ integrator reset T-switch
-ctst tst 0 20f      $ input T-switches
-ctstb tstb 0 20f
-cbs bs 0 50f        $ decimator input and pad wiring
-
-* ---- measurement ----
-.save v(vddd) v(clk) v(dis) v(con) v(bs) v(rst) v(bit_in) v(pd) v(xdut.porb) i(vddd)
-.tran 10n {(ncyc+1)*tper}
-.control
-run
-let vh = vdd/2
-* power-on: count clk falling edges from the power-on release to the fall of rst
-meas tran tpor when v(xdut.porb)=vh rise=1
-meas tran vpor find v(vddd) when v(xdut.porb)=vh rise=1
-meas tran trf1 when v(rst)=vh fall=1
-let n_pu = floor(trf1/tper) - floor(tpor/tper)
-* overrange and test change: rst rises and falls just after clk falling edges; count whole periods
-meas tran tov when v(clk)=vh fall=$&novr
-meas tran tor when v(rst)=vh rise=1 from=$&tov
-meas tran tof when v(rst)=vh fall=1 from=$&tor
-let n_ovr = floor((tof - tor)/tper + 0.5)
-meas tran tte when v(clk)=vh fall=$&ntest
-meas tran ttr when v(rst)=vh rise=1 from=$&tte
-meas tran ttf when v(rst)=vh fall=1 from=$&ttr
-let n_test = floor((ttf - ttr)/tper + 0.5)
-let lag_test = (ttr - tte)/tper
-* pd: rst must already be high; count clk falling edges from pd's fall to rst's fall
-meas tran tpf when v(pd)=vh fall=1
-meas tran tpr when v(rst)=vh fall=1 from=$&tpf
-let n_pd = floor(tpr/tper) - floor(tpf/tper)
-* cycle by cycle: sample in phase 2 of cycle k (a quarter period after falling edge k)
-let ncon = 0
-let nbs1 = 0
-let nbad = 0
-let nrstc = 0
-let gap1 = 1
-let gap2 = 1
-let k = 1
-while k < ncyc
-  meas tran tk when v(clk)=vh fall=$&k
-  let ts = tk + tper/4
-  let tb = tk - 50n
-  meas tran vcon find v(con) at=$&ts
-  meas tran vbs find v(bs) at=$&ts
-  meas tran vrs find v(rst) at=$&ts
-  meas tran vbi find v(bit_in) at=$&tb
-  let c = vcon > vh
-  let b = vbs > vh
-  let r = vrs > vh
-  let e = (vbi > vh) & (r eq 0)
-  let ncon = ncon + c
-  let nbs1 = nbs1 + (b & (r eq 0))
-  let nrstc = nrstc + r
-  if (c ne (b & (r eq 0))) | (b ne e)
-    let nbad = nbad + 1
-  end
-  if c
-    let tw = tk - tper/4
-    meas tran tdf when v(dis)=vh fall=1 from=$&tw
-    meas tran tcr when v(con)=vh rise=1 from=$&tw
-    meas tran tcf when v(con)=vh fall=1 from=$&tcr
-    meas tran tdr when v(dis)=vh rise=1 from=$&tcf
-    let g1 = tcr - tdf
-    let g2 = tdr - tcf
-    if g1 < gap1
-      let gap1 = g1
-    end
-    if g2 < gap2
-      let gap2 = g2
-    end
-  end
-  let k = k + 1
-end
-* vddd current: 8 running cycles (bit pattern 1100), and 3 cycles in pd
-let ka = novr - 9
-let kb = novr - 1
-meas tran ta when v(clk)=vh fall=$&ka
-meas tran tb when v(clk)=vh fall=$&kb
-meas tran iavg avg i(vddd) from=$&ta to=$&tb
-let kc = npdoff - 3
-meas tran tc when v(clk)=vh fall=$&kc
-meas tran td when v(clk)=vh fall=$&npdoff
-meas tran ipd avg i(vddd) from=$&tc to=$&td
-echo "---- jb_clkgen results ----"
-echo "vddd_at_por_release_V = $&vpor"
-echo "n_rst_powerup = $&n_pu"
-echo "n_rst_ovr = $&n_ovr"
-echo "n_rst_test = $&n_test"
-echo "n_rst_pd = $&n_pd"
-echo "rst_rise_after_test_edge_cycles = $&lag_test"
-print gap_dis_to_con_ns = gap1*1e9
-print gap_con_to_dis_ns = gap2*1e9
-echo "con_pulses = $&ncon"
-echo "bs_ones_rst_low = $&nbs1"
-echo "cycles_rst_high = $&nrstc"
-echo "cycles_checked = $&ncyc"
-echo "cycles_bad = $&nbad"
-print idd_run_uA = -iavg*1e6
-print idd_pd_uA = -ipd*1e6
-.endc
+* ---- the hold: rst falls at rising edge 34.5 after power-up (3 synchronising, 32 counted) ----
+.meas tran t_rst_up when v(rst)='vddd/2' fall=1
+.meas tran hold_up_cyc param='t_rst_up/T'
+* ---- overrange: rst high for one cycle ----
+.meas tran t_ovr_r when v(rst)='vddd/2' rise=1 from='(novr-1)*T'
+.meas tran t_ovr_f when v(rst)='vddd/2' fall=1 from='(novr-1)*T'
+.meas tran ovr_cyc param='(t_ovr_f-t_ovr_r)/T'
+* ---- TEST change: hold from rising edge ntest + 2.5 to ntest + 34.5 ----
+.meas tran t_tst_r when v(rst)='vddd/2' rise=1 from='ntest*T'
+.meas tran t_tst_f when v(rst)='vddd/2' fall=1 from='ntest*T'
+.meas tran test_hold_cyc param='(t_tst_f-t_tst_r)/T'
+* ---- pd: rst high at once, then the hold from the release ----
+.meas tran t_pd_r when v(rst)='vddd/2' rise=1 from='npdon*T'
+.meas tran t_pd_f when v(rst)='vddd/2' fall=1 from='npdon*T'
+.meas tran pd_hold_cyc param='(t_pd_f-(npdoff+0.25)*T)/T'
+* ---- phases in cycle 50 (bit 1 in phase 2 of cycles 49, 50; 0 in 51, 52): non-overlap ----
+* phase 1 -> 2: the discharge NMOS off (dis < 0.4 V) to the X-side PMOS on (conb < vref - 0.35 V)
+.meas tran t_dis_off when v(dis)=0.4 fall=1 from='49.9*T'
+.meas tran t_cnb_on  when v(conb)=0.25 fall=1 from='49.9*T'
+.meas tran gap12_ns param='(t_cnb_on-t_dis_off)*1e9'
+* phase 2 -> 1: the X-side PMOS off (conb > 0.25 V) to the discharge NMOS on (dis > 0.4 V)
+.meas tran t_cnb_off when v(conb)=0.25 rise=1 from='50.4*T'
+.meas tran t_dis_on  when v(dis)=0.4 rise=1 from='50.4*T'
+.meas tran gap21_ns param='(t_dis_on-t_cnb_off)*1e9'
+* the ramps: con to 90 % and conb to 10 % after the falling edge, dis to 90 % after the rising edge
+.meas tran t_con90 when v(con)='0.9*vddd' rise=1 from='49.9*T'
+.meas tran con_ramp_ns param='(t_con90-50*T)*1e9'
+.meas tran t_cnb10 when v(conb)='0.1*vddd' fall=1 from='49.9*T'
+.meas tran conb_ramp_ns param='(t_cnb10-50*T)*1e9'
+.meas tran t_dis90 when v(dis)='0.9*vddd' rise=1 from='50.4*T'
+.meas tran dis_ramp_ns param='(t_dis90-50.5*T)*1e9'
+* no packet in a bit-0 phase 2: con stays low in cycle 52
+.meas tran con_max_b0 max v(con) from='52*T' to='52.5*T'
+* ---- bitstream: high through cycles 49, 50 (bit 1), low through 51, 52, read near each end ----
+.meas tran bs49 find v(bs) at='49.25*T'
+.meas tran bs50 find v(bs) at='50.75*T'
+.meas tran bs51 find v(bs) at='51.25*T'
+.meas tran bs52 find v(bs) at='52.75*T'
+* ---- vddd current over 20 cycles of conversion ----
+.meas tran id_avg avg i(vsd) from='40*T' to='60*T'
+.meas tran iddd_ua param='-id_avg*1e6'
 .end

@@ -6,12 +6,12 @@
 * X-side junctions, reset switch included; the OTA's gate (5 pA) is printed apart.
 *
 * (1) R_on: 1 mV across each path (op), measuring mode (dis high, phase 1) and TEST.
-* (2) Isolation window: dis from pulse sources through 1 kOhm, 5 ns edges, as jb_clkgen makes it; t_iso
-*     from dis falling to the electrode switch closing again; vdda current of the block.
+* (2) Isolation window: the clock (port ck, here dis2) from a pulse source through 1 kOhm, 5 ns edges; t_iso
+*     from ck falling to the gate r of the delayed switch B crossing 0.25 V (vref - |Vtp|); vdda current.
 * (3) Leakage, measuring mode: what leaks onto X and we all ends on X (we has no other path than Rp,
-*     1 GOhm), so X's leakage is i(vx) + i(vwe) with both held at vref; averaged in the transient over
-*     100 ns in the middle of the isolation window (switch off) and in phase 1 (switch on, also from op), and weighted
-*     by the window's share of the cycle. TEST mode from op.
+*     1 GOhm), so X's leakage is i(vx) + i(vwe) with both held at vref, averaged in the transient over
+*     two whole cycles (the gate ramps' displacement currents cancel over a cycle); phase 1 alone from
+*     op. TEST mode from op.
 * (4) jb_cdac idle (con low): current from its x pin (op, dis high and low).
 * (5) jb_integ, rst low, inn held at vref and out at 0.6 V: the X-side drains of S1, and the OTA's gate.
 .lib cornerMOSlv.lib mos_tt
@@ -60,7 +60,7 @@ vxd  xd 0 0.6
 vdsd dsd 0 {vdd}
 vcon cond 0 0
 vcnb conbd 0 {vdd}
-xd   vdda 0 vref xd dsd cond conbd jb_cdac
+xd   vdda 0 vref xd dsd cond conbd cond conbd jb_cdac
 
 * ---- (5) integrator: reset open, inn and out held ----
 vxi  xi 0 0.6
@@ -121,25 +121,16 @@ let t0 = 3*T
 let t1 = 5*T
 meas tran idda avg i(vdd2) from=$&t0 to=$&t1
 meas tran tdf when v(dis2)=0.6 fall=4
-meas tran tgf when v(xl.ge)=0.6 fall=4
+meas tran tgf when v(xl.r)=0.25 fall=4
 let t_iso_ns = (tgf - tdf)*1e9
-let toff = tdf + (tgf - tdf)/2
-let ton = tdf - tph/2
 let ilx = i(vx2) + i(vwe2)
-let toff0 = toff - 50n
-let toff1 = toff + 50n
-let ton0 = ton - 50n
-let ton1 = ton + 50n
-meas tran ioff avg ilx from=$&toff0 to=$&toff1
-meas tran ion avg ilx from=$&ton0 to=$&ton1
-let ileak_sw_off = ioff*1e12
-let ileak_sw_on = ion*1e12
-let ileak_inswitch_pa = ileak_sw_on + (ileak_sw_off - ileak_sw_on)*(tgf - tdf)/T
+* over whole cycles the gates' displacement currents (their ramps couple into X and we through the
+* overlap capacitance) cancel, as does the switches' channel charge; what is left is the leakage
+meas tran ileak avg ilx from=$&t0 to=$&t1
+let ileak_inswitch_pa = ileak*1e12
 let idd_inswitch_na = -idda*1e9
 echo "t_iso_ns = $&t_iso_ns"
 echo "idd_inswitch_na = $&idd_inswitch_na"
-echo "ileak_inswitch_on_pa = $&ileak_sw_on"
-echo "ileak_inswitch_off_pa = $&ileak_sw_off"
 echo "ileak_inswitch_pa = $&ileak_inswitch_pa"
 * total on X, measuring mode: electrode switch (weighted), DAC idle (mean of its two phases), S1
 let ileak_x_total_pa = ileak_inswitch_pa + ($dac1 + $dac2)/2 + $s1
