@@ -2,12 +2,20 @@
 * ngspice has no periodic noise analysis, so the clocked channel's noise is estimated (design review R6):
 *  - the integrator OTA and the potentiostat each run as a closed-loop follower; each one's output noise
 *    is its input-referred noise v_n;
-*  - a noiseless copy of each v_n drives the electrode's admittance 1/Rp + jw(Cp + C_X) into a node held
-*    at vref, and the current there is the input-referred current (OTA: through the electrode T-switch,
-*    whose R_on makes its own noise; Rp's 4kT/R counts once);
-*  - .noise integrates that current's noise from 1 Hz to 1.5 kHz; the DAC's kT/C (two switchings a
-*    cycle, every cycle: full density) adds in quadrature: i = sqrt(2 k T C_DAC) fs sqrt(2 B / fs).
-* Figures: in_rms_pa (the estimate), in_amps_pa (the .noise part), in_dac_pa (the kT/C part).
+*  - a noiseless copy of each v_n drives the electrode's admittance into its own node held at vref, and
+*    the current there is that amplifier's input-referred current:
+*      OTA:          X's v_n across the electrode T-switch (whose R_on makes its own noise), then
+*                    Rp || (Cp + C_X); Rp's 4kT/R counts here, once;
+*      potentiostat: re's v_n moves s, then Rp || Cp with this Rp noiseless, i.e. v_n * 2 pi f Cp;
+*  - .noise integrates each current's noise over the band (a log grid from 1.5 Hz, so that its last point is
+*    1.5 kHz: from 1 Hz at 50 points a decade it stopped at 1.445 kHz, 11 % short in power for noise that
+*    2 pi f Cp weights; below 1.5 Hz that weighting leaves nothing): alone (in_ota_pa, in_pstat_pa) and
+*    summed on one output (in_amps_pa, which keeps any noise the two share, such as the bias block's);
+*  - the DAC's kT/C (two switchings a cycle, every cycle: full density) adds in quadrature:
+*    i = sqrt(2 k T C_DAC) fs sqrt(2 B / fs) (in_dac_pa).
+* Every figure is an estimate. in_rms_pa = sqrt(in_amps_pa^2 + in_dac_pa^2).
+* A .noise that does not run leaves its figure unset (each run starts from `destroy all`), so a broken
+* follower never prints a number.
 
 * ---- kit and circuit ----
 .lib cornerMOSlv.lib mos_tt
@@ -19,7 +27,7 @@
 .include blocks/jb_inswitch.sp
 .include blocks/jb_integ.sp
 
-* ---- constants: band, DAC, X's own capacitance besides Cp (switches, DAC switch, wire) ----
+* ---- constants: X's own capacitance besides Cp (switches, DAC switch, wire) ----
 .param cx=0.5p
 
 * ---- supplies and references through their source resistance ----
@@ -43,22 +51,26 @@ xpstat vdda 0 vre pf pf ib_pstat pd jb_pstat
 xld1 ib_comp ib_comp 0 0 sg13_lv_nmos w=2u l=2u
 xld2 ib_ovr  ib_ovr  0 0 sg13_lv_nmos w=2u l=2u
 
-* ---- weighting: noiseless copies of each v_n drive the electrode admittance into vsen ----
-* OTA: X's noise across the electrode T-switch (measuring mode), then Rp || (Cp + C_X)
+* ---- weighting: noiseless copies of each v_n drive the electrode admittance into a node at vref ----
+* OTA: X's noise across the electrode T-switch (measuring mode), then Rp || (Cp + C_X) into sen1
 eota a1 0 x 0 1
 xsw  vdda 0 b1 rtn a1 vref tst tstb jb_inswitch
 rtn  rtn vref 1g
-rp1  b1 sen 1g
-cp1  b1 sen '100p+cx'
-* potentiostat: re's noise moves s, then Rp || Cp (this Rp noiseless: Rp's noise counts once)
+rp1  b1 sen1 1g
+cp1  b1 sen1 '100p+cx'
+vsen1 sen1 0 0.6
+* potentiostat: re's noise moves s, then Rp || Cp into sen2 (this Rp noiseless: Rp's noise counts once)
 epst a2 0 pf 0 1
-rp2  a2 sen 1g noisy=0
-cp2  a2 sen 100p
+rp2  a2 sen2 1g noisy=0
+cp2  a2 sen2 100p
+vsen2 sen2 0 0.6
+* each current as a volt (1 V per A), and their sum on one output: noiseless controlled sources
+hota nota 0 vsen1 1
+hpst npst 0 vsen2 1
+hsum nout nmid vsen1 1
+hsu2 nmid 0 vsen2 1
 * the simulation's temperature, for kT/C
 btemp tc 0 v='temper'
-* the node held at vref; the current through vsen, as volts, is the output
-vsen sen 0 0.6
-hout nout 0 vsen 1
 
 * ---- measurement ----
 .control
@@ -66,12 +78,22 @@ op
 * DAC kT/C: C_DAC nominal (4 units of 9.13 um), 384 kHz, 1.5 kHz band
 let in_dac_pa = 1e12*sqrt(2*1.380649e-23*(v(tc)+273.15)*4*(1.5e-15*9.13*9.13+40e-18*4*9.13))*384e3*sqrt(2*1.5e3/384e3)
 set dacpa = "$&in_dac_pa"
-noise v(nout) vref dec 50 1 1.5k
-setplot noise2
+destroy all
+noise v(nota) vref dec 50 1.5 1.5k
+let ota = 1e12*onoise_total
+set otapa = "$&ota"
+destroy all
+noise v(npst) vref dec 50 1.5 1.5k
+let pst = 1e12*onoise_total
+set pstpa = "$&pst"
+destroy all
+noise v(nout) vref dec 50 1.5 1.5k
 let in_amps_pa = 1e12*onoise_total
 let in_rms_pa = sqrt(in_amps_pa^2 + $dacpa^2)
-echo "in_amps_pa = $&in_amps_pa"
+echo "in_ota_pa = $otapa"
+echo "in_pstat_pa = $pstpa"
 echo "in_dac_pa = $dacpa"
+echo "in_amps_pa = $&in_amps_pa"
 echo "in_rms_pa = $&in_rms_pa"
 .endc
 .end

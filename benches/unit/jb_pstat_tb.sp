@@ -1,4 +1,7 @@
-* jb_pstat unit bench: operating point, supply current, offset V(re) - vre, loop phase margin at vre 0.3/0.6/0.9 V (loop broken at re), and ce step for a 30 mV vdda step
+* jb_pstat unit bench: operating point, supply current, offset V(re) - vre, loop phase margin at vre 0.3/0.6/0.9 V (loop broken at re),
+* ce step for a 30 mV vdda step, and in pd: supply current and the current ce leaks into the electrode.
+* It sets no simulator option of its own: run it with the project's (reltol 1e-4, as in [spice] of signoff/jabot.toml);
+* at ngspice's default reltol 1e-3 the vre = 0.9 V transient crawls.
 
 * ---- parameters
 .param vdd=1.2          $ V, analog supply (the corner overrides it)
@@ -16,7 +19,6 @@
 .lib cornerCAP.lib cap_typ
 .include blocks/jb_pstat.sp
 .include tests/cases/electrode.sp
-.option method=gear reltol=1e-4
 
 * ---- conditions, closed loop (copy 1): vdda with a 30 mV step, vre through 10 kOhm,
 *      ib from a 0.5 uA source (jb_bias output), pd low through 1 kOhm, electrode on ce/re/we
@@ -44,13 +46,14 @@ lbrk  re2 inn2 1e9
 cbrk  inn2 tsig 1
 vtst  tsig 0 dc 0 ac 1
 
-.save vdda1 inp1 re1 ce1 i(vdda1) re2 inn2
+.save vdda1 inp1 re1 ce1 i(vdda1) re2 inn2 xel1.s we1
 
 * ---- measurement, at each vre: operating point and supply current from the transient just before
 *      the supply step, offset V(re) - V(inp), largest ce excursion after the step, then the loop
 *      gain's unity-gain frequency and phase margin
 .csparam tstep={tstep}
 .csparam tstop={tstop}
+.csparam vdd={vdd}
 .control
 foreach v 0.3 0.6 0.9
   alterparam vre = $v
@@ -83,5 +86,15 @@ foreach v 0.3 0.6 0.9
   print a0_db ugf_hz pm_deg
   destroy all
 end
+* ---- power-down (copy 1): pd high, no bias current (jb_bias is off in pd too); ce then floats on the
+*      electrode, and the current it leaks is what crosses Rp (1 GOhm): (V(s) - V(we)) / Rp
+alter vpd = $&vdd
+alter ib1 = 0
+alter ib2 = 0
+op
+let ipd_na = -i(vdda1) * 1e9
+let ice_pd_na = (v(xel1.s) - v(we1)) / 1e9 * 1e9
+echo "---- pd"
+print v(ce1) ipd_na ice_pd_na
 .endc
 .end
