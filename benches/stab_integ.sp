@@ -1,10 +1,12 @@
-* stab_integ: phase margin of the integrator's loop, broken at the OTA output (transistors)
-* The analog chain as in jb_channel (bias, potentiostat closed on the electrode model, T-switches,
+* stab_integ: phase margin of the integrator's loop, probed at the OTA output (transistors)
+* The analog chain as in jb_channel (bias, potentiostat closed on the electrode model, input switches,
 * test resistor, comparators as the load on vo) with the DAC's switch closed, so X carries C_INT plus
 * the DAC and its switches: the high-frequency feedback of ~0.75 of principle 1. The loop runs
-* OTA output -> C_INT's plate (pin cfb) -> X -> OTA; it is cut between out and cfb by 1e9 H, and the
-* test signal enters cfb through 1 F. A 1 GOhm from cfb to X stands in for the charge balance of the
-* clocked loop and sets the operating point (pole at ~50 Hz, far below the crossover).
+* OTA output -> C_INT's plate (pin cfb) -> X -> OTA; it is not broken: a voltage probe (vprb, in series
+* between out and cfb) and a current probe (iprb, into cfb) inject in turn, and the loop gain with both
+* sides loaded follows from the two (Middlebrook's double injection). 10 MOhm from cfb to X stands in for
+* the charge balance of the clocked loop and sets the operating point (a zero at ~5 kHz, far below the
+* MHz crossover).
 * Swept: test = 0 (measuring: electrode on X) and 1 (test path on X).
 * Figures: pm_deg, fc_mhz (loop crossover).
 
@@ -85,7 +87,10 @@ let lgdb = db(lg)
 let ph = 180/pi*cph(lg)
 meas ac fc when lgdb=0 fall=1
 meas ac phc find ph at=fc
-let pm_deg = 180 + phc
+* the phase at the crossover folded into -180..180, and the margin its distance from -180 or +180
+* whichever is nearer: a phase that wandered above 0 reads as a small margin, never as one over 180
+let phw = phc - 360*floor((phc+180)/360)
+let pm_deg = 180 - abs(phw)
 let fc_mhz = fc/1e6
 echo "pm_deg = $&pm_deg"
 echo "fc_mhz = $&fc_mhz"

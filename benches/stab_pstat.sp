@@ -77,7 +77,10 @@ let lgdb = db(lg)
 let ph = 180/pi*cph(lg)
 meas ac fc when lgdb=0 fall=1
 meas ac phc find ph at=fc
-let pm_deg = 180 + phc
+* the phase at the crossover folded into -180..180, and the margin its distance from -180 or +180
+* whichever is nearer: a phase that wandered above 0 reads as a small margin, never as one over 180
+let phw = phc - 360*floor((phc+180)/360)
+let pm_deg = 180 - abs(phw)
 let fc_khz = fc/1e3
 echo "pm_deg = $&pm_deg"
 echo "fc_khz = $&fc_khz"

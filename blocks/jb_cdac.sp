@@ -34,10 +34,12 @@ xcd11 vss vss cap_cmim w=9.13u l=9.13u
 xcd12 vss vss cap_cmim w=9.13u l=9.13u
 
 * ---- phase-1 discharge of the top plate to vss ----
-* NMOS 1 um at full gate drive: ~2 kOhm, 500 fF discharges in a few ns of a 1.3 us phase. L stays at
-* 0.13 um: in phase 2 it holds off 0.6 V, and at ff_hot a 0.5 um device leaks 5.2 nA against 0.63 nA
-* (the kit's halo implants lower Vth of longer devices); 0.63 nA leaves the packet ~1e-4 short there
-xdis t dis vss vss sg13_lv_nmos w=1u l=0.13u
+* NMOS 0.5 um at full gate drive: ~4 kOhm, 500 fF discharges in ~10 ns of a 1.3 us phase. Small, since
+* whatever sits on t at 0 V joins the packet (its drain) and its channel charge, left on t as dis falls,
+* starts the plate below 0 V (1 um: -2 mV, +0.3 % of the packet, channel at tt). L stays at 0.13 um: in
+* phase 2 it holds off 0.6 V, and at ff_hot a 0.5 um long device leaks 5.2 nA against 0.63 nA (the
+* kit's halo implants lower Vth of longer devices)
+xdis t dis vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * ---- phase-2 path from X to the plate: X-side switch, series resistor, plate-side switch ----
 * A packet that lands in ~8 ns pulls X down by ~260 mV and the OTA slews (review of the first landing,
@@ -54,9 +56,10 @@ xxp  x    conb m    vref sg13_lv_pmos w=1u l=0.13u
 * so its capacitance to the substrate carries no charge from cycle to cycle.
 * 0.5 x 150 um: 77 kOhm tt (255 Ohm/sq), ~9 fF to the substrate
 xrs  m    m2   vss  rppd w=0.5u l=150u
-* plate-side gate: TG, it sees the whole 0..0.6 V swing of t; ~5 kOhm at ss_cold
-xtp  m2   conb t    vdda sg13_lv_pmos w=2u l=0.13u
-xtn  m2   con  t    vss  sg13_lv_nmos w=1u l=0.13u
+* plate-side gate: TG, it sees the whole 0..0.6 V swing of t; ~10 kOhm at ss_cold beside the 77 kOhm,
+* and half the first cut's size: its t-side drains join the packet (a 1 % larger packet at 2u/1u)
+xtp  m2   conb t    vdda sg13_lv_pmos w=1u l=0.13u
+xtn  m2   con  t    vss  sg13_lv_nmos w=0.5u l=0.13u
 * shunt of the middle node to vref while the T is open (bit = 0, or phase 1); driven by the fast copies,
 * so it opens at the clock edge, before the con/conb ramps let the series switches conduct
 xsp  m    cf   vref vdda sg13_lv_pmos w=0.5u l=0.13u

@@ -75,17 +75,23 @@ xtstb tstb tp vddd vss sg13g2_inv_2            $ tstb = not test, same two-stage
 * ---- power-on detector ----
 xpor  vddd vss porb jb_clkgen_por              $ porb low while vddd < ~0.8 V; sensed by the state logic
 
-* ---- state logic (rtl/jb_ctrl.sv through d_cosim): in = {porb, pd, test, clk}, out = {hold} ----
+* ---- state logic (rtl/jb_ctrl.sv through d_cosim): in = {porb, pd, test, clk}, out = {clk_en, hold} ----
+* Its clock is ckp gated by its own clk_en: the logic sees no clock edge once the hold has ended, so the
+* simulator has no digital event to handle through the conversion.
 * The bridges only sense the outputs of gates (threshold 0.55 V: mid-swing at 1.08..1.32 V) and drive the
 * gate of one kit inverter; no analog node sees an ideal element.
-asns  [porb pdp tp ckp] [d_porb d_pd d_test d_clk] jb_clkgen_sense
-actrl [d_porb d_pd d_test d_clk] [d_hold] jb_clkgen_ctrl
-adrv  [d_hold] [holdg] jb_clkgen_drive
+asns  [porb pdp tp ckg] [d_porb d_pd d_test d_clk] jb_clkgen_sense
+actrl [d_porb d_pd d_test d_clk] [d_clken d_hold] jb_clkgen_ctrl
+adrv  [d_clken d_hold] [ceng holdg] jb_clkgen_drive
 .model jb_clkgen_sense adc_bridge(in_low=0.55 in_high=0.55)
 .model jb_clkgen_ctrl  d_cosim simulation="ivlng" sim_args=["jb_ctrl.vvp"]
 .model jb_clkgen_drive dac_bridge(out_low=0 out_high={vddd} t_rise=2n t_fall=2n)
 xhld  holdn holdg vddd vss sg13g2_inv_1         $ holdn = not hold: the logic's output through a kit inverter
 xc9   holdn vss cap_cmim w=3u l=3u
+xcen  ckgn ckp ceng vddd vss sg13g2_nand2_1     $ the logic's clock: ckg = ckp and clk_en
+xc19  ckgn vss cap_cmim w=3u l=3u
+xckg  ckg ckgn vddd vss sg13g2_inv_1
+xc20  ckg vss cap_cmim w=3u l=3u
 
 * ---- reset: the hold, or the overrange comparator's decision: rst = not(holdn and not ovr) ----
 xovn  ovrn ovr vddd vss sg13g2_inv_1

@@ -11,6 +11,7 @@
 //   in[2] pd    power-down pin, high = power down
 //   in[1] test  TEST pin
 //   in[0] clk   the channel clock (384 kHz); phase 1 starts at its rising edge
+//   out[1] clk_en high = the logic needs the clock (the clock generator gates in[0] with it)
 //   out[0] hold high = hold the integrator in reset with the DAC idle
 //
 // Timing: porb low or pd high resets everything at once (hold high). The release is synchronised to
@@ -18,10 +19,13 @@
 // synchroniser and a change of it restarts the count. hold falls at the 32nd counted rising edge,
 // i.e. 35 rising edges after the release of pd or porb (3 to synchronise, 32 counted), so it changes
 // only at the start of phase 1, half a cycle away from any DAC packet.
+// clk_en: once the hold has ended and TEST agrees with the level it was counted for, nothing here can
+// change until pd, the supply or TEST does, so the clock generator stops this logic's clock; a TEST
+// change raises clk_en at once (a comparison without the clock) and the clock resumes.
 `timescale 1ns / 1ps
 module jb_ctrl (
     input  wire [3:0] in,
-    output wire [0:0] out
+    output wire [1:0] out
 );
   wire porb = in[3];
   wire pd   = in[2];
@@ -63,4 +67,5 @@ module jb_ctrl (
     end
 
   assign out[0] = hold;
+  assign out[1] = hold | (test != tq) | (ts[1] != tq) | ~rs[2];
 endmodule
