@@ -25,6 +25,7 @@
 .include blocks/jb_cdac.sp
 .include blocks/jb_clkgen.sp
 .include top/jb_channel.sp
+.include benches/ctrl.inc
 .include tests/cases/electrode.sp
 
 * ---- stimulus: supplies (1 ohm), pd, clock held low, references (1 kOhm) ----

@@ -30,6 +30,35 @@ runs (`signoff sim` or `signoff run`) named where they appear.
 - **The unit bench printed empty transient figures.** Cause: `meas` results live in the transient
   plot and are not visible once `ac` switches the current plot. Fix: print them before `ac`.
 
+Second cut (review of the first landing, F4 noise and F5 start-up), found with hand decks at the corner
+named and `signoff sim signoff/jabot.toml noise|stab_pstat --corner ...`:
+- **Noise 17.1 of the 17.4 pA came from the potentiostat** (review F4). Cause: input pairs of 4 um^2
+  at 0.25 uA tails; their 1/f and thermal noise moves the cell against the held working electrode and
+  Cp turns it into current (2 pi f Cp). Fix: NMOS pair 20u/20u, PMOS pair 9u/6u, a folded-cascode first
+  stage with long fold sources and low-gm mirror loads; 3.5..3.7 pA now (`noise`, three corners).
+- **Latched output with a 300 mV offset and 21 uA** (operating point at tt, vre 0.6). Cause: unequal-
+  width mirrors in weak inversion made the tail larger than the fold sources (narrow devices carry about
+  half the current their W/L says in this kit), so both fold nodes collapsed. Fix: every current ratio
+  from equal unit devices.
+- **A slew boost made a start-up limit cycle**: re swung 0.14..0.99 V and X reached 1.2 V (hand deck of
+  the analog blocks). Cause: an on/off boost of ~10 uA into Cp outran the integrator's ~2 uA, then
+  chattered at the edge of its dead zone. Fix: a linear class-AB output that sources up to ~4 uA.
+- **The boost fired while the bias started**, a 90 mV overshoot at pd release. Cause: the NMOS tail came
+  up before the PMOS fold sources. Removed with the boost.
+- **re overshot to 0.64 V after pd release** (hand deck, ideal electrode). Cause: o1 clamped to vss in
+  pd, so the output device was off at release. Fix: a switch in its source instead of the clamp.
+- **Gain margin ~1 dB with RZ ~300 kOhm**: the loop gain stayed near 0 dB up to 3 MHz (loop dump at
+  tt). Fix: RZ 50 kOhm; gain margin >= 20 dB.
+- **ce moved 3.4..4.1 mV for a 30 mV vdda step** (unit bench), then still 1.16 mV at vre 0.9. Causes:
+  the large PMOS pair's gate-to-well capacitance with its well on vdda, then the output PMOS's gate
+  lagging vdda by 2.4 mV. Fix: the pair's well on its tail node, the pair down to 54 um^2, 150 fF from
+  the output PMOS's gate to vdda; 0.37..0.72 mV now (unit bench, three corners).
+- **The noise bench integrated only to 1.445 kHz**, found by its new known-answer test (5.13 pA against
+  5.43 pA by hand). Cause: a logarithmic grid started at 1 Hz ends short of 1.5 kHz. Fix: 1.5 Hz..1.5 kHz.
+- **The planted Miller fault stopped failing the row.** With the new output stage the compensation
+  capacitor's far plate on vss still leaves 63..81 deg. Fix: the planted slip is now the capacitor drawn
+  8 um instead of 80 um (-42.5 deg at tt, `stab_pstat` by hand).
+
 ## jb_comp
 - **Wrong decisions at 1 mV and a metastable latch at common mode 0.85 V** (unit bench by hand, three
   corners). Cause: the NAND SR latch loaded the StrongARM outputs d1/d2 unequally, depending on the
@@ -41,12 +70,34 @@ runs (`signoff sim` or `signoff run`) named where they appear.
   devices (edges of nanoseconds), and a separate pd inverter for the preamp tail; now <= 0.33 mV.
 - **The unit bench itself misread decision time and kick-back** (no time window; the source's own RC
   step taken as kick-back). Fix: windowed measurements, trip points by bisection.
+- **Both comparators' StrongARM latches made the channel's transient diverge** 13..15 ns after a strobe
+  at ss_cold (`signoff sim ... channel --corner ss_cold`, then the same deck with a diagnostic copy of
+  the kit's PSP model that prints every evaluation above 2 V: d1/d2 reached 6..8 V in the second Newton
+  iteration of a 3.3 ns step). Cause: a latch whose regeneration (~30 ps, then ~1 ns) completes inside
+  one of the simulator's steps makes Newton's matrix nearly singular, and PSP limits no voltage. Fix:
+  150 fF on d1/d2, 55 fF on x1/x2 and on the SR latch, cross-coupled pair 0.5u/1u, weaker tail:
+  regeneration ~10 ns; 1 mV decides in 93..100 ns at tt (unit bench), kick-back 0.04 mV.
 
 ## jb_clkgen
 - **The first non-overlap delay, 2 x 80 delay cells per direction, stalled ngspice** ("timestep too
   small" at the first clock edge; ~125 s for the 1 us supply ramp alone). Cause: 160 cells of slow
   internal nodes in a loop. Fix: one RC delay per direction (rhigh 163 kOhm into 0.34 pF cap_cmim
   between two inverters), 48 ns tt, 29 ns ff_hot, 72 ns ss_cold.
+- **The RC non-overlap delay made Newton diverge** (channel deck with the diagnostic PSP copy at tt:
+  iterates of 116..260 V on the dis buffer, the delay's first inverter and the DAC's discharge switch,
+  ~48 ns after a clock edge). Cause: the delayed edge snaps through kit cells ~48 ns after the clock
+  edge, when the simulator's step has grown back to nanoseconds, so several nodes jump a volt inside
+  one step. Fix: no delay that ends in a gate: the DAC's series-switch gates (con, conb) and the
+  discharge gate (dis) ramp on over 50..120 ns through long narrow devices and turn off at the clock
+  edge; the shunt of the DAC's T-switch takes fast copies (cf, cfb). Gaps 21..38 ns at the three corners
+  (unit bench).
+- **The standard-cell flip-flops (bit and overrange registers, hold counter, synchronisers) made the
+  channel's transient diverge at clock edges** (review of the first landing, F1). Fix: no flip-flop:
+  the comparators' SR latches hold the bit and the overrange flag from strobe to strobe; bs takes the
+  bit through a transmission gate onto a capacitor (no regenerative loop); the hold logic is
+  rtl/jb_ctrl.sv through d_cosim, with its clock gated off once the hold has ended.
+- **Each kit cell switched in ~50 ps** (slopes of 20..27 V/ns read from a saved run). Fix: a cap_cmim of
+  14..55 fF on every cell output, and single-stage cells only (no buffer's hidden middle node).
 
 ## jb_inswitch and jb_cdac
 - **The integrator sat at 0 V in the first channel run** (channel deck by hand at tt). Cause: every
@@ -55,28 +106,73 @@ runs (`signoff sim` or `signoff run`) named where they appear.
   devices. Neither block had had a bench of its own. Fix: pins reordered; each block now has a
   short unit bench (benches/unit/).
 
+Second cut (review of the first landing, F3 and F6), unit benches by hand at the corner named:
+- **Slowing the packet did not settle vo** (jb_cdac_tb at tt with a series resistor of 0, 100k, 200k,
+  300k and 500k in the DAC path): vo stayed ~22 mV short of its final value at the strobe. Cause: with
+  the electrode on X, its path looks like ~12 kOhm at MHz against the OTA's ~17 kOhm, so Cp takes ~23 %
+  of any packet and the potentiostat returns it over ~20 us. Fix: the electrode switch is open from the
+  end of phase 1 for t_iso (~0.37 us) while the packet lands through 77 kOhm (~50 ns); vo within
+  0.75..2.1 mV of final at the strobe, 0.64..1.7 fC of a packet left on Cp.
+- **Cutting the electrode off for all of phase 2 moved the working electrode 9.8 mV at 100 nA**
+  (jb_cdac_tb variant at ss_cold). Cause: the potentiostat's output is soft at the clock rate, so the
+  cell floats up while the faradaic current has nowhere to go. Fix: the short window (the shift grows
+  with t_iso^2).
+- **The integrator was nearly unstable with only C_INT on X** (stab_integ deck with con low in TEST: 8..19
+  deg). Fix: 1 pF cap_cmim on X.
+- **A longer discharge switch leaked more**: an L = 0.5 um NMOS leaked 8x more at ff_hot (halo implants).
+  Fix: kept at 0.13 um.
+- **The isolation window's delay (rhigh into cap_cmim, a long-L inverter and an OAI gate) made the
+  channel's transient diverge** at its own edge, ~23 cycles into the run at tt (diagnostic PSP copy:
+  the inverter and the gate at 2..6 V). Fix: two switches in parallel: one on through phase 1, turned
+  off at the clock edge; one whose gates ramp through rhigh into cap_cmim from the clock and turn it on
+  gradually, ~0.37 us after phase 1 ends; no gate after the delay.
+- **The DAC's packet was 1.3 % larger than C_DAC x vref** (channel deck at tt, saved waveforms: the plate
+  started each packet at -2.0 mV and took 0.6031 V, and the switch drains on the plate add ~1 %).
+  Cause: the 1 um discharge switch's channel charge, and plate-side switches sized before the 77 kOhm
+  resistor dominated the path. Fix: discharge switch 0.5 um, plate-side switches halved; the DAC
+  bench's C_DAC fell from 512.8 to 510.0 fF; the channel's error at 50 nA from -1.00 to -0.69 % FS.
+- **Three bench errors, all fixed**: `meas integ` misread the packet charge by 3 % (now `integ()` at
+  reltol 1e-4); trapezoidal integration rang on the held nodes of jb_inswitch_tb (nA against pA; that
+  hand bench uses gear); two chains shared vref, so one packet leaked into the other (each has its own).
+- **jb_inswitch_tb read the gates' displacement currents as leakage** (-240 / +1347 pA on / off, with
+  the new gate ramps). Fix: the leakage is averaged over whole cycles, where they cancel.
+
 ## The whole channel in ngspice
-- **Every transient run of the whole channel stops with "Timestep too small" after 4..160
-  clock cycles** (channel deck by hand at tt, and `signoff sim ... channel --corner tt`). With
-  `set ngdebug` ngspice reports "non-convergence, node clk is nan": a device evaluation returns
-  NaN at a clock edge, and no smaller step recovers. The kit here carries PSP 103.6; the kit's
-  own tracker reports PSP 103.6 convergence faults mended in 103.8.2. Runs of parts complete:
-  the clock generator alone (134 and 150 cycles), the analog blocks and both comparators driven
-  by ideal phases (153 cycles, with 0.1 ns and with 5 ns edges), the comparators with their
-  outputs left open. Only the closed loop with the standard-cell clock generator stops.
-  Attempts, each on the whole channel to 200..800 us:
-  1. Simulator settings: gear and trapezoidal, maxord 1 and 2, reltol 1e-4 to 1e-2, trtol 1 to
-     50, itl4 3 to 1000, gmin 1e-15 to 1e-9, rshunt 1e11 to 1e14, cshunt 1e-16 to 3e-13 F, KLU,
-     bypass off, maximum step 2 to 100 ns. Larger cshunt only delays the stop (30 fF: ~100 cycles;
-     100 fF: ~160 cycles). Adopted for every run: trapezoidal, reltol 1e-3, trtol 30, cshunt 30 fF,
-     rshunt 1 TOhm, the fastest of those that reach 60 cycles and more.
-  2. Circuit: the clock generator's 2 x 80 delay cells replaced by one RC delay per direction;
-     the hold counter made a ripple counter whose clock is gated off once done (4 flops clocked a
-     cycle instead of 11); 17 fF and 9 fF on the latch nodes of the comparator. Each moved the stop
-     later, none removed it.
-  3. Bench: 100 pF of decoupling at each supply pin, 10 pF on the references, pad loads on the
-     control pins. No change.
-  The rows that need a whole-channel transient are pending (signoff/pending) with this reason.
+- **Every transient run of the whole channel stopped with "Timestep too small" after 4..160 clock
+  cycles** (first landing; review of the first landing, F1). Mechanism (the review's, confirmed here
+  with a diagnostic copy of the kit's PSP Verilog-A that prints every evaluation with a voltage above
+  2 V; compiled in /tmp with OpenVAF, never used by a bench): Newton fails to converge at a step, PSP as
+  compiled limits no voltage between iterations, and ngspice retries the step from the last, diverged
+  iterate (its OSDI path takes the previous solution as the iterate), so the retry starts in NaN and
+  one failed step ends the run. Every step must therefore converge. The causes, in the order they were
+  found and removed (each a run of `signoff sim signoff/jabot.toml channel` at the corner named, or its
+  deck by hand with the probe):
+  1. Standard-cell flip-flops and the RC non-overlap delay in jb_clkgen (tt): see jb_clkgen above.
+  2. The comparators' latches regenerating inside one step (ss_cold, 13..15 ns after a strobe): see
+     jb_comp above.
+  3. **The clock edge inside one step** (ff_hot, then tt and ss_cold): the probe showed the failed step
+     starting exactly at the clock's rising edge and ending 20 ns later, across the whole 5 ns edge.
+     ngspice starts the step after a breakpoint at a tenth of the step before it (here ~200 ns) and
+     did not yet hold the edge's end as a breakpoint. Fix: the bench (benches/rig_channel.inc) adds a
+     source that drives only its own resistor, with corners 2 ns and 1 ns before each clock edge, so
+     the simulator reaches each edge with a short step. No node of the channel changes.
+  4. The input switches' isolation delay ending in a gate (tt): see jb_inswitch above.
+  5. **pd released in phase 1** (channel deck at ss_cold with the probe: the overrange comparator's latch
+     at 9 V): with the clock high, releasing pd lets both latches decide at once with their preamps
+     still unbiased. The channel and modes benches release pd in phase 2 (10.5 us); the others release
+     it at 1 us, also in phase 2. Not changed in the circuit: a release in phase 1 is still to be shown
+     safe (listed in signoff/pending).
+  6. Simulator settings tried on the way, each on the whole channel: gear (stopped at cycle 134 and
+     179), itl4 100 and 50 (same stop), reltol 1e-5 (cycle 126, 3.2 CPU-s a cycle), xmu 0.2/0.3 (helped
+     at tt and ff_hot, not ss_cold), KLU (slower), reltol 1e-3 (stops within 10..140 cycles at every
+     corner), and the truncation-error tolerance (XSPICE sets trtol to 1 unless `xtrtol` is set): 30
+     stopped at ss_cold, 15 completes all three corners. Adopted in `[spice]`: trapezoidal, reltol 1e-4,
+     xtrtol 15; no cshunt, no rshunt.
+  With all of these, `channel` completes at tt, ss_cold and ff_hot.
+- **XSPICE in the transient** (a diagnostic copy of the deck with the d_cosim logic replaced by a
+  source ran past the point where the full deck stopped, before cause 3 was found). The logic's clock
+  is now gated off once the hold has ended, so no digital event happens during a conversion (~18 %
+  less CPU in a 70-cycle run by hand).
 
 ## jb_bias, jb_pstat and jb_integ together: start-up
 - **startup 88 us against 50 us at tt** (`signoff sim ... startup --corner tt`). The bias node
