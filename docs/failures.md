@@ -77,6 +77,22 @@ named and `signoff sim signoff/jabot.toml noise|stab_pstat --corner ...`:
   one of the simulator's steps makes Newton's matrix nearly singular, and PSP limits no voltage. Fix:
   150 fF on d1/d2, 55 fF on x1/x2 and on the SR latch, cross-coupled pair 0.5u/1u, weaker tail:
   regeneration ~10 ns; 1 mV decides in 93..100 ns at tt (unit bench), kick-back 0.04 mV.
+- **A bit was set right after a reset on a -2 nA input** (`signoff sim ... modes --corner tt`:
+  ones_neg = 2 at vre 0.3; saved waveforms of the same deck: the first decision after the hold read
+  bit = 1 with vo 0.1 mV above vref). Cause: the reset leaves vo at vref plus the OTA's offset, on the
+  comparator's threshold, so the first decision after a reset is a coin toss. Tried (second cut): the
+  preamp's input pair drawn 3.6 um against 4.5 um, a threshold of 12.1..13.1 mV (unit bench at tt,
+  three common modes), so that vo = vref reads as no bit. Not adopted: with it the channel's transient
+  stopped at ff_hot (157.6 us), where the adopted circuit completes, and the test-mode bench at tt
+  stopped at 3.5 us instead of 587 us (`signoff sim` of each); the stops of cause 7 below move with any
+  change to the comparator. modes_no_bits_negative stays missed (signoff/pending).
+- **A comparator without a latch stopped the channel sooner** (second cut, not adopted). A continuous-
+  time chain (preamp, differential stage, common-source stage, inverter) into a dynamic master-slave
+  sampler decided 1 mV within 2.3 ns of the edge at common mode 0.6 and 0.85 V, but the whole channel
+  stopped at 96..126 us (`signoff sim ... channel` at tt, ss_cold and ff_hot; testmode and modes at tt),
+  in the middle of a phase. Cause: the chain's output swings a volt whenever vo crosses the threshold,
+  at any time in the phase, when the simulator's step is ~0.1 us: a node moves a volt inside one step.
+  A latch at least regenerates only after a clock edge. The StrongARM stays.
 
 ## jb_clkgen
 - **The first non-overlap delay, 2 x 80 delay cells per direction, stalled ngspice** ("timestep too
@@ -169,20 +185,48 @@ Second cut (review of the first landing, F3 and F6), unit benches by hand at the
      stopped at ss_cold, 15 completes all three corners. Adopted in `[spice]`: trapezoidal, reltol 1e-4,
      xtrtol 15; no cshunt, no rshunt.
   With all of these, `channel` completes at tt, ss_cold and ff_hot.
+  7. **What still stops a run** (second cut; `signoff sim ... testmode --corner tt` stopped at cycle 225,
+     `transfer --corner tt` at cycle 275, each 14..80 ns after a rising edge; the testmode deck again
+     with every node saved from 586 us: both comparators' latches regenerating, steps of 6.1 ns). The
+     trapezoidal rule's Jacobian for a regenerating pair is 2C/h - gm per node: it turns singular when
+     the step h reaches twice the regeneration time constant C/gm. The truncation-error check does not
+     prevent it: while the pair's imbalance is millivolts on nodes near a volt, the relative tolerance
+     lets the step grow to ~2.6 time constants. Here C/gm is ~150 fF over ~2 x 1 uA / (n UT), about 3 ns
+     at the end of the regeneration. Making the latch slower does not help by itself (the truncation
+     check scales the steps with it; a 0.3 uA tail moved the stops to 180..210 ns after the edge). The
+     remedy still to build: a latch whose shortest time constant stays above half of the largest step
+     the simulator can take while it may regenerate, or a bound on that step. The diagnostic PSP copy
+     also shows iterates of 2..10 V on the comparators' clock gates and the input switches' gate
+     drivers at every rising edge, without a failed step.
+  8. **Settings and circuit changes tried in the second cut, none adopted**: reltol 1e-3 (the channel
+     stopped at 0.28 us, 130 us and 358 us at ss_cold, ff_hot and tt); xtrtol 30 and 60 (a 52-cycle run
+     of the channel from its operating point stopped at 103 us and 1.5 us); 55..150 fF on every node of
+     the clock tree and the input switches' gate drivers, with slower cells, so that no node moves faster
+     than ~1 V/ns (the iterates above 2 V fell by a fifth, but the run took 9 % more points, since the
+     truncation check scales its steps with the edges, and with the latch-free comparator it stopped).
+- **Cost of a cycle** (review F2; a 52-cycle run of the channel from its operating point at 50 nA, tt,
+  with `.options acct`, by hand): 1.74 CPU-s a cycle, 247 time points a cycle in conversion, 25 % of
+  them rejected, 3.9 Newton iterations a point, 91 % of the time in device evaluation (~330 PSP
+  devices, ~4.4 us an evaluation). About 55 points fall in the 10 ns around each clock edge (the clock
+  tree's cascade of ~1 ns edges, the step marks), about 44 in the latch's decision 40..130 ns after the
+  rising edge. The target of 1.0 CPU-s a cycle is not met (listed in signoff/pending).
 - **XSPICE in the transient** (a diagnostic copy of the deck with the d_cosim logic replaced by a
   source ran past the point where the full deck stopped, before cause 3 was found). The logic's clock
   is now gated off once the hold has ended, so no digital event happens during a conversion (~18 %
   less CPU in a 70-cycle run by hand).
 
 ## jb_bias, jb_pstat and jb_integ together: start-up
-- **startup 88 us against 50 us at tt** (`signoff sim ... startup --corner tt`). The bias node
-  settles in 2.2 us after the ramp, but X and re take ~88 us: the potentiostat sources ce slowly
-  (~1 uA, ~10 mV/us, found in its own bench) and the integrator's follower charges the electrode's
-  100 pF through the reset switch. After pd release both settle in 26 us. Not fixed yet.
+- **startup 88 us against 50 us at tt** (first landing, `signoff sim ... startup --corner tt`). The bias
+  node settles in 2.2 us after the ramp, but X and re took ~88 us: the potentiostat sourced ce slowly
+  (~1 uA, ~10 mV/us, found in its own bench) and the integrator's follower charged the electrode's
+  100 pF through the reset switch. Fix (second cut, review F5): the potentiostat's class-AB output
+  sources up to ~4 uA (jb_pstat above); 40.6 us at tt (`signoff sim ... startup --corner tt`).
 
 ## Noise estimate
-- **noise 17.4 pA rms against 10 pA at tt** (`signoff sim ... noise --corner tt`; 17.3 pA from the
-  amplifiers, 2.2 pA DAC kT/C). Not yet split by contributor or fixed.
+- **noise 17.4 pA rms against 10 pA at tt** (first landing, `signoff sim ... noise --corner tt`; 17.3 pA
+  from the amplifiers, 2.2 pA DAC kT/C). Fix (second cut, review F4): the potentiostat's input stage
+  (jb_pstat above); the bench now prints its parts: 5.06 pA at tt (OTA 2.86, potentiostat 3.55, DAC
+  2.20), 5.08 ss_cold, 5.22 ff_hot (`signoff sim ... noise` at each corner).
 
 ## The loop: overrange resets inside the window
 - **The one whole-channel run that reached its window's end read 31.1 nA for 50 nA** (channel deck
@@ -191,5 +235,19 @@ Second cut (review of the first landing, F3 and F6), unit benches by hand at the
   with it, through the 2.4 kOhm electrode switch) dips 160 mV and the slowed integrator takes
   ~600 ns to restore it, so charge parks on the electrode's Cp; vo then sits above vovr (0.8 V) at
   the next strobe, the overrange comparator resets the integrator, and the packet's charge is
-  lost. The window_clean_channel row reports it (resets_in_window = 2). How much of this is the
-  300 fF load is not known yet, since the adopted 30 fF stops the run first. Not fixed yet.
+  lost. The window_clean_channel row reports it (resets_in_window = 2). Fix (second cut, review F3):
+  the packet lands through 77 kOhm with the electrode cut off X (jb_inswitch and jb_cdac above);
+  resets_in_window = 0 at tt, ss_cold and ff_hot (`signoff sim ... channel` at each corner).
+- **X still dips 68 mV while a packet lands** (review F3 asks for 10 mV; the 52-cycle run above, every
+  node saved, the packet of cycle 40 at 50 nA, tt; times from the clock's falling edge):
+
+  | t (ns) | 0 | 20 | 40 | 60 | 80 | 100 | 150 | 200 | 300 | 400 | 700 | 1280 |
+  |---|---|---|---|---|---|---|---|---|---|---|---|---|
+  | X - vref (mV) | 0.94 | 0.21 | -10.2 | -53.3 | -67.7 | -62.9 | -28.7 | -1.8 | -1.5 | 0.0 | 0.91 | 0.95 |
+  | vo (V) | 0.5676 | 0.5665 | 0.5560 | 0.5178 | 0.5169 | 0.5381 | 0.6080 | 0.6571 | 0.6647 | 0.6674 | 0.6652 | 0.6536 |
+  | we - vref (mV) | 1.01 | 1.35 | 1.79 | 2.22 | 2.51 | 2.71 | 2.97 | 3.14 | 2.45 | 1.06 | 1.05 | 1.02 |
+
+  The electrode is cut off X through the dip, so the working electrode moves only 2 mV and no charge
+  parks on Cp; vo has settled by 400 ns and then only integrates the input (16.7 mV/us at 50 nA) up to
+  the strobe at 1302 ns. The dip itself is the OTA's slewing against the 77 kOhm path (a packet of
+  306 fC in ~50 ns); the 10 mV bound is not met yet (listed in signoff/pending).
