@@ -1,6 +1,6 @@
 * supply: input-referred shift at 10 nA under a 30 mV p-p square wave on the supplies at the clock rate
-* (transistors). One run at 10 nA from the operating point with the supplies up and pd high, pd released
-* at 1 us; after the reset hold (to 34.5 T) a clean 256-cycle window, then four windows with the ripple on
+* (transistors). One run at 10 nA from power-up (supplies ramp in 1 us, pd high), pd released at 10.5 us,
+* in phase 2; after the reset hold (to 38.5 T) a clean 256-cycle window, then four windows with the ripple on
 * both vdda and vddd at 0, 90, 180 and 270 degrees of the clock, each after 8 cycles of warm-up.
 * Sampling folds clock-synchronous supply noise to DC (architecture, principle 4): the shift is each
 * rippled reading minus the clean one. The ripple is centred on the supply (+-15 mV, 5 ns edges).
@@ -29,10 +29,10 @@
 
 * ---- conditions: 10 nA, vre = vref, measuring mode ----
 .param ifar=10n ifar2=10n t2=1 ifar3=10n t3=2
-.param vre_set=0.6 vforce_set=0.6 sup0=1 tpd=1u test0=0 ttest1=1 ttest2=2
+.param vre_set=0.6 vforce_set=0.6 sup0=0 tpd=10.5u test0=0 ttest1=1 ttest2=2
 * windows (cycle numbers): clean, then ripple at 0, 90, 180, 270 degrees
 .param fsr=384k Tr='1/fsr'
-.param a0=43 a1=299 b0=307 b1=563 c0=571 c1=827 d0=835 d1=1091 e0=1099 e1=1355
+.param a0=47 a1=303 b0=311 b1=567 c0=575 c1=831 d0=839 d1=1095 e0=1103 e1=1359
 
 * ---- stimulus: the ripple, switched on at the start of each warm-up (cycle b0-8 ...) with its phase,
 * and off again at the same phase 264 cycles later (a train minus the same train), centred by a

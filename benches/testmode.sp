@@ -1,8 +1,8 @@
 * testmode: the test-mode current read by the channel, vforce 100 mV above the working node (transistors)
-* From the operating point with the supplies up, TEST high and pd high; pd released at 1 us. The
-* T-switches isolate the electrode (its working node held at vref by the shunt) and route vforce through
-* jb_rtest into X. After the reset hold (to 34.5 T) and 8.5 cycles of warm-up, one 256-cycle window
-* from the end of phase 1 of cycle 43.
+* From power-up (supplies ramp in 1 us) with TEST high and pd high; pd released at 10.5 us, in phase 2.
+* The T-switches isolate the electrode (its working node held at vref by the shunt) and route vforce
+* through jb_rtest into X. After the reset hold (to 38.5 T) and 8.5 cycles of warm-up, one 256-cycle
+* window from the end of phase 1 of cycle 47.
 * Figures: current_na (the reading), resets_in_window.
 
 * ---- kit and circuit ----
@@ -23,14 +23,14 @@
 .include benches/ctrl.inc
 .include tests/cases/electrode.sp
 
-* ---- conditions: TEST high from 5 us, vforce = vref + 0.1 V, no faradaic current ----
+* ---- conditions: TEST high from the start, vforce = vref + 0.1 V, no faradaic current ----
 .param ifar=0 ifar2=0 t2=1 ifar3=0 t3=2
-.param vre_set=0.6 vforce_set=0.7 sup0=1 tpd=1u test0=1 ttest1=1 ttest2=2
+.param vre_set=0.6 vforce_set=0.7 sup0=0 tpd=10.5u test0=1 ttest1=1 ttest2=2
 vrip rip 0 0
 .include benches/rig_channel.inc
 
-* ---- window: cycles 43 .. 299 ----
-.param k0=43 k1=299
+* ---- window: cycles 47 .. 303 ----
+.param k0=47 k1=303
 .tran 0.2u '(k1+0.25)*T'
 .save v(bs) v(xdut.vo) v(xdut.rst) v(xdut.ovr)
 

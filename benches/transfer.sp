@@ -1,6 +1,6 @@
 * transfer: readings at 1, 10 and 80 nA, their error from ideal and the linearity at 10 nA (transistors)
-* One run from the operating point with the supplies up and pd high, pd released at 1 us; after the reset
-* hold (to 34.5 T), three 256-cycle windows, each after the electrode current steps (1 nA, then 10 nA,
+* One run from power-up (supplies ramp in 1 us, pd high), pd released at 10.5 us, in phase 2; after the
+* reset hold (to 38.5 T), three 256-cycle windows, each after the electrode current steps (1 nA, then 10 nA,
 * then 80 nA) and 8 cycles of warm-up.
 * Reading: I = fs * (N1 * C_DAC * vref - C_INT * dVo) / 256 (nominal C_DAC and C_INT).
 * Figures: err_1n_pct, err_10n_pct, err_80n_pct (|reading - input|, % of 100 nA; with their sign:
@@ -29,9 +29,9 @@
 
 * ---- conditions: 1 nA, 10 nA, 80 nA in turn; vre = vref, measuring mode ----
 .param fsr=384k Tr='1/fsr'
-.param a0=43 a1=299 b0=307 b1=563 c0=571 c1=827
+.param a0=47 a1=303 b0=311 b1=567 c0=575 c1=831
 .param ifar=1n ifar2=10n t2='(a1+0.25)*Tr' ifar3=80n t3='(b1+0.25)*Tr'
-.param vre_set=0.6 vforce_set=0.6 sup0=1 tpd=1u test0=0 ttest1=1 ttest2=2
+.param vre_set=0.6 vforce_set=0.6 sup0=0 tpd=10.5u test0=0 ttest1=1 ttest2=2
 vrip rip 0 0
 .include benches/rig_channel.inc
 

@@ -1,8 +1,10 @@
 * zero: zero-input error current with leakage, equal electrode potentials, faradaic source off (transistors)
 * vre = vref = 0.6 V and I_f = 0, so the only current into X is leakage (switch junctions, OTA gate),
-* switch injection and what the offset drives through Rp. From the operating point with the supplies up
-* and pd high; pd released at 1 us; the reset hold ends at the 35th rising edge after it (34.5 T), then
-* 8.5 cycles of warm-up and one 256-cycle window from the end of phase 1 of cycle 43.
+* switch injection and what the offset drives through Rp. From power-up (supplies ramp in 1 us with pd
+* high: the operating point at 0 V always solves, where one with the supplies up failed to converge at
+* ss_cold, docs/failures.md); pd released at 10.5 us, in phase 2; the reset hold ends at the 35th rising
+* edge after it (38.5 T), then 8.5 cycles of warm-up and one 256-cycle window from the end of phase 1 of
+* cycle 47.
 * Figures: err_pa (absolute reading in pA), zero_signed_pa (the reading with its sign), resets_in_window.
 
 * ---- kit and circuit ----
@@ -25,12 +27,12 @@
 
 * ---- conditions: no faradaic current, vre = vref, measuring mode ----
 .param ifar=0 ifar2=0 t2=1 ifar3=0 t3=2
-.param vre_set=0.6 vforce_set=0.6 sup0=1 tpd=1u test0=0 ttest1=1 ttest2=2
+.param vre_set=0.6 vforce_set=0.6 sup0=0 tpd=10.5u test0=0 ttest1=1 ttest2=2
 vrip rip 0 0
 .include benches/rig_channel.inc
 
-* ---- window: cycles 43 .. 299 ----
-.param k0=43 k1=299
+* ---- window: cycles 47 .. 303 ----
+.param k0=47 k1=303
 .tran 0.2u '(k1+0.25)*T'
 .save v(bs) v(xdut.vo) v(xdut.rst) v(xdut.ovr)
 

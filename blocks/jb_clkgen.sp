@@ -15,8 +15,8 @@
 *
 * One cycle (clk 384 kHz, 50 %), k-th falling edge at k T:
 *   clk rising edge ((k - 1/2) T): phase 1. con falls and conb rises at once (DAC off X); dis ramps up
-*     over ~100 ns (the DAC plate discharges to vss); strobe rises and the comparators decide, their SR
-*     latches holding bit_in and ovr from ~20 ns after this edge to ~20 ns after the next one.
+*     over ~100 ns (the DAC plate discharges to vss); strobe rises and the comparators decide within
+*     ~0.5 us; bit_in and ovr are low until their decision and hold it through the next phase 2.
 *   clk falling edge (k T): phase 2. dis falls at once; the shunt of the DAC's T-switch opens at once
 *     (cf, cfb) and, if bit_in = 1 and rst = 0, con and conb ramp over ~50 ns and connect the DAC to X.
 *     bs takes the bit of this phase 2 through a transmission gate that is open while clk is low, and
@@ -25,16 +25,18 @@
 * rst (high = integrator reset, DAC idle, bs = 0) = hold OR ovr:
 *   hold, from jb_ctrl: high while the supply comes up and while pd is high, and for 32 cycles after
 *     that and after any TEST change; it changes only at a clk rising edge;
-*   ovr, the overrange comparator's latch: a decision that vo is above its range resets the
-*     integrator from that strobe to the next one, when the comparator sees vo back at vref: one cycle.
+*   ovr, the overrange comparator's output: a decision that vo is above its range resets the
+*     integrator from that decision to the next rising edge, when the comparator starts again with vo
+*     back at vref: one cycle.
 *
 * Ports:
 *   vddd vss   digital supply 1.08..1.32 V
 *   clk        in, 384 kHz clock (bench through 1 kOhm, 5 ns edges)
 *   pd         in, power down (high): rst high, con and cf low, dis high
 *   test       in, test mode; tst = test buffered, tstb = not test (input T-switches, ~20 fF each)
-*   bit_in     in, modulator comparator's latch (q), valid ~20 ns after strobe rises
-*   ovr        in, overrange comparator's latch (q), same timing
+*   bit_in     in, modulator comparator's output (q): low from each rising edge until the decision
+*              (~0.5 us), then the decision, held through phase 2, where it is read
+*   ovr        in, overrange comparator's output (q), same timing
 *   dis        out, phase 1 (DAC discharge): fast fall, ~100 ns rise
 *   con, conb  out, phase 2 AND bit AND NOT rst, to the DAC's series switches: ~50 ns turn-on ramps,
 *              fast turn-off

@@ -2,33 +2,42 @@
 *
 * Continuous NMOS-input preamp (gain ~8, isolates the inputs from the latch's kick-back), StrongARM
 * regenerative latch (reset while clk is low, decides on the rising edge), one inverter on each
-* latch output, NOR SR latch that holds q/qb through the reset phase, output inverters.
-* All own MOS, no standard cells.
+* latch output, a transmission gate and 25 fF that hold the decided side through phase 2, output
+* inverters. All own MOS, no standard cells. The StrongARM is the only regenerative loop, and it
+* regenerates slowly (below): no flip inside one of the simulator's steps.
 *
-* The latch outputs d1/d2 see only their inverters' gates, equal and independent of the held q:
-* a NAND SR latch on d1/d2 loads the side that would flip q with a conducting stack and the other
-* with a floating one, several mV of state-dependent offset at the latch input (q kept its old value
-* on +-1 mV inputs, see the unit bench).
+* The latch outputs d1/d2 see only their inverters' gates, equal whatever q holds: a NAND SR latch
+* on d1/d2 (first cut) loaded the side that would flip q with a conducting stack and the other with
+* a floating one, several mV of state-dependent offset at the latch input.
 *
 * Ports
 *   vdda vss  supply
 *   inp inn   inputs, common mode 0.35..0.85 V
 *   clk       strobe, full swing at vdda level (from the digital supply, equal in value); rising edge decides
-*   q qb      q = 1 when V(inp) > V(inn) at the last rising edge of clk; held until the next decision
+*   q qb      q = 1 when V(inp) > V(inn) + ~12.5 mV at the last rising edge of clk; held until the next
+*             decision
 *   ib        bias current 0.5 uA flowing INTO this pin (from jb_bias); own NMOS diode terminates it
 *   pd        high (vdda level): no static current, latch held in reset (clk gated), q low, qb high
 *
 * Budget (tt): 1.5 uA static from vdda (preamp tail 3 x ib); latch and logic draw only switching charge.
-* Decides within 100 ns at 1 mV overdrive, hysteresis < 5 mV, kick-back < 1 mV from 10 kOhm.
-* Unit bench (benches/unit/jb_comp_tb.sp, CM 0.35/0.6/0.85 V, tt/ss_cold/ff_hot): 1 mV decides in
-* 12..18 ns, kick-back <= 0.35 mV, no systematic offset or hysteresis; 1.1..1.7 uA; pd 1..13 nA
+* Decides within ~0.6 us at 1 mV overdrive (the bit is used 1.3 us after the strobe), hysteresis < 5 mV,
+* kick-back < 1 mV from 10 kOhm.
+* Threshold: the input pair is drawn 3.6 um (inp) against 4.5 um (inn), so q = 1 needs inp ~12.5 mV above
+* inn. In the channel the bit is vref > vo + 12.5 mV: the integrator's reset level (vo = vref + the OTA's
+* offset) reads as no bit, so zero input sets no bit after a reset (design review R5; the modes bench).
+* Inside the loop the offset only moves vo's mean; on the overrange instance it raises the threshold by
+* as much (vovr + 12.5 mV).
+* Unit bench (benches/unit/jb_comp_tb.sp, CM 0.35/0.6/0.85 V) at tt, this cut: threshold 12.1, 12.6,
+* 13.1 mV, no hysteresis, 1 mV decides in 440..448 ns (q rises) and q falls 10 ns after the edge (it
+* follows the reset latch until the decision), kick-back <= 0.046 mV, pd 3.2 nA. First cut at
+* tt/ss_cold/ff_hot: 1 mV decided in 12..18 ns, kick-back <= 0.35 mV, 1.1..1.7 uA; pd 1..13 nA
 * (leakage). Offset from mismatch: -10..+4 mV over 10 samples at tt (sigma ~4 mV, mostly the preamp's
 * 4 um^2 pair and loads); inside the modulator loop it only moves vo's mean, and the overrange threshold
 * by as much. No hysteresis with mismatch either.
 *
 .subckt jb_comp vdda vss inp inn clk q qb ib pd
 
-* ---- pd inverters (own, on vdda): pdb for the latch and its clock gate, pdba for the preamp's tail
+* ---- pd inverters (own, on vdda): pdb for the latch's clock gate, pdba for the preamp's tail
 *      switch alone, so the clock gate's edges that couple into pdb do not reach the tail (and the inputs)
 xipn  pdb  pd   vss  vss  sg13_lv_nmos w=0.3u l=0.13u
 xipp  pdb  pd   vdda vdda sg13_lv_pmos w=0.3u l=0.5u     ; drives gates only; L = 0.5 um: low leakage in pd
@@ -45,9 +54,9 @@ xpd1  ib   pd   vss  vss  sg13_lv_nmos w=0.3u l=0.13u    ; pd: mirror gate to vs
 
 * ---- preamp: NMOS pair, PMOS diode loads with a cross-coupled pair at 0.75 of their size
 *      (load conductance gm_d - gm_c ~ gm_d / 4, gain ~8, no hysteresis since the ratio is < 1)
-xm1   an   inp  tail vss  sg13_lv_nmos w=4u l=1u          ; weak inversion, Vgs ~0.2 V: works at CM 0.35 V;
-*                                                            4 um^2: Vth mismatch sigma 2 mV each
-xm2   ap   inn  tail vss  sg13_lv_nmos w=4u l=1u
+xm1   an   inp  tail vss  sg13_lv_nmos w=3.6u l=1u        ; weak inversion, Vgs ~0.2 V: works at CM 0.35 V;
+*                                                            ~4 um^2: Vth mismatch sigma ~2 mV each
+xm2   ap   inn  tail vss  sg13_lv_nmos w=4.5u l=1u        ; 1.25 x xm1: the threshold, ~12.5 mV (see above)
 xmd1  an   an   vdda vdda sg13_lv_pmos w=2u l=2u
 xmd2  ap   ap   vdda vdda sg13_lv_pmos w=2u l=2u
 xmc1  an   ap   vdda vdda sg13_lv_pmos w=1.5u l=2u
@@ -74,16 +83,25 @@ xlts  nt   pdb  vss  vss  sg13_lv_nmos w=1u l=0.13u      ; pd: second off device
 *                                                           x1/x2 at vdda, ns floats up): leakage / 5 at ff 70 C
 xl1   x1   ap   ns   vss  sg13_lv_nmos w=1u l=0.25u       ; small: its Cgd kicks ap/an; offset / preamp gain
 xl2   x2   an   ns   vss  sg13_lv_nmos w=1u l=0.25u
-* Regeneration time constant C/gm ~10 ns (150 fF against ~15 uS at ~0.5 uA a side), not ~30 ps: a
-* latch that flips inside one of the simulator's steps makes Newton's matrix nearly singular and, with
-* no voltage limiting in the kit's PSP, the iterates run away (review of the first landing, F1;
-* docs/failures.md). 1 mV still decides in ~0.2 us, well inside the 1.3 us before phase 2 uses the bit.
+* Regeneration: the trapezoidal rule turns a regenerating pair's Jacobian singular when the step reaches
+* twice its time constant (2C/h = gm), and the kit's PSP limits no voltage, so the iterates run away and
+* the run stops (review of the first landing, F1; docs/failures.md, "The whole channel in ngspice",
+* cause 7). The integrating phase discharges d1 and d2 together (common mode) and the regeneration is
+* their difference, so a capacitor between d1 and d2 (1 pF) slows the regeneration to tens of ns (the
+* steps follow it at about one time constant, measured) without slowing the integrating phase. One
+* between x1 and x2 as well held back the input's own imbalance there and left the overrange latch near
+* its balance point for ~0.5 us at ss_cold, where a run stopped: removed. Equalising switches short d1
+* to d2 and x1 to x2 while clk is low, or the pair would remember the last decision (5 mV of hysteresis
+* without them, unit bench). 1 mV decides in ~0.45 us at tt, inside the 1.3 us before phase 2 uses it.
 xln1  d1   d2   x1   vss  sg13_lv_nmos w=0.5u l=1u        ; cross-coupled pair
 xln2  d2   d1   x2   vss  sg13_lv_nmos w=0.5u l=1u
 xlp1  d1   d2   vdda vdda sg13_lv_pmos w=0.5u l=1u
 xlp2  d2   d1   vdda vdda sg13_lv_pmos w=0.5u l=1u
 xcd1  d1   vss  cap_cmim w=10u l=10u                        ; 150 fF each: 1.5 fF/um^2 * 100 um^2 + perimeter
 xcd2  d2   vss  cap_cmim w=10u l=10u
+xcdd  d1   d2   cap_cmim w=26u l=26u                         ; 1.0 pF: the regeneration's capacitance
+xeqd  d1   lclk d2   vdda sg13_lv_pmos w=0.3u l=0.5u      ; equalise while clk is low (no memory of the last
+xeqx  x1   lclk x2   vdda sg13_lv_pmos w=0.3u l=0.5u      ;   decision)
 xcx1  x1   vss  cap_cmim w=6u l=6u                          ; 55 fF each on the pair's sources: the same for the
 xcx2  x2   vss  cap_cmim w=6u l=6u                          ;   first, integrating phase of the decision
 xr1   d1   lclk vdda vdda sg13_lv_pmos w=0.3u l=4u       ; reset to vdda while clk is low; weak (~10 ns) for the
@@ -99,26 +117,24 @@ xe2p  e2   d2   vdda vdda sg13_lv_pmos w=0.6u l=0.5u
 xce1  e1   vss  cap_cmim w=3u l=3u                          ; 14 fF: e1/e2 move in a few ns
 xce2  e2   vss  cap_cmim w=3u l=3u
 
-* ---- NOR SR latch: qbi = NOR(e1, qi) falls when inp > inn; qi = NOR(e2, qbi, pd). Both e low holds.
-*      L = 1 um on every device and 55 fF on qi/qbi: its own flip takes ~10 ns instead of tens of ps, slow
-*      enough for Newton at every step (a minimum-size latch stopped the channel's transient: review of the
-*      first landing, F1); it still settles well inside the 1.3 us phase
-xa1n  qbi  e1   vss  vss  sg13_lv_nmos w=0.3u l=1u
-xa2n  qbi  qi   vss  vss  sg13_lv_nmos w=0.3u l=1u
-xa1p  sa   e1   vdda vdda sg13_lv_pmos w=1u   l=1u       ; two in series: 2x the inverter PMOS
-xa2p  qbi  qi   sa   vdda sg13_lv_pmos w=1u   l=1u
-xb1n  qi   e2   vss  vss  sg13_lv_nmos w=0.3u l=1u
-xb2n  qi   qbi  vss  vss  sg13_lv_nmos w=0.3u l=1u
-xb3n  qi   pd   vss  vss  sg13_lv_nmos w=0.3u l=1u       ; pd: qi low, so q low and qb high
-xb3p  sb1  pd   vdda vdda sg13_lv_pmos w=1.5u l=1u      ; three in series: 3x
-xb1p  sb2  e2   sb1  vdda sg13_lv_pmos w=1.5u l=1u
-xb2p  qi   qbi  sb2  vdda sg13_lv_pmos w=1.5u l=1u
-xcq1  qi   vss  cap_cmim w=6u l=6u                          ; 55 fF each
-xcq2  qbi  vss  cap_cmim w=6u l=6u
+* ---- the decision, held: a transmission gate open while clk is high passes e1 to qi; it closes at the
+*      falling edge, before the latch's reset lifts d1 (the equalisers and resets take tens of ns), and
+*      25 fF hold qi through phase 2 (leakage at ff 70 C ~1 nA: < 50 mV over the 1.3 us phase). No
+*      regenerative loop: a cross-coupled SR latch here flipped at any time in phase 1, when the
+*      simulator's step is long, and stopped the channel's transient (docs/failures.md, cause 7).
+*      In phase 1 qi follows e1: low until the latch decides, then the decision; the clock generator
+*      reads the bit only in phase 2, and an overrange decision resets the integrator from the moment it
+*      is made to the next rising edge.
+xhn   e1   lclk qi   vss  sg13_lv_nmos w=0.3u l=0.13u
+xhp   e1   clkn qi   vdda sg13_lv_pmos w=0.3u l=0.13u
+xhd   qi   pd   vss  vss  sg13_lv_nmos w=0.3u l=0.5u     ; pd: qi low, so q low and qb high
+xcqi  qi   vss  cap_cmim w=4u l=4u                          ; 25 fF
+xqbn  qbi  qi   vss  vss  sg13_lv_nmos w=0.3u l=0.5u     ; qbi = not qi
+xqbp  qbi  qi   vdda vdda sg13_lv_pmos w=0.6u l=0.5u
+xcqb  qbi  vss  cap_cmim w=3u l=3u
 
-* ---- output inverters (drive ~20 fF of wire and gates in ~1 ns; the clock generator uses q from ~20 ns
-*      after the strobe to the next strobe): q = not qbi, qb = not qi; L = 0.5 um: slow edges for Newton
-*      and little off-leakage at ff 70 C
+* ---- output inverters (drive ~20 fF of wire and gates in ~1 ns): q = not qbi, qb = not qi;
+*      L = 0.5 um: slow edges for Newton and little off-leakage at ff 70 C
 xoqn  q    qbi  vss  vss  sg13_lv_nmos w=0.5u l=0.5u
 xoqp  q    qbi  vdda vdda sg13_lv_pmos w=1u   l=0.5u
 xobn  qb   qi   vss  vss  sg13_lv_nmos w=0.5u l=0.5u

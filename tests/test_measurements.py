@@ -5,10 +5,9 @@ tests/cases/fake_channel*.sp where `.include top/jb_channel.sp` stood (and drops
 the clock generator's state logic, which the stand-in does not have), runs it with ngspice from
 the repository root and reads the "name = value" lines that its .meas lines print. The fake lays
 down bs, vo, x, rst, ovr, ce and we from parameters, so every figure has a value worked out by hand
-here, independently of the deck: the windows are the benches' (cycles 47..303 in the channel bench,
-which starts from power-up; 43..299 and then 256-cycle windows after 8 warm-up cycles in the others,
-which start from the operating point), the nominal capacitors the drawn sizes on the kit's typical
-cap_cmim.
+here, independently of the deck: the windows are the benches' (every bench starts from power-up:
+cycles 47..303, then 256-cycle windows after 8 warm-up cycles), the nominal capacitors the drawn sizes
+on the kit's typical cap_cmim.
 A run takes 1 to 4 seconds.
 """
 import os
@@ -34,10 +33,9 @@ CINT = 1.5e-15 * 44.67**2 + 40e-18 * 4 * 44.67  # one 44.67 um cmim
 U = FS * QNOM / 256  # reading per one of bs over a 256-cycle window (A)
 K = FS * CINT / 256  # reading per volt of vo change over the window (A/V)
 # window cycles (first, last): clean or 1 nA, then 10 nA, 80 nA or the rippled ones
-WINDOWS = {"a": (43, 299), "b": (307, 563), "c": (571, 827), "d": (835, 1091), "e": (1099, 1355)}
-# the channel bench starts from power-up: its one window opens four cycles later (the stand-in lays
-# down all five, so the others move with it)
-WINDOWS_CHANNEL = {w: (k0 + 4, k1 + 4) for w, (k0, k1) in WINDOWS.items()}
+# every transient bench starts from power-up with pd released at 10.5 us: the first window opens at 47
+WINDOWS = {"a": (47, 303), "b": (311, 567), "c": (575, 831), "d": (839, 1095), "e": (1103, 1359)}
+WINDOWS_CHANNEL = WINDOWS
 NEVER = 1.0  # a flag pulse time past every run (s)
 
 

@@ -43,7 +43,7 @@ I = fs (N1 C_DAC,nom vref - C_INT,nom dVo) / 256.
 | `blocks/jb_inswitch.sp` | the electrode and test T-switches on X, each with its shunt to vref |
 | `blocks/jb_rtest.sp` | test resistor: rhigh 0.87 MOhm in series with rppd 1.29 MOhm |
 | `blocks/jb_integ.sp` | NMOS-input wide-swing folded-cascode OTA, C_INT 3 pF cap_cmim, T-switch reset |
-| `blocks/jb_comp.sp` | preamp, StrongARM latch, NOR SR latch (used twice: the bit, and overrange) |
+| `blocks/jb_comp.sp` | preamp, StrongARM latch that regenerates slowly, its decision held on 25 fF through phase 2 (used twice: the bit, and overrange) |
 | `blocks/jb_cdac.sp` | 4 x 126 fF cap_cmim in a 2 x 2 common centroid inside twelve dummies, T-switch to X |
 | `blocks/jb_clkgen.sp` | kit sg13g2 standard cells at transistor level: non-overlapping phases (RC delay), strobe, bit and overrange registers, 32-cycle ripple hold counter, power-on detector |
 | `top/jb_channel.sp` | the channel: the leaves wired with estimated wire loads |

@@ -80,12 +80,11 @@ named and `signoff sim signoff/jabot.toml noise|stab_pstat --corner ...`:
 - **A bit was set right after a reset on a -2 nA input** (`signoff sim ... modes --corner tt`:
   ones_neg = 2 at vre 0.3; saved waveforms of the same deck: the first decision after the hold read
   bit = 1 with vo 0.1 mV above vref). Cause: the reset leaves vo at vref plus the OTA's offset, on the
-  comparator's threshold, so the first decision after a reset is a coin toss. Tried (second cut): the
-  preamp's input pair drawn 3.6 um against 4.5 um, a threshold of 12.1..13.1 mV (unit bench at tt,
-  three common modes), so that vo = vref reads as no bit. Not adopted: with it the channel's transient
-  stopped at ff_hot (157.6 us), where the adopted circuit completes, and the test-mode bench at tt
-  stopped at 3.5 us instead of 587 us (`signoff sim` of each); the stops of cause 7 below move with any
-  change to the comparator. modes_no_bits_negative stays missed (signoff/pending).
+  comparator's threshold, so the first decision after a reset is a coin toss. Fix: the preamp's input
+  pair drawn 3.6 um against 4.5 um, a threshold of 12.1..13.1 mV (unit bench at tt, three common
+  modes), so that vo = vref reads as no bit. On the comparator with the old latch this moved the
+  transient's stops (ff_hot at 157.6 us, test mode at tt at 3.5 us); on the comparator below it gave
+  ones_neg = 0 at tt.
 - **A comparator without a latch stopped the channel sooner** (second cut, not adopted). A continuous-
   time chain (preamp, differential stage, common-source stage, inverter) into a dynamic master-slave
   sampler decided 1 mV within 2.3 ns of the edge at common mode 0.6 and 0.85 V, but the whole channel
@@ -93,6 +92,30 @@ named and `signoff sim signoff/jabot.toml noise|stab_pstat --corner ...`:
   in the middle of a phase. Cause: the chain's output swings a volt whenever vo crosses the threshold,
   at any time in the phase, when the simulator's step is ~0.1 us: a node moves a volt inside one step.
   A latch at least regenerates only after a clock edge. The StrongARM stays.
+- **The latches still stopped the transient** (second cut; cause 7 of "The whole channel in ngspice"
+  below: the trapezoidal Jacobian of a regenerating pair is singular at a step of twice its time
+  constant, ~1 ns here, while the steps 15..30 ns after the edge were 2.3..3 ns, read from a 52-cycle run
+  with every node saved). Fix, in three steps, each run with `signoff sim` at the corner named:
+  (a) 1 pF between d1 and d2 and 0.49 pF between x1 and x2: the regeneration is the difference of the
+  two sides and the integrating phase their common mode, so the latch regenerates over tens of ns while
+  it integrates as before; the steps then followed the regeneration at about one time constant. Without
+  equalising switches the pair kept 5.2..6.1 mV of hysteresis from the last decision (unit bench); with
+  them none. The channel then completed at tt and ff_hot and the test-mode bench at tt (it had stopped
+  at cycle 225), but the channel stopped at ss_cold, 336 ns after an edge: the SR latch was flipping.
+  (b) 1 pF between qi and qbi of the SR latch: its flip kicked the held side 0.3 V below vss (saved
+  waveforms) and the run stopped at ss_cold; 0.6 pF to ground on each instead: the test-mode bench
+  stopped at ss_cold, 480 ns after an edge, inside the slow flip.
+  (c) No SR latch: a transmission gate, open while clk is high, passes the latch's decided side to a
+  25 fF node that holds it through phase 2, where the clock generator reads the bit; no regenerative
+  loop is left but the StrongARM's. 1 mV decides in 440..448 ns at tt, no hysteresis, threshold
+  12.1..13.1 mV (unit bench). The modes bench then stopped at ss_cold, 484 ns after an edge (saved
+  waveforms): the overrange latch, 250 mV from its threshold, sat with d1 and d2 near 0.5 V for
+  ~0.4 us, its output inverter and the held node at mid-level, while the steps grew to 50 ns.
+  (d) The capacitor between x1 and x2 held back the input's own imbalance, which is what drives the
+  sources apart in the integrating phase: removed (d1-d2 keeps its 1 pF). 1 mV decides in 408..417 ns
+  at tt (unit bench); the channel, test-mode and modes benches complete at ss_cold (`signoff sim`).
+  A bound on the step (`.tran` at 30 ns) did not replace these: with (c) the channel still stopped
+  at ss_cold, 460 ns after an edge.
 
 ## jb_clkgen
 - **The first non-overlap delay, 2 x 80 delay cells per direction, stalled ngspice** ("timestep too
@@ -185,20 +208,28 @@ Second cut (review of the first landing, F3 and F6), unit benches by hand at the
      stopped at ss_cold, 15 completes all three corners. Adopted in `[spice]`: trapezoidal, reltol 1e-4,
      xtrtol 15; no cshunt, no rshunt.
   With all of these, `channel` completes at tt, ss_cold and ff_hot.
-  7. **What still stops a run** (second cut; `signoff sim ... testmode --corner tt` stopped at cycle 225,
-     `transfer --corner tt` at cycle 275, each 14..80 ns after a rising edge; the testmode deck again
+  7. **The latches at the singular step** (second cut; `signoff sim ... testmode --corner tt` stopped
+     at cycle 225, `transfer --corner tt` at cycle 275, each 14..80 ns after a rising edge; the deck again
      with every node saved from 586 us: both comparators' latches regenerating, steps of 6.1 ns). The
      trapezoidal rule's Jacobian for a regenerating pair is 2C/h - gm per node: it turns singular when
      the step h reaches twice the regeneration time constant C/gm. The truncation-error check does not
      prevent it: while the pair's imbalance is millivolts on nodes near a volt, the relative tolerance
-     lets the step grow to ~2.6 time constants. Here C/gm is ~150 fF over ~2 x 1 uA / (n UT), about 3 ns
-     at the end of the regeneration. Making the latch slower does not help by itself (the truncation
-     check scales the steps with it; a 0.3 uA tail moved the stops to 180..210 ns after the edge). The
-     remedy still to build: a latch whose shortest time constant stays above half of the largest step
-     the simulator can take while it may regenerate, or a bound on that step. The diagnostic PSP copy
-     also shows iterates of 2..10 V on the comparators' clock gates and the input switches' gate
-     drivers at every rising edge, without a failed step.
-  8. **Settings and circuit changes tried in the second cut, none adopted**: reltol 1e-3 (the channel
+     lets the step grow to ~2.6 time constants. Measured on a 52-cycle run with every node saved: the
+     latch's difference grew with a time constant of 0.6..1.4 ns while the steps were 2.3..3 ns, and the
+     SR latch's with 0.3..0.6 ns. A slower tail alone did not help (a 0.3 uA tail moved the stops to
+     180..210 ns after the edge). Fix (jb_comp above): the regeneration slowed by a capacitor across the
+     latch, not to ground, so that the integrating phase keeps its pace, and no SR latch (the decision
+     held on a capacitor through phase 2). The steps now follow the regeneration at about one time
+     constant. The diagnostic PSP copy also shows iterates of 2..10 V on the comparators' clock gates
+     and the input switches' gate drivers at every rising edge, without a failed step.
+  8. **The operating point with the supplies up failed to converge** (second cut, zero and test-mode
+     benches at ss_cold: gmin stepping, source stepping and the transient operating point all failed;
+     changing an equaliser's length or the x1-x2 capacitor, neither of which the operating point sees
+     as a path, moved which corner failed). Fix: every transient bench starts from power-up, whose
+     operating point (every supply at 0 V) always solves; the windows open four cycles later (cycle 47).
+     This departs from the review's ask (review of the first landing, F2) that benches not about
+     start-up begin from the operating point; it costs 4 of ~300 cycles a run.
+  9. **Settings and circuit changes tried in the second cut, none adopted**: reltol 1e-3 (the channel
      stopped at 0.28 us, 130 us and 358 us at ss_cold, ff_hot and tt); xtrtol 30 and 60 (a 52-cycle run
      of the channel from its operating point stopped at 103 us and 1.5 us); 55..150 fF on every node of
      the clock tree and the input switches' gate drivers, with slower cells, so that no node moves faster
@@ -209,7 +240,8 @@ Second cut (review of the first landing, F3 and F6), unit benches by hand at the
   them rejected, 3.9 Newton iterations a point, 91 % of the time in device evaluation (~330 PSP
   devices, ~4.4 us an evaluation). About 55 points fall in the 10 ns around each clock edge (the clock
   tree's cascade of ~1 ns edges, the step marks), about 44 in the latch's decision 40..130 ns after the
-  rising edge. The target of 1.0 CPU-s a cycle is not met (listed in signoff/pending).
+  rising edge. The comparator's slower regeneration (cause 7) adds ~7 % (265 points a cycle in the same
+  run with its first version). The target of 1.0 CPU-s a cycle is not met (listed in signoff/pending).
 - **XSPICE in the transient** (a diagnostic copy of the deck with the d_cosim logic replaced by a
   source ran past the point where the full deck stopped, before cause 3 was found). The logic's clock
   is now gated off once the hold has ended, so no digital event happens during a conversion (~18 %

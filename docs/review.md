@@ -1,17 +1,23 @@
 # Review table
 
-Each finding of the design review of the plan (Jabot-redox: design review of the plan), with the
-row, bench or run that shows it closed, and where it stands. "Pending" means the row is on the
-list that CI prints (`signoff/pending`); the README's table gives the figures and the run. Figures
-here come from the sign-off inside `.ci/run` on a clean clone of commit 6b6c1ec (schematic) unless
-they say "by hand".
+Each finding of the design review of the plan (Jabot-redox: design review of the plan, R1 to R7) and
+of the review of the first landing (Jabot-redox: review of the first landing, F1 to F6), with the row,
+bench or run that shows it closed, and where it stands. "Pending" means the item is on the list that
+CI prints (`signoff/pending`). Figures marked CI come from the sign-off inside `.ci/run` named in the
+README's results; "by hand" marks a block's own bench in `benches/unit/` run outside the sign-off.
 
 | id | finding | closed by | shown by | stands |
 |---|---|---|---|---|
-| R1 | rhigh alone cannot hold the test window | jb_rtest: rhigh ~0.87 MOhm in series with rppd ~1.29 MOhm (2.16 MOhm at typical; 2.57 / 1.76 MOhm at the resistor corners by hand, readings ~35 / 46 / 63 nA expected) | `test_current` row at tt, ss_cold, ff_hot (bench `testmode`) | pending: the whole-channel run stops before the window closes; the crossings with passives swapped are not run yet |
-| R2 | SNDR budget 6 dB optimistic | jb_cdac: 4 x 126 fF = 505 fF of cap_cmim, I_FS = 116 nA at typical | `benches/unit/jb_cdac_tb.sp` (505 fF by hand at tt); `sndr` row needs the model | `sndr` pending: the model is not built yet |
-| R3 | integrator stable at feedback 0.75 in both modes; charge parked on Cp | jb_integ folded cascode with 3 pF C_INT; windows edged at the end of phase 1; transfer prints `cp_residue_pa` | `stability_integrator` at test 0 and 1 (bench `stab_integ`); `cp_residue_pa` (bench `transfer`) | met at all three corners and both modes (54.1 deg worst); `cp_residue_pa` has no figure yet (transfer run stops) |
-| R4 | supply ripple reaches X through the potentiostat and Cp | jb_pstat output stage and compensation referred to vss | `supply_shift` row (bench `supply`: four ripple phases, `ce_ripple_mv`, `x_at_dac_mv`); the potentiostat's own bench (`benches/unit/jb_pstat_tb.sp`: ce moves 0.3..0.5 mV for a 30 mV vdda step, by hand) | `supply_shift` pending: the whole-channel run stops before its windows close |
-| R5 | zero is the loop's edge | jb_clkgen holds rst with the DAC idle for 32 counted cycles after power-on, pd release and any TEST change, one cycle on overrange; in TEST the electrode's outer switch and shunt hold we at vref | project rows `modes_we_held` and `modes_no_bits_negative` (bench `modes`); `window_clean_*` rows; the hold itself in the clock generator's own bench (32 cycles after power-up and TEST change, one on overrange, by hand) | pending: the two-channel run stops before its checks |
-| R6 | noise bench as planned gives no figure | .noise of the amplifiers as followers, weighted by the electrode admittance, plus the DAC's kT/C, labelled an estimate | `noise` row (bench `noise`) | missed: 17.4..19.4 pA against 10, pending; the weighting's known-answer test is not written yet |
-| R7 | CI time rests on a guess | one 256-cycle channel run measured and every bench's CPU minutes reported | README, section "Run times" | measured: one complete channel run 717 s of CPU (by hand, with 300 fF on every node); the other benches to their stop |
+| R1 | rhigh alone cannot hold the test window | jb_rtest: rhigh ~0.87 MOhm in series with rppd ~1.29 MOhm | `test_current` (bench `testmode`) at tt, ss_cold, ff_hot | CI_R1 |
+| R2 | SNDR budget 6 dB optimistic | jb_cdac: 4 x 126 fF of cap_cmim, I_FS = 116 nA at typical | `sndr` needs the model | `sndr` pending: the model is not built yet |
+| R3 | integrator stable at feedback 0.75 in both modes; charge parked on Cp | jb_integ folded cascode, 3 pF C_INT, 1 pF on X; packet lands with the electrode cut off X | `stability_integrator` at TEST 0 and 1; `cp_residue_pa` (bench `transfer`) | CI_R3 |
+| R4 | supply ripple reaches X through the potentiostat and Cp | jb_pstat's output stage and compensation referred to vss | `supply_shift` (bench `supply`: four ripple phases, `ce_ripple_mv`, `x_at_dac_mv`); the potentiostat's own bench by hand: ce moves 0.37..0.72 mV for a 30 mV vdda step | `supply_shift` pending: the supply run's 1359 cycles do not fit CI (F2) |
+| R5 | zero is the loop's edge | the 32-cycle hold (rtl/jb_ctrl.sv through d_cosim) after power-up, pd release and TEST change, one cycle on overrange; TEST holds we at vref; the comparator's 12.5 mV threshold keeps the reset level from setting a bit | `modes_we_held`, `modes_no_bits_negative` (bench `modes`), `window_clean_*` | CI_R5 |
+| R6 | noise bench as planned gives no figure | .noise of the amplifiers as followers, weighted by the electrode admittance, plus the DAC's kT/C, labelled an estimate; split by contributor; the weighting's known-answer test (tests/test_noise_weighting.py) | `noise` | CI_R6 |
+| R7 | CI time rests on a guess | every bench's CPU minutes measured | README, "Run times" | CI_R7 |
+| F1 | the whole channel does not simulate | no flip-flop in the transient (d_cosim state logic, comparator outputs held on capacitors); step marks before each clock edge; the latch's regeneration slowed by a capacitor across it; every bench from power-up | every transient row at every corner (docs/failures.md, "The whole channel in ngspice", causes 1 to 9) | CI_F1 |
+| F2 | a cycle costs 2.3 to 5.4 CPU-s | options only in `[spice]`; the logic's clock gated off after the hold | `cycle_cost` (pending): 1.74 CPU-s a cycle by hand before the comparator's slower regeneration, ~7 % more after it; README, "Run times" | pending: not met (at most 1.0 CPU-s, CI within 60 minutes) |
+| F3 | packets outrun the integrator, park charge on Cp, trip overrange | 77 kOhm in the DAC path, the electrode cut off X for t_iso while a packet lands | `window_clean_*` rows; X and vo of one packet in docs/failures.md | CI_F3; X still dips 68 mV (`x_dip_packet`, pending) |
+| F4 | the potentiostat makes the noise | jb_pstat's low-noise folded-cascode input stage | `noise` at three corners, with `in_pstat_pa`, `in_ota_pa`, `in_dac_pa` | CI_F4 |
+| F5 | start-up takes 88 us | jb_pstat's class-AB output | `startup` at three corners | CI_F5 |
+| F6 | small repairs | stab_integ header; `doc/` into `docs/`; transfer and supply fail an open bitstream; the input switches' leakage at ff_hot | tests/test_measurements.py (open bs); `benches/unit/jb_inswitch_tb.sp` at ff_hot 1.32 V 70 C by hand: 1.7 pA into X from the input switches averaged over whole cycles (9.6 pA in phase 1 alone), 2.3 pA with the DAC and the reset switch, against 15 pA; the OTA's gate -4.1 pA against its own 5 pA | closed |
