@@ -132,8 +132,9 @@ named and `signoff sim signoff/jabot.toml noise|stab_pstat --corner ...`:
   (unit bench).
 - **The standard-cell flip-flops (bit and overrange registers, hold counter, synchronisers) made the
   channel's transient diverge at clock edges** (review of the first landing, F1). Fix: no flip-flop:
-  the comparators' SR latches hold the bit and the overrange flag from strobe to strobe; bs takes the
-  bit through a transmission gate onto a capacitor (no regenerative loop); the hold logic is
+  the comparators hold the bit and the overrange flag from their decision through phase 2 (first in
+  their SR latches, now on a capacitor behind a transmission gate: jb_comp above); bs takes the bit
+  through a transmission gate onto a capacitor (no regenerative loop); the hold logic is
   rtl/jb_ctrl.sv through d_cosim, with its clock gated off once the hold has ended.
 - **Each kit cell switched in ~50 ps** (slopes of 20..27 V/ns read from a saved run). Fix: a cap_cmim of
   14..55 fF on every cell output, and single-stage cells only (no buffer's hidden middle node).
