@@ -1,6 +1,7 @@
 * rig_channel.inc: the bench around the whole channel, shared by the transient benches.
 * Supplies through 1 ohm, with 100 pF of decoupling at each supply pin: they ramp from sup0 * vdd to vdd
-* in 1 us (sup0 = 0: from power-up, as every bench now starts; sup0 = 1: already up at the operating point); clock,
+* in 1 us (sup0 = 0: from power-up, as every bench starts; sup0 = 1: already up at the operating point,
+* which failed to converge at ss_cold, docs/failures.md); clock,
 * reference and control pins come through 1 kOhm from sources with 5 ns edges, each pin with its pad and
 * wiring (100 fF on clk, 1 pF on the control pins) and the references with 10 pF of bench decoupling;
 * the three-electrode model hangs on ce, re and we.

@@ -10,17 +10,14 @@ cycles 47..303, then 256-cycle windows after 8 warm-up cycles), the nominal capa
 on the kit's typical cap_cmim.
 A run takes 1 to 4 seconds.
 """
-import os
 import pathlib
 import re
-import shutil
-import subprocess
 
 import pytest
+from conftest import read_figures, run_deck
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-SPICEINIT = ROOT / "build" / "spiceinit" / ".spiceinit"
 DUT_LINE = ".include top/jb_channel.sp"
 CTRL_LINE = ".include benches/ctrl.inc"
 
@@ -66,18 +63,7 @@ def window(w, target, n, v0=0.72):
     return {f"{w}na": n - n // 2, f"{w}nb": n // 2, f"{w}v0": v0, f"{w}v1": close_for(target, n, v0)}
 
 
-@pytest.fixture(scope="session")
-def ngspice_env():
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    made = subprocess.run(["make", "-s", "spiceinit"], cwd=ROOT, capture_output=True, text=True)
-    if made.returncode != 0 or not SPICEINIT.is_file():
-        pytest.fail(f"`make -s spiceinit` did not write {SPICEINIT}:\n{made.stdout}{made.stderr}")
-    if "osdi " not in SPICEINIT.read_text():
-        pytest.fail(f"{SPICEINIT} loads no OSDI model (kit missing under PDK_ROOT?); remove it and rerun")
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(SPICEINIT.parent), PDK="ihp-sg13g2")
-    env.setdefault("PDK_ROOT", "/opt/pdk")
-    return env
+# ngspice_env: the fixture in tests/conftest.py
 
 
 @pytest.fixture
@@ -92,24 +78,12 @@ def run_bench(ngspice_env, tmp_path):
         # the stand-in's ideal steps ring under the trapezoidal rule (tiny steps, minutes a run)
         stand_in += ".option method=gear\n"
         stand_in += f".include {CASES / fake_file}\n"
-        path = tmp_path / f"{bench}.sp"
-        path.write_text(deck.replace(DUT_LINE + "\n", stand_in).replace(CTRL_LINE + "\n", ""))
-        done = subprocess.run(["ngspice", "-b", str(path)], cwd=ROOT, env=ngspice_env,
-                              capture_output=True, text=True, timeout=120)
-        log = done.stdout + done.stderr
-        (tmp_path / f"{bench}.log").write_text(log)
+        deck = deck.replace(DUT_LINE + "\n", stand_in).replace(CTRL_LINE + "\n", "")
+        log = run_deck(deck, bench, ngspice_env, tmp_path)
         _, found, meas = log.partition("Measurements for Transient Analysis")
         if not found:
             pytest.fail(f"{bench}: ngspice printed no measurements:\n" + log[-3000:])
-        figures = {}
-        for line in meas.splitlines():
-            m = re.match(r"\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)", line)
-            if m:
-                try:
-                    figures[m[1]] = float(m[2])
-                except ValueError:
-                    figures[m[1]] = m[2]
-        return log, figures
+        return log, read_figures(meas, r"\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)")
 
     return run
 

@@ -15,17 +15,13 @@ A factor of 2 in either weighting, a swapped pair of labels, or a lost contribut
 A run takes a few seconds.
 """
 import math
-import os
 import pathlib
-import re
-import shutil
-import subprocess
 
 import pytest
+from conftest import read_figures, run_deck
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-SPICEINIT = ROOT / "build" / "spiceinit" / ".spiceinit"
 OTA_LINE = "xint   vdda 0 vref x x x rst ib_integ pd jb_integ"
 PSTAT_LINE = "xpstat vdda 0 vre pf pf ib_pstat pd jb_pstat"
 
@@ -49,18 +45,7 @@ RP_PA = 1e12 * math.sqrt(4 * K * T / RP * (F2 - F1))  # Rp's own noise, counted 
 DAC_PA = 1e12 * math.sqrt(2 * K * T * CDAC) * FS * math.sqrt(2 * F2 / FS)
 
 
-@pytest.fixture(scope="session")
-def ngspice_env():
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    made = subprocess.run(["make", "-s", "spiceinit"], cwd=ROOT, capture_output=True, text=True)
-    if made.returncode != 0 or not SPICEINIT.is_file():
-        pytest.fail(f"`make -s spiceinit` did not write {SPICEINIT}:\n{made.stdout}{made.stderr}")
-    if "osdi " not in SPICEINIT.read_text():
-        pytest.fail(f"{SPICEINIT} loads no OSDI model (kit missing under PDK_ROOT?); remove it and rerun")
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(SPICEINIT.parent), PDK="ihp-sg13g2")
-    env.setdefault("PDK_ROOT", "/opt/pdk")
-    return env
+# ngspice_env: the fixture in tests/conftest.py
 
 
 @pytest.fixture
@@ -74,21 +59,8 @@ def run_noise(ngspice_env, tmp_path):
         swap = "".join(f".param {k}={v!r}\n" for k, v in params.items())
         swap += f".include {CASES / stand_in}\n"
         deck = deck.replace(OTA_LINE + "\n", swap).replace(PSTAT_LINE + "\n", "")
-        path = tmp_path / "noise.sp"
-        path.write_text(deck)
-        done = subprocess.run(["ngspice", "-b", str(path)], cwd=ROOT, env=ngspice_env,
-                              capture_output=True, text=True, timeout=120)
-        log = done.stdout + done.stderr
-        (tmp_path / "noise.log").write_text(log)
-        figures = {}
-        for line in log.splitlines():
-            m = re.match(r"\s*(in_[a-z_]+)\s*=\s*(\S*)", line)
-            if m:
-                try:
-                    figures[m[1]] = float(m[2])
-                except ValueError:
-                    figures[m[1]] = m[2]
-        return log, figures
+        log = run_deck(deck, "noise", ngspice_env, tmp_path)
+        return log, read_figures(log, r"\s*(in_[a-z_]+)\s*=\s*(\S*)")
 
     return run
 

@@ -6,8 +6,9 @@ serotonin sensor, on IHP SG13G2 at 1.2 V (vdda and vddd 1.08 to 1.32 V, 0 to 70 
 sampled at 384 kHz (OSR 128, 1.5 kHz band, 10-bit code after a sinc-squared decimator), and it
 gives a production tester a test mode that forces a known current through an on-chip resistor.
 
-This landing is the first cut: every analog block and the control logic at transistor level on
-the kit, wired into one channel, with a bench for each transistor row of the specification. The
+This landing is the second cut: every analog block at transistor level on the kit, the state logic of
+the reset hold as synthesisable SystemVerilog run inside the same transient, wired into one channel that
+now converts in ngspice from power-up, with a bench for each transistor row of the specification. The
 decimator, the real-number model, the drawn core and its extraction are not built yet.
 
 ## Block diagram
@@ -17,19 +18,19 @@ decimator, the real-number model, the drawn core and its extraction are not buil
            |                                         |
      +-----v-----+ ce   +-----------+ we   +---------v--+  X   +-------------+ vo   +---------+ bit, ovr +-----------+
      | jb_pstat  |----->| electrode |----->| jb_inswitch|----->|  jb_integ   |----->| jb_comp |--------->| jb_clkgen |--> bs
-     | Miller    |<-----| (bench)   |      | T-switches |      | folded-casc.|      | x2      |          | phases,   |
-     +-----------+ re   +-----------+      +-----^------+      | OTA + C_INT |      +---------+          | hold, bit |
-                                                 | rt          +------^------+                         | register  |
+     | class AB  |<-----| (bench)   |      | T-switches |      | folded-casc.|      | x2      |          | phases,   |
+     +-----------+ re   +-----------+      +-----^------+      | OTA + C_INT |      +---------+          | hold via  |
+                                                 | rt          +------^------+                         | jb_ctrl.sv|
      vforce --[ jb_rtest: rhigh + rppd ]---------+                    | X                              +-----+-----+
                                                               +-------+------+   dis, con, conb, rst, tst  |
      jb_bias: self-biased reference, start-up leg, pd         |   jb_cdac    |<----------------------------+
-              -> ib to every amplifier, vovr (overrange)      |  505 fF cmim |
+              -> ib to every amplifier, vovr (overrange)      |  510 fF cmim |
                                                               +--------------+
 ```
 
 Red-ox current flows into the picoamp node X and integrates on C_INT (3 pF); each cycle the
-comparator decides bit = (vo < vref), the bit register takes it at the clock's falling edge, and
-for bit = 1 the DAC removes C_DAC x V(X) from X in phase 2. The potentiostat holds re at vre
+comparator decides bit = (vo < vref - 12.5 mV) at the clock's rising edge and holds it through phase
+2, and for bit = 1 the DAC removes C_DAC x V(X) from X in phase 2 while the electrode is cut off X. The potentiostat holds re at vre
 through ce; the integrator's virtual ground holds the working electrode at vref. The clock
 generator holds the integrator in reset with the DAC idle for 32 counted cycles after power-up,
 pd release and any TEST change, and for one cycle when the second comparator flags vo above
@@ -39,48 +40,57 @@ I = fs (N1 C_DAC,nom vref - C_INT,nom dVo) / 256.
 | file | block |
 |---|---|
 | `blocks/jb_bias.sp` | self-biased reference with its own start-up leg; four 0.5 uA outputs, vovr; pd stops every current |
-| `blocks/jb_pstat.sp` | two-stage Miller potentiostat, complementary input pair, output stage and compensation referred to vss |
-| `blocks/jb_inswitch.sp` | the electrode and test T-switches on X, each with its shunt to vref |
+| `blocks/jb_pstat.sp` | potentiostat: low-noise folded-cascode input, class-AB output, compensation referred to vss |
+| `blocks/jb_inswitch.sp` | the electrode and test T-switches on X, each with its shunt to vref; the electrode is cut off X for ~0.37 us while a packet lands |
 | `blocks/jb_rtest.sp` | test resistor: rhigh 0.87 MOhm in series with rppd 1.29 MOhm |
-| `blocks/jb_integ.sp` | NMOS-input wide-swing folded-cascode OTA, C_INT 3 pF cap_cmim, T-switch reset |
+| `blocks/jb_integ.sp` | NMOS-input wide-swing folded-cascode OTA, C_INT 3 pF cap_cmim, T-switch reset, 1 pF on X |
 | `blocks/jb_comp.sp` | preamp, StrongARM latch that regenerates slowly, its decision held on 25 fF through phase 2 (used twice: the bit, and overrange) |
-| `blocks/jb_cdac.sp` | 4 x 126 fF cap_cmim in a 2 x 2 common centroid inside twelve dummies, T-switch to X |
-| `blocks/jb_clkgen.sp` | kit sg13g2 standard cells at transistor level: non-overlapping phases (RC delay), strobe, bit and overrange registers, 32-cycle ripple hold counter, power-on detector |
+| `blocks/jb_cdac.sp` | 4 x 126 fF cap_cmim in a 2 x 2 common centroid inside twelve dummies, T-switch to X through 77 kOhm |
+| `blocks/jb_clkgen.sp` | kit sg13g2 single-stage cells at transistor level: clock buffers, strobe, phase gating with slow turn-on ramps for the DAC and discharge gates, the bitstream on a held node, power-on detector; no flip-flop |
+| `rtl/jb_ctrl.sv` | the reset-hold state logic (32 counted cycles after power-up, pd release and TEST change), run in the channel's transient through d_cosim (Icarus); its clock stops once the hold has ended |
 | `top/jb_channel.sp` | the channel: the leaves wired with estimated wire loads |
 | `tests/cases/electrode.sp` | the three-electrode model (Rp 1 GOhm, Cp 100 pF, faradaic source) |
 
 ## Results
 
-Figures from the sign-off run inside `.ci/run` on a clean clone of commit 6b6c1ec, 2026-12-23 (its
-report, `build/signoff/jabot/report.json`, is not committed), all on the schematic (no layout is
-drawn yet); an earlier run at commit cdef1c9, stopped before its end, gave the same figures.
-Transistor rows need a transient of the whole channel; every such run stopped before its window
-closed (see Open items), so those rows have no figure yet.
+Figures from the sign-off run inside `.ci/run` on a clean clone of commit 1587b83, 2026-12-24 (8 cores;
+its report, `build/signoff/jabot/report.json`, is not committed), all on the schematic (no layout is
+drawn yet). Every row is printed at every corner it names; the verdict was SIGNOFF OPEN (every
+failure a row of `signoff/pending`); `.ci/run` took 44.6 minutes of wall time and 328 CPU-minutes.
 
-| row | figure | limit | corners | view | stands |
-|---|---|---|---|---|---|
-| stability_integrator | 54.1 deg worst (ff_hot, TEST 1); 62.8 tt TEST 1; 105.3 tt TEST 0 | >= 45 deg | tt, ss_cold, ff_hot x TEST 0, 1 | schematic | met |
-| stability_potentiostat | 65.7 deg worst (ff_hot, vre 0.6); 65.9..68.0 tt | >= 45 deg | tt, ss_cold, ff_hot x vre 0.3, 0.6, 0.9 | schematic | met |
-| noise (estimate) | 17.4 pA tt, 17.5 ss_cold, 19.4 ff_hot | <= 10 pA rms | all three | schematic | missed, pending |
-| startup | 88.3 us tt, 93.7 ss_cold, 58.7 ff_hot | <= 50 us | all three | schematic | missed, pending |
-| function_tt, function_corners, power, gain_1n/10n/80n, linearity_10n (and mismatch), zero_error (and mismatch), supply_shift, test_current, window_clean_*, modes_* | none: each run stops at "Timestep too small", after 4..90 cycles in the run above | see the limits | as the limits name | schematic | pending (tool) |
-| sndr, model_agreement, logic_* | not built | see the limits | | model, RTL, flow | pending |
-| planted fault pstat_miller_to_vss | the Miller capacitor's far plate on vss: stability_potentiostat falls to 30.5..37.6 deg (in the `.ci/run` below) | fails the row | tt, ss_cold, ff_hot | schematic | caught |
+| row | figure (per corner) | limit | view | stands |
+|---|---|---|---|---|
+| function_tt | 0.685 %FS at tt (49.32 nA read for 50 nA) | <= 1 %FS | schematic | met |
+| function_corners | 0.685 tt, 5.12 ss_cold (44.88 nA), 4.62 ff_hot (54.62 nA) %FS | <= 7 %FS | schematic | met |
+| power | 24.4 uW at tt | <= 30 uW | schematic | met |
+| window_clean_channel | 0 at tt, ss_cold, ff_hot | 0 | schematic | met |
+| zero_error | 59.2 pA tt, 56.9 ss_cold, 45.6 ff_hot (from power-up: see zero_bench_start in signoff/pending; 8.6 pA at tt from the operating point) | <= 100 pA | schematic | met |
+| zero_error_mismatch | 56.8..61.0 pA over 8 samples at tt | <= 100 pA | schematic | met |
+| zero_error_stretch | 59.2 pA worst (tt) | <= 30 pA (stretch) | schematic | missed, gates nothing |
+| window_clean_zero | 0 at tt, ss_cold, ff_hot | 0 | schematic | met |
+| test_current | 45.2 nA tt, 61.6 nA ff_hot; ss_cold: the run stops | 30..70 nA | schematic | pending |
+| window_clean_testmode | 0 at tt and ff_hot; ss_cold: the run stops | 0 | schematic | pending |
+| gain_1n, gain_10n | 0.083 %FS (0.917 nA read for 1 nA), 0.108 %FS (9.89 nA for 10 nA), tt | <= 1 %FS | schematic | met |
+| gain_80n | 1.023 %FS at tt (78.98 nA for 80 nA) | <= 1 %FS | schematic | missed, pending |
+| linearity_10n | 0.082 %FS tt, 0.064 ff_hot; ss_cold: the run stops | <= 0.3 %FS | schematic | pending |
+| linearity_10n_mismatch | 0.078..0.083 %FS over 4 samples at tt | <= 0.3 %FS | schematic | met |
+| window_clean_transfer | 0 at tt and ff_hot; ss_cold: the run stops | 0 | schematic | pending |
+| supply_shift, window_clean_supply | none: the 1359-cycle run is held to 5 minutes in CI | <= 100 pA; 0 | schematic | pending |
+| noise (estimate) | 5.06 pA tt, 5.08 ss_cold, 5.22 ff_hot (potentiostat 3.55, OTA 2.86, DAC 2.20 at tt) | <= 10 pA rms | schematic | met |
+| stability_integrator | 67.5 deg worst (ff_hot, TEST 1); six values 67.5..150.7 | >= 45 deg | schematic | met |
+| stability_potentiostat | 72.1 deg worst (ff_hot, vre 0.3); nine values 72.1..77.7 | >= 45 deg | schematic | met |
+| startup | 32.9..46.9 us (worst ss_cold) | <= 50 us | schematic | met |
+| modes_we_held | 0.098..0.295 mV (worst ff_hot, mode 1) | <= 1 mV | schematic | met |
+| modes_no_bits_negative | 0 at tt, ss_cold, ff_hot (mode 0) | 0 | schematic | met |
+| sndr, model_agreement, logic_* | not built | see the limits | model, RTL, flow | pending |
+| planted fault pstat_cc_size | the potentiostat's Miller capacitor drawn 8 um instead of 80 um: stability_potentiostat falls to 22.5 deg (ss_cold, vre 0.9), 6 of 9 values under 45 | fails the row | schematic | caught |
 
 Block figures by hand (each block's own bench in `benches/unit/`, at tt unless said; not sign-off
-runs): bias outputs 0.498 / 0.387 / 0.675 uA (tt / ss / ff), start-up 1.1 us; potentiostat phase
-margin 63..67 deg, offset < 0.9 mV, ce moves 0.3..0.5 mV for a 30 mV vdda step; integrator A0
-71.7 dB, 7.0 MHz at feedback 0.75 with 59.8 deg, 9.8 uA, X leakage 2.7 pA; comparator decides
-1 mV in 12..18 ns at every corner; DAC packet 505 fF x 0.6 V, none with bit 0; electrode switch
-2.36 kOhm, test switch 32 kOhm; clock generator: 32-cycle hold after power-up and after a TEST
-change, one cycle on overrange, dis/con gap ~57 ns.
-
-One whole-channel run reached its window's end, by hand, only with 300 fF from every node to
-ground (a setting CI does not use, since it loads every node beyond any real wiring): it read
-31.1 nA for 50 nA because the overrange comparator reset the integrator twice inside the window
-(resets_in_window = 2), which is what the window_clean rows exist to catch; analog power was
-23.8 uW. The overrange trips because a DAC packet lifts vo by ~0.3 V instead of 0.1 V while the
-slowed integrator lets X dip 160 mV and charge parks on the electrode's Cp (docs/failures.md).
+runs): comparator threshold 12.1..13.1 mV, no hysteresis, 1 mV decides in 408..417 ns at tt and
+507..532 ns at ss_cold; input switches at ff_hot 1.32 V 70 C: 1.7 pA into X averaged over whole
+cycles (2.3 pA with the DAC and the reset switch) against 15 pA, the OTA's gate -4.1 pA; clock
+generator: 32-cycle hold after power-up and after a TEST change, one cycle on overrange, dis/con
+gaps 21..38 ns at the three corners.
 
 ## The sign-off, and what it needs
 
@@ -90,15 +100,17 @@ the limits of `signoff/jabot.limits.toml`, an equal copy of the locked limits. O
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands, with its
 reason, in `signoff/pending`, which CI prints.
 
-Also needed: ngspice (45, with OSDI), the IHP SG13G2 kit under `PDK_ROOT` (its PSP, r3_cmc
+Also needed: ngspice (45, with OSDI and XSPICE's d_cosim), Icarus Verilog (`iverilog`, for the
+state logic that runs inside the transient), the IHP SG13G2 kit under `PDK_ROOT` (its PSP, r3_cmc
 and mosvar OSDI models and the sg13g2_stdcell SPICE netlists), GNU make, Python 3 with pytest.
 
-Simulator settings, the same for every run (`[spice]` in `signoff/jabot.toml`): trapezoidal
-integration, reltol 1e-3, trtol 30, and two settings that change the circuit a little and are
-written down here for that reason: 30 fF from every node to ground (`cshunt`) and 1 TOhm from
-every node to ground (`rshunt`, 0.6 pA at X). Without them the kit's PSP 103.6 model returns NaN
-in ngspice at clock edges within the first few cycles (docs/failures.md); with them it still does
-so, later (see Open items).
+Simulator settings, the same for every run and set only in `[spice]` of `signoff/jabot.toml`:
+trapezoidal integration, reltol 1e-4, and a truncation-error tolerance of 15 (`xtrtol`; XSPICE would
+otherwise set trtol to 1). No cshunt, no rshunt. The transient benches share `benches/rig_channel.inc`,
+whose step marks (a source that drives only its own resistor, with corners 2 ns and 1 ns before each
+clock edge) make the simulator reach each edge with a short step; no node of the channel sees them.
+Every transient bench starts from power-up, whose operating point always solves (one with the
+supplies up failed to converge at ss_cold; docs/failures.md, "The whole channel in ngspice", cause 8).
 
 ## Commands on a fresh machine
 
@@ -106,36 +118,48 @@ so, later (see Open items).
     make test       # the tests: measurement known-answer tests (pytest), then signoff run signoff/jabot.toml
 
 `.ci/run` runs `make test` with an empty HOME, prints `signoff/pending`, and fails unless the
-sign-off ends in SIGNOFF PASS or SIGNOFF OPEN.
+sign-off ends in SIGNOFF PASS or SIGNOFF OPEN. `make unit B=jb_comp` runs one block's own bench.
 
-## Run times (design review R7)
+## Run times (design review R7; review of the first landing, F2)
 
-CPU time of one run of each bench at tt in the run at commit cdef1c9 (ngspice's own count; the transient
-benches stopped early, at the cycle given, so their full length is estimated from the ~2.3 s a
-cycle they ran at):
+Wall time of each run in the CI run above (ngspice's analysis timer; eight runs at once on eight
+cores, so about the CPU time of each), with the cycles each simulates (every transient bench from
+power-up, 10.5 us with pd high, then the 35-cycle hold):
 
-| bench | cycles simulated | CPU s (to the stop) | full length | estimate for a full run |
+| bench | runs | cycles a run | time a run | note |
 |---|---|---|---|---|
-| channel | ~16 of 302 | 146 | 302 cycles | ~12 min |
-| transfer | ~28 of 830 | 276 | 830 cycles | ~32 min |
-| zero | ~24 of 302 | 249 | 302 cycles | ~12 min |
-| supply | ~34 of 1358 | 327 | 1358 cycles | ~52 min |
-| testmode | ~4 of 302 | 49 | 302 cycles | ~12 min |
-| modes (two channels) | ~18 of ~150 | 347 | ~150 cycles x 2 | ~12 min |
-| startup (clock held low) | whole | 262 | 1.3 ms | 4.4 min |
-| stab_integ, stab_pstat, noise | whole | < 10 each | | |
+| channel | 3 corners | 303 | 594..636 s | 1.96..2.10 s a cycle |
+| transfer | 3 corners + 4 samples | 831 | 1424..1483 s | ss_cold stopped at 686 s |
+| zero | 3 corners + 8 samples | 303 | 443..480 s | |
+| testmode | 3 corners | 303 | 534..555 s | ss_cold stopped at 327 s |
+| modes | 3 corners x 2 modes | 150 | 199..240 s | |
+| supply | 3 corners | 1359 | held to 5 minutes | needs ~40 minutes |
+| startup | 3 corners | | 78..87 s (run folder times) | |
+| noise, stab_integ, stab_pstat, the planted fault | 33 runs | | a few seconds each | |
 
-The one complete 302-cycle channel run (by hand, 300 fF on every node) took 717 s of CPU. At full
-length the sign-off would need ~10 CPU-hours (three corners and the mismatch samples), far beyond
-CI's aim of 30 minutes on 8 cores: most of it is the standard-cell clock generator (about 600 PSP
-devices, ~1.7 s a cycle on its own). The whole `.ci/run` on a clean clone of commit 6b6c1ec (2026-12-23, 8 cores): 37 minutes of wall time,
-164 CPU-minutes, ending in SIGNOFF OPEN; the measurement tests took 2.3 minutes of it. Most
-transient runs stop within minutes; the ss_cold runs of testmode and transfer ran into the
-sign-off's 30-minute limit a run, which sets the wall time.
+The whole `.ci/run` on a clean clone of commit 1587b83: 44.6 minutes of wall time, 328 CPU-minutes
+(the measurement tests 1.1 minutes of it). The review of the first landing asks for at most 1.0 CPU-s
+a cycle (aim 0.5) and CI within 60 minutes (aim 30): the first is not met (`cycle_cost` in
+signoff/pending), the second is met only with the supply bench held to 5 minutes.
+
+## Where the circuit departs from the architecture
+
+- jb_comp has no SR latch: the StrongARM's decided side is held on 25 fF behind a transmission gate
+  through phase 2, and a 1 pF capacitor across its latch nodes slows the regeneration so that the
+  simulator's step follows it at about one time constant, not twice (docs/failures.md, jb_comp; at
+  ss_cold two runs still stop during the decision). It decides 1 mV
+  in ~0.4 us at tt (the architecture's row says 100 ns; the bit is used 1.3 us after the strobe) and
+  its threshold is drawn at +12.5 mV, so that the integrator's reset level reads as no bit (design
+  review R5).
+- jb_clkgen has no flip-flop: the reset hold is rtl/jb_ctrl.sv run through d_cosim, as the updated
+  architecture allows; every signal it hands to the analog side leaves through a kit inverter.
+- Every transient bench starts from power-up, not from the operating point with pd low as the review
+  of the first landing asks (F2): the operating point with the supplies up did not converge at
+  ss_cold (docs/failures.md, cause 8).
 
 ## Open items
 
 Everything not met or not built is in `signoff/pending`, a row each with its reason. The review
-table (`docs/review.md`) names each finding of the design review with the row that shows it;
-`docs/failures.md` keeps each design failure met, with cause and fix; `doc/design_review.rst`
-holds the cases of the second review of the plan that held.
+table (`docs/review.md`) names each finding of both reviews with the row or run that shows it;
+`docs/failures.md` keeps each design failure met, with cause and fix; `docs/design_review.md` holds
+the cases of the second review of the plan that held.

@@ -221,7 +221,9 @@ Second cut (review of the first landing, F3 and F6), unit benches by hand at the
      180..210 ns after the edge). Fix (jb_comp above): the regeneration slowed by a capacitor across the
      latch, not to ground, so that the integrating phase keeps its pace, and no SR latch (the decision
      held on a capacitor through phase 2). The steps now follow the regeneration at about one time
-     constant. The diagnostic PSP copy also shows iterates of 2..10 V on the comparators' clock gates
+     constant. Still open at ss_cold (1.08 V, 0 C), where the decision takes ~0.5 us: in the CI runs the
+     test-mode bench stopped at 509.6 us (467 ns after a rising edge) and the transfer bench at 1111 us
+     (260 ns after one); the channel, zero and modes benches complete there. The diagnostic PSP copy also shows iterates of 2..10 V on the comparators' clock gates
      and the input switches' gate drivers at every rising edge, without a failed step.
   8. **The operating point with the supplies up failed to converge** (second cut, zero and test-mode
      benches at ss_cold: gmin stepping, source stepping and the transient operating point all failed;
@@ -229,7 +231,11 @@ Second cut (review of the first landing, F3 and F6), unit benches by hand at the
      as a path, moved which corner failed). Fix: every transient bench starts from power-up, whose
      operating point (every supply at 0 V) always solves; the windows open four cycles later (cycle 47).
      This departs from the review's ask (review of the first landing, F2) that benches not about
-     start-up begin from the operating point; it costs 4 of ~300 cycles a run.
+     start-up begin from the operating point; it costs 4 of ~300 cycles a run. It also moves the zero
+     reading: -59.2 pA at tt from power-up against -8.6 pA from the operating point (the same circuit,
+     `signoff sim ... zero --corner tt` with the old start). The likely cause, not yet checked on the
+     waveforms: the electrode's Cp, charged while the supplies come up, still discharges through Rp
+     (Rp Cp = 0.1 s) in the window. Open (signoff/pending).
   9. **Settings and circuit changes tried in the second cut, none adopted**: reltol 1e-3 (the channel
      stopped at 0.28 us, 130 us and 358 us at ss_cold, ff_hot and tt); xtrtol 30 and 60 (a 52-cycle run
      of the channel from its operating point stopped at 103 us and 1.5 us); 55..150 fF on every node of
@@ -242,7 +248,9 @@ Second cut (review of the first landing, F3 and F6), unit benches by hand at the
   devices, ~4.4 us an evaluation). About 55 points fall in the 10 ns around each clock edge (the clock
   tree's cascade of ~1 ns edges, the step marks), about 44 in the latch's decision 40..130 ns after the
   rising edge. The comparator's slower regeneration (cause 7) adds ~7 % (265 points a cycle in the same
-  run with its first version). The target of 1.0 CPU-s a cycle is not met (listed in signoff/pending).
+  run with its first version). In CI, eight runs at once on eight cores, the channel bench's 303 cycles
+  from power-up take 594..636 s of ngspice's analysis timer at the three corners: 1.96..2.10 s a cycle.
+  The target of 1.0 CPU-s a cycle is not met (listed in signoff/pending).
 - **XSPICE in the transient** (a diagnostic copy of the deck with the d_cosim logic replaced by a
   source ran past the point where the full deck stopped, before cause 3 was found). The logic's clock
   is now gated off once the hold has ended, so no digital event happens during a conversion (~18 %
