@@ -16,7 +16,7 @@ README's results; "by hand" marks a block's own bench in `benches/unit/` run out
 | R6 | noise bench as planned gives no figure | .noise of the amplifiers as followers, weighted by the electrode admittance, plus the DAC's kT/C, labelled an estimate; split by contributor; the weighting's known-answer test (tests/test_noise_weighting.py) | `noise` | met: 5.06 pA tt, 5.08 ss_cold, 5.22 ff_hot, CI |
 | R7 | CI time rests on a guess | every bench's CPU minutes measured | README, "Run times" | measured: CI wall and CPU, and every bench's run times (README) |
 | F1 | the whole channel does not simulate | no flip-flop in the transient (d_cosim state logic, comparator outputs held on capacitors); step marks before each clock edge; the latch's regeneration slowed by a capacitor across it; every bench from power-up | every transient row at every corner (docs/failures.md, "The whole channel in ngspice", causes 1 to 9) | channel, zero (with its eight samples), modes, startup and the planted fault complete at every corner; test mode and transfer (with its four samples) complete at tt and ff_hot; at ss_cold the test-mode and transfer runs still stop in the comparators' slow decision (pending); supply is held to 5 minutes (F2) |
-| F2 | a cycle costs 2.3 to 5.4 CPU-s | options only in `[spice]`; the logic's clock gated off after the hold | `cycle_cost` (pending): 1.74 CPU-s a cycle by hand before the comparator's slower regeneration, ~7 % more after it; README, "Run times" | pending: not met (at most 1.0 CPU-s, CI within 60 minutes) |
+| F2 | a cycle costs 2.3 to 5.4 CPU-s | options only in `[spice]`; the logic's clock gated off after the hold | `cycle_cost` (pending); README, "Run times" | pending: 1.96..2.10 s a cycle in CI against at most 1.0 CPU-s; CI 44.6 minutes (within 60, aim 30) only with the supply bench held to 5 minutes |
 | F3 | packets outrun the integrator, park charge on Cp, trip overrange | 77 kOhm in the DAC path, the electrode cut off X for t_iso while a packet lands | `window_clean_*` rows; X and vo of one packet in docs/failures.md | no reset or overrange in any window that completed (channel, zero, test mode, transfer), CI; X still dips 68 mV (`x_dip_packet`, pending) |
 | F4 | the potentiostat makes the noise | jb_pstat's low-noise folded-cascode input stage | `noise` at three corners, with `in_pstat_pa`, `in_ota_pa`, `in_dac_pa` | met, CI |
 | F5 | start-up takes 88 us | jb_pstat's class-AB output | `startup` at three corners | met: 32.9..46.9 us (worst ss_cold), CI |
