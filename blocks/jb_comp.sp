@@ -28,8 +28,9 @@
 * Inside the loop the offset only moves vo's mean; on the overrange instance it raises the threshold by
 * as much (vovr + 12.5 mV).
 * Unit bench (benches/unit/jb_comp_tb.sp, CM 0.35/0.6/0.85 V) at tt, this cut: threshold 12.1, 12.6,
-* 13.1 mV, no hysteresis, 1 mV decides in 440..448 ns (q rises) and q falls 10 ns after the edge (it
-* follows the reset latch until the decision), kick-back <= 0.046 mV, pd 3.2 nA. First cut at
+* 13.1 mV, no hysteresis, 1 mV decides in 408..417 ns (q rises; 507..532 ns with the bench's .lib lines
+* set to ss_cold by hand) and q falls 10 ns after the edge (it follows the reset latch until the
+* decision), no wrong decision, kick-back <= 0.046 mV, pd 3.1..3.2 nA. First cut at
 * tt/ss_cold/ff_hot: 1 mV decided in 12..18 ns, kick-back <= 0.35 mV, 1.1..1.7 uA; pd 1..13 nA
 * (leakage). Offset from mismatch: -10..+4 mV over 10 samples at tt (sigma ~4 mV, mostly the preamp's
 * 4 um^2 pair and loads); inside the modulator loop it only moves vo's mean, and the overrange threshold
@@ -37,7 +38,7 @@
 *
 .subckt jb_comp vdda vss inp inn clk q qb ib pd
 
-* ---- pd inverters (own, on vdda): pdb for the latch's clock gate, pdba for the preamp's tail
+* ---- pd inverters (own, on vdda): pdb for the latch and its clock gate, pdba for the preamp's tail
 *      switch alone, so the clock gate's edges that couple into pdb do not reach the tail (and the inputs)
 xipn  pdb  pd   vss  vss  sg13_lv_nmos w=0.3u l=0.13u
 xipp  pdb  pd   vdda vdda sg13_lv_pmos w=0.3u l=0.5u     ; drives gates only; L = 0.5 um: low leakage in pd
@@ -92,7 +93,8 @@ xl2   x2   an   ns   vss  sg13_lv_nmos w=1u l=0.25u
 * between x1 and x2 as well held back the input's own imbalance there and left the overrange latch near
 * its balance point for ~0.5 us at ss_cold, where a run stopped: removed. Equalising switches short d1
 * to d2 and x1 to x2 while clk is low, or the pair would remember the last decision (5 mV of hysteresis
-* without them, unit bench). 1 mV decides in ~0.45 us at tt, inside the 1.3 us before phase 2 uses it.
+* without them, unit bench). 1 mV decides in ~0.41 us at tt and ~0.52 us at ss_cold, inside the 1.3 us
+* before phase 2 uses it.
 xln1  d1   d2   x1   vss  sg13_lv_nmos w=0.5u l=1u        ; cross-coupled pair
 xln2  d2   d1   x2   vss  sg13_lv_nmos w=0.5u l=1u
 xlp1  d1   d2   vdda vdda sg13_lv_pmos w=0.5u l=1u

@@ -32,7 +32,6 @@ K = FS * CINT / 256  # reading per volt of vo change over the window (A/V)
 # window cycles (first, last): clean or 1 nA, then 10 nA, 80 nA or the rippled ones
 # every transient bench starts from power-up with pd released at 10.5 us: the first window opens at 47
 WINDOWS = {"a": (47, 303), "b": (311, 567), "c": (575, 831), "d": (839, 1095), "e": (1103, 1359)}
-WINDOWS_CHANNEL = WINDOWS
 NEVER = 1.0  # a flag pulse time past every run (s)
 
 
@@ -96,7 +95,7 @@ CHANNEL = dict(ana=60, anb=50, av0=0.75, av1=0.55)
 
 
 def test_channel_reading(run_bench):
-    log, f = run_bench("channel", fake(WINDOWS_CHANNEL, **CHANNEL, rload=80e3))
+    log, f = run_bench("channel", fake(WINDOWS, **CHANNEL, rload=80e3))
     i = reading(110, 0.75, 0.55)  # 50.99 nA
     assert f["n1"] == 110
     assert f["i_50n_na"] == pytest.approx(i * 1e9, rel=1e-3)
@@ -109,14 +108,14 @@ def test_channel_reading(run_bench):
 
 def test_channel_error_is_absolute(run_bench):
     """A reading below 50 nA: the row's figure is the error's size, its sign printed beside it."""
-    log, f = run_bench("channel", fake(WINDOWS_CHANNEL, **dict(CHANNEL, av1=0.75 + 3 * 0.2)))
+    log, f = run_bench("channel", fake(WINDOWS, **dict(CHANNEL, av1=0.75 + 3 * 0.2)))
     i = reading(110, 0.75, 0.75 + 3 * 0.2)  # residue term -3 x -0.90 nA: 47.39 nA
     assert i < 49e-9
     assert f["err_50n_signed_pct"] == pytest.approx((i - 50e-9) / 1e-9, abs=1e-3)
     assert f["err_50n_pct"] == pytest.approx((50e-9 - i) / 1e-9, abs=1e-3)
 
 
-A0, A1 = WINDOWS_CHANNEL["a"]
+A0, A1 = WINDOWS["a"]
 
 
 @pytest.mark.parametrize("flags, count", [
@@ -126,7 +125,7 @@ A0, A1 = WINDOWS_CHANNEL["a"]
     (dict(rst_t=(A0 - 0.5) * T - 40e-9, ovr_t=A1 * T - 10e-9), 0),  # 15 ns before, 10 ns after
 ], ids=["rst_in", "ovr_in", "both_in", "outside"])
 def test_channel_resets_in_window(run_bench, flags, count):
-    log, f = run_bench("channel", fake(WINDOWS_CHANNEL, **CHANNEL, **flags))
+    log, f = run_bench("channel", fake(WINDOWS, **CHANNEL, **flags))
     assert f["resets_in_window"] == count
     assert f["i_50n_na"] == pytest.approx(reading(110, 0.75, 0.55) * 1e9, rel=1e-3)
 
