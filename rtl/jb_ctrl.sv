@@ -19,9 +19,12 @@
 // synchroniser and a change of it restarts the count. hold falls at the 32nd counted rising edge,
 // i.e. 35 rising edges after the release of pd or porb (3 to synchronise, 32 counted), so it changes
 // only at the start of phase 1, half a cycle away from any DAC packet.
-// clk_en: once the hold has ended and TEST agrees with the level it was counted for, nothing here can
-// change until pd, the supply or TEST does, so the clock generator stops this logic's clock; a TEST
-// change raises clk_en at once (a comparison without the clock) and the clock resumes.
+// clk_en: once the hold has ended and TEST and both stages of its synchroniser agree with the level it
+// was counted for, nothing here can change until pd, the supply or TEST does, so the clock generator
+// stops this logic's clock; a TEST change raises clk_en at once (a comparison without the clock) and
+// the clock resumes. The first stage is in the comparison too: a TEST pulse shorter than a cycle that
+// it has caught still restarts the hold (without it the clock stopped with the pulse in that stage;
+// rtl/jb_ctrl_tb.sv, test_pulse_after_hold).
 `timescale 1ns / 1ps
 module jb_ctrl (
     input  wire [3:0] in,
@@ -67,5 +70,5 @@ module jb_ctrl (
     end
 
   assign out[0] = hold;
-  assign out[1] = hold | (test != tq) | (ts[1] != tq) | ~rs[2];
+  assign out[1] = hold | (test != tq) | (ts[0] != tq) | (ts[1] != tq) | ~rs[2];
 endmodule

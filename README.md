@@ -47,7 +47,7 @@ I = fs (N1 C_DAC,nom vref - C_INT,nom dVo) / 256.
 | `blocks/jb_comp.sp` | preamp, StrongARM latch that regenerates slowly, its decision held on 25 fF through phase 2 (used twice: the bit, and overrange) |
 | `blocks/jb_cdac.sp` | 4 x 126 fF cap_cmim in a 2 x 2 common centroid inside twelve dummies, T-switch to X through 77 kOhm |
 | `blocks/jb_clkgen.sp` | kit sg13g2 single-stage cells at transistor level: clock buffers, strobe, phase gating with slow turn-on ramps for the DAC and discharge gates, the bitstream on a held node, power-on detector; no flip-flop |
-| `rtl/jb_ctrl.sv` | the reset-hold state logic (32 counted cycles after power-up, pd release and TEST change), run in the channel's transient through d_cosim (Icarus); its clock stops once the hold has ended |
+| `rtl/jb_ctrl.sv` | the reset-hold state logic (32 counted cycles after power-up, pd release and TEST change), run in the channel's transient through d_cosim (Icarus); its clock stops once the hold has ended; `rtl/jb_ctrl_tb.sv` is its self-checking Icarus bench (34 checks, run by `tests/test_ctrl.py` with four planted logic bugs) |
 | `top/jb_channel.sp` | the channel: the leaves wired with estimated wire loads |
 | `tests/cases/electrode.sp` | the three-electrode model (Rp 1 GOhm, Cp 100 pF, faradaic source) |
 

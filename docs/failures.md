@@ -136,6 +136,13 @@ named and `signoff sim signoff/jabot.toml noise|stab_pstat --corner ...`:
   their SR latches, now on a capacitor behind a transmission gate: jb_comp above); bs takes the bit
   through a transmission gate onto a capacitor (no regenerative loop); the hold logic is
   rtl/jb_ctrl.sv through d_cosim, with its clock gated off once the hold has ended.
+- **A TEST pulse shorter than a cycle after the hold was lost** (rtl/jb_ctrl_tb.sv, check
+  test_pulse_after_hold; Icarus). With the logic's clock stopped, TEST rose, clk_en resumed the clock,
+  the first edge loaded TEST into the synchroniser's first stage, and TEST fell before the second edge:
+  clk_en compared only TEST and the second stage with the counted level, so it fell and the clock
+  stopped with the pulse in the first stage; no hold followed, and a later TEST change to that level
+  restarted the count one edge early. Fix: clk_en also compares the first stage (ts[0] != tq); all 34
+  checks pass, and the channel's benches, whose TEST changes last many cycles, see no change.
 - **Each kit cell switched in ~50 ps** (slopes of 20..27 V/ns read from a saved run). Fix: a cap_cmim of
   14..55 fF on every cell output, and single-stage cells only (no buffer's hidden middle node).
 
