@@ -7,7 +7,8 @@
 *   A PMOS mirror (L = 4 um) copies 2 x the core current to four output pins.
 *   Start-up leg: a long PMOS (~20 nA) pulls node nst high while the core is off; MS0 then pulls
 *   vbp low and the core starts. Once the core runs, MSN (a copy of M1, 0.25 uA) holds nst at
-*   vss and MS0 is off: the leg then draws only the long PMOS's ~20 nA.
+*   vss and MS0 is off: the leg then draws only the long PMOS's ~20 nA. At a pd release a 55 fF
+*   capacitor from pdb lifts nst at once, so the core starts within tens of ns.
 *   vovr = vref + (vdda - vref)/3 from an rppd divider vdda -[2R]- vovr -[R]- vref, R = 1 MOhm,
 *   with a PMOS switch at the vdda end.
 *
@@ -47,6 +48,11 @@ XMSU nst pd  vdda vdda sg13_lv_pmos w=0.15u l=250u  ; weak pull-up, ~20 nA: L = 
 XMSN nst vbn vss  vss  sg13_lv_nmos w=8u    l=2u    ; copy of M1: 0.25 uA >> pull-up once running
 XMS0 vbp nst vss  vss  sg13_lv_nmos w=0.5u  l=2u    ; kicks vbp low (~uA) while nst is high; L = 2 um: < 1 nA leak at ff hot
 XMSP nst pd  vss  vss  sg13_lv_nmos w=0.3u  l=0.13u ; pd: hold nst low, MS0 off
+* kick at pd release: pdb's rise lifts nst through 55 fF at once, so MS0 starts the core within the short
+* steps that follow the pd edge. Without it pd's fall coupled nst to -0.36 V through the pull-up's gate,
+* the 20 nA pull-up took ~0.4 us to bring it back to MS0's threshold, and the core's loop turned on inside
+* a 110 ns step, where a run stopped (ss_cold; docs/failures.md, "The whole channel in ngspice", cause 10)
+XCK  nst pdb cap_cmim w=6u l=6u
 
 * ---- power-down clamps
 XMDN vbn pd  vss  vss  sg13_lv_nmos w=0.3u  l=0.13u ; pd: NMOS gates to vss

@@ -16,9 +16,13 @@
 * One cycle (clk 384 kHz, 50 %), k-th falling edge at k T:
 *   clk rising edge ((k - 1/2) T): phase 1. con falls and conb rises at once (DAC off X); dis ramps up
 *     over ~100 ns (the DAC plate discharges to vss); strobe rises and the comparators decide within
-*     ~0.5 us; bit_in and ovr are low until their decision and hold it through the next phase 2.
-*   clk falling edge (k T): phase 2. dis falls at once; the shunt of the DAC's T-switch opens at once
+*     ~0.5 us, inside themselves; bit_in and ovr keep the previous cycle's decisions through phase 1.
+*   clk falling edge (k T): phase 2. bit_in and ovr take the decisions of the phase 1 just ended, a few
+*     ns after the edge (jb_comp); dis falls at once; the shunt of the DAC's T-switch opens at once
 *     (cf, cfb) and, if bit_in = 1 and rst = 0, con and conb ramp over ~50 ns and connect the DAC to X.
+*     When the bit goes from 1 to 0, ncf is low for those few ns: cf opens the shunt and con and conb
+*     start their ramps, but the series switches stay off (~5 % of a ramp, from the ramps' rates; not yet
+*     checked on a saved waveform), so no charge should move.
 *     bs takes the bit of this phase 2 through a transmission gate that is open while clk is low, and
 *     holds it on a capacitor through the next phase 1: bs changes only at falling edges, and is high
 *     from k T to (k + 1) T for a packet that lands at k T.
@@ -26,16 +30,16 @@
 *   hold, from jb_ctrl: high while the supply comes up and while pd is high, and for 32 cycles after
 *     that and after any TEST change; it changes only at a clk rising edge;
 *   ovr, the overrange comparator's output: a decision that vo is above its range resets the
-*     integrator from that decision to the next rising edge, when the comparator starts again with vo
-*     back at vref: one cycle.
+*     integrator from the next falling edge to the one after it (the comparator decides again, on vo
+*     held at vref, in between): one cycle.
 *
 * Ports:
 *   vddd vss   digital supply 1.08..1.32 V
 *   clk        in, 384 kHz clock (bench through 1 kOhm, 5 ns edges)
 *   pd         in, power down (high): rst high, con and cf low, dis high
 *   test       in, test mode; tst = test buffered, tstb = not test (input T-switches, ~20 fF each)
-*   bit_in     in, modulator comparator's output (q): low from each rising edge until the decision
-*              (~0.5 us), then the decision, held through phase 2, where it is read
+*   bit_in     in, modulator comparator's output (q): the decision of each phase 1 from the falling edge
+*              that ends it to the next one; read in phase 2
 *   ovr        in, overrange comparator's output (q), same timing
 *   dis        out, phase 1 (DAC discharge): fast fall, ~100 ns rise
 *   con, conb  out, phase 2 AND bit AND NOT rst, to the DAC's series switches: ~50 ns turn-on ramps,
@@ -104,8 +108,8 @@ xnrq  nrq rst vddd vss sg13g2_inv_1             $ nrq = not rst
 xc12  nrq vss cap_cmim w=3u l=3u
 
 * ---- phase 2 with the bit: fast copies (cf, cfb) for the T-switch shunt ----
-* ncf = not(clk low and bit and not rst); bit_in and rst change only in phase 1, so ncf changes only at
-* clk edges; in pd rst is high and ncf stays high
+* ncf = not(clk low and bit and not rst); bit_in and rst change only just after clk edges, so ncf changes
+* only at clk edges; in pd rst is high and ncf stays high
 xncf  ncf ckn bit_in nrq vddd vss sg13g2_nand3_1
 xc13  ncf vss cap_cmim w=3u l=3u
 xcf   cf ncf vddd vss sg13g2_inv_2              $ cf = phase 2 and bit: shunt PMOS gate, 20 fF of wire

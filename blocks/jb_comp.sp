@@ -2,8 +2,8 @@
 *
 * Continuous NMOS-input preamp (gain ~8, isolates the inputs from the latch's kick-back), StrongARM
 * regenerative latch (reset while clk is low, decides on the rising edge), one inverter on each
-* latch output, a transmission gate and 25 fF that hold the decided side through phase 2, output
-* inverters. All own MOS, no standard cells. The StrongARM is the only regenerative loop, and it
+* latch output, two transmission gates in master and slave on capacitors that pass the decision to
+* the output at the falling edge and hold it for one cycle, output inverters. All own MOS, no standard cells. The StrongARM is the only regenerative loop, and it
 * regenerates slowly (below): no flip inside one of the simulator's steps.
 *
 * The latch outputs d1/d2 see only their inverters' gates, equal whatever q holds: a NAND SR latch
@@ -14,8 +14,8 @@
 *   vdda vss  supply
 *   inp inn   inputs, common mode 0.35..0.85 V
 *   clk       strobe, full swing at vdda level (from the digital supply, equal in value); rising edge decides
-*   q qb      q = 1 when V(inp) > V(inn) + ~12.5 mV at the last rising edge of clk; held until the next
-*             decision
+*   q qb      q = 1 when V(inp) > V(inn) + ~12.5 mV at a rising edge of clk; q takes the decision at the
+*             falling edge that follows it (a few ns after) and holds it to the next falling edge
 *   ib        bias current 0.5 uA flowing INTO this pin (from jb_bias); own NMOS diode terminates it
 *   pd        high (vdda level): no static current, latch held in reset (clk gated), q low, qb high
 *
@@ -28,9 +28,9 @@
 * Inside the loop the offset only moves vo's mean; on the overrange instance it raises the threshold by
 * as much (vovr + 12.5 mV).
 * Unit bench (benches/unit/jb_comp_tb.sp, CM 0.35/0.6/0.85 V) at tt, this cut: threshold 12.1, 12.6,
-* 13.1 mV, no hysteresis, 1 mV decides in 408..417 ns (q rises; 507..532 ns with the bench's .lib lines
-* set to ss_cold by hand) and q falls 10 ns after the edge (it follows the reset latch until the
-* decision), no wrong decision, kick-back <= 0.046 mV, pd 3.1..3.2 nA. First cut at
+* 13.1 mV, no hysteresis, 1 mV decides in 415..424 ns (the held node m; q takes it over at the falling
+* edge, 1.30 us), no wrong decision, kick-back <= 0.25 mV, 3.0..3.3 uA average, pd 2.9..3.0 nA. The
+* second cut (one hold gate, 0.3/2 um lclk inverter): 408..417 ns, kick-back <= 0.046 mV. First cut at
 * tt/ss_cold/ff_hot: 1 mV decided in 12..18 ns, kick-back <= 0.35 mV, 1.1..1.7 uA; pd 1..13 nA
 * (leakage). Offset from mismatch: -10..+4 mV over 10 samples at tt (sigma ~4 mV, mostly the preamp's
 * 4 um^2 pair and loads); inside the modulator loop it only moves vo's mean, and the overrange threshold
@@ -72,9 +72,12 @@ xgn1  clkn clk  sg1  vss  sg13_lv_nmos w=0.5u l=0.13u    ; NAND2, one small gate
 xgn2  sg1  pdb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u
 xgp1  clkn clk  vdda vdda sg13_lv_pmos w=0.5u l=0.13u
 xgp2  clkn pdb  vdda vdda sg13_lv_pmos w=0.5u l=0.13u
-xgin  lclk clkn vss  vss  sg13_lv_nmos w=0.3u  l=2u     ; weak: lclk edges ~1 ns, not ~0.1 ns (kick-back); not
-*                                                          longer: on in pd, its gate tunnels ~4 nA/um^2 (ff 70 C)
-xgip  lclk clkn vdda vdda sg13_lv_pmos w=0.3u  l=2u
+* lclk's edges: ~1 ns at ss_cold, inside the short steps that follow each clock edge. The first cut's
+* 0.3/2 um inverter took ~10 ns there: its linear ramp hides from the truncation-error check, the steps
+* doubled through it, and a run stopped as the latch's tail turned on inside one (ss_cold, docs/failures.md,
+* "The whole channel in ngspice", cause 10). Not faster: 1/0.13 um gave 1.1 mV of kick-back (0.2 here)
+xgin  lclk clkn vss  vss  sg13_lv_nmos w=0.5u l=0.5u
+xgip  lclk clkn vdda vdda sg13_lv_pmos w=1u   l=0.5u
 
 * ---- StrongARM latch: inputs ap (rises when inp > inn) and an; d1 falls when inp > inn
 xlt   ns   lclk nt   vss  sg13_lv_nmos w=0.3u l=8u       ; weak clocked tail (~1 uA): x1/x2 and d1/d2 fall over
@@ -119,17 +122,26 @@ xe2p  e2   d2   vdda vdda sg13_lv_pmos w=0.6u l=0.5u
 xce1  e1   vss  cap_cmim w=3u l=3u                          ; 14 fF: e1/e2 move in a few ns
 xce2  e2   vss  cap_cmim w=3u l=3u
 
-* ---- the decision, held: a transmission gate open while clk is high passes e1 to qi; it closes at the
-*      falling edge, before the latch's reset lifts d1 (the equalisers and resets take tens of ns), and
-*      25 fF hold qi through phase 2 (leakage at ff 70 C ~1 nA: < 50 mV over the 1.3 us phase). No
-*      regenerative loop: a cross-coupled SR latch here flipped at any time in phase 1, when the
-*      simulator's step is long, and stopped the channel's transient (docs/failures.md, cause 7).
-*      In phase 1 qi follows e1: low until the latch decides, then the decision; the clock generator
-*      reads the bit only in phase 2, and an overrange decision resets the integrator from the moment it
-*      is made to the next rising edge.
-xhn   e1   lclk qi   vss  sg13_lv_nmos w=0.3u l=0.13u
-xhp   e1   clkn qi   vdda sg13_lv_pmos w=0.3u l=0.13u
-xhd   qi   pd   vss  vss  sg13_lv_nmos w=0.3u l=0.5u     ; pd: qi low, so q low and qb high
+* ---- the decision, held, master and slave without a regenerative loop: a transmission gate open while
+*      clk is high passes e1 to m (150 fF); it closes at the falling edge, before the latch's reset lifts
+*      d1 (the equalisers and resets take tens of ns). A second one, open while clk is low, passes m to
+*      qi (25 fF; m's charge sets qi to >= 85 % of the swing, qbi restores it), which holds the bit from
+*      the falling edge through the next phase 1 (leakage at ff 70 C ~1 nA: < 50 mV over the 1.3 us
+*      phase). So the decision moves only e1 and the passive m, whenever in phase 1 it comes; q, qb and
+*      the clock generator's gates behind them change only at the falling edge, where the simulator's
+*      steps are short. When qi followed e1 (second cut), the latch's slow decision drove a chain of
+*      four inverters through their thresholds inside a 40 ns step and runs stopped at ss_cold
+*      (docs/failures.md, "The whole channel in ngspice", cause 10); a cross-coupled SR latch here
+*      flipped at any time in phase 1 (cause 7).
+*      The clock generator reads the bit in phase 2; an overrange decision resets the integrator from
+*      the next falling edge for one cycle.
+xhn   e1   lclk m    vss  sg13_lv_nmos w=0.3u l=0.13u
+xhp   e1   clkn m    vdda sg13_lv_pmos w=0.3u l=0.13u
+xcm   m    vss  cap_cmim w=10u l=10u                        ; 150 fF
+xtn   m    clkn qi   vss  sg13_lv_nmos w=0.3u l=0.13u
+xtp   m    lclk qi   vdda sg13_lv_pmos w=0.3u l=0.13u
+xhd   qi   pd   vss  vss  sg13_lv_nmos w=0.3u l=0.5u     ; pd: (both gates of the second TG on) qi and m low,
+*                                                          so q low and qb high
 xcqi  qi   vss  cap_cmim w=4u l=4u                          ; 25 fF
 xqbn  qbi  qi   vss  vss  sg13_lv_nmos w=0.3u l=0.5u     ; qbi = not qi
 xqbp  qbi  qi   vdda vdda sg13_lv_pmos w=0.6u l=0.5u

@@ -51,17 +51,21 @@ cq2 qb 0 {cq}
 *   q = 1) and the falling trip (q rises, coming from q = 0), i.e. a ramp of vstp per cycle each way.
 *   offset = V(inn) - V(inp) at the trip (q = 1 below it), mean of both; hysteresis = their difference.
 * Decision run (10 cycles), dv around the measured trip (the offset, 0 without mismatch): at edges
-*   0..9 +vpre +vpre -vod -vpre +vod -vod +vod -vod +vod +vpre. A decision is right when q holds the
-*   expected level 1.25 us after its rising edge (the clock generator samples at the falling edge,
-*   1.30 us); its time is the LAST crossing of vdd/2 by q in that window, from the clock's vdd/2
-*   crossing. A wrong or missing decision counts in dec_errors and reads 1250 ns; q_glitches counts
-*   windows where q crossed vdd/2 more than once. Kick-back: the largest |input - its source| over
+*   0..9 +vpre +vpre -vod -vpre +vod -vod +vod -vod +vod +vpre. The decision is the comparator's
+*   held node m (high = inp above the threshold), which q takes over at the next falling edge. A
+*   decision is right when m holds the expected level 1.25 us after its rising edge (the falling
+*   edge is at 1.30 us) and q holds it 0.3 us after that falling edge; its time is the LAST crossing
+*   of vdd/2 by m in the first window, from the clock's vdd/2 crossing. A wrong or missing decision,
+*   or a q that did not take it over, counts in dec_errors and reads 1250 ns; q_glitches counts
+*   windows where m crossed vdd/2 more than once, or q crossed it between the rising edge and 0.3 us
+*   after the falling edge. Kick-back: the largest |input - its source| over
 *   cycles 2..8, from 0.05 cycle after each source step (both clock edges inside). Static current:
 *   end of the decided phase of cycle 8; average: cycles 2..9.
 * pd run (8 cycles): dv = -20 mV (q = 1), pd high (5 ns edges) from 2 to 6.25 cycles with the clock
-*   running; idd over cycles 3..6, q and qb at 6 cycles; q after release at edges 6 and 7 (high again).
+*   running; idd over cycles 3..6, q and qb at 6 cycles; after release, the decision m at edge 6 and
+*   q 0.3 us after the falling edge that follows it (high again).
 .control
-save v(vdda) v(inp) v(inn) v(inpsrc) v(innsrc) v(clk) v(q) v(qb) i(vdda)
+save v(vdda) v(inp) v(inn) v(inpsrc) v(innsrc) v(clk) v(q) v(qb) v(xc.m) i(vdda)
 set tc = 2.6042e-6
 set vpre = 100e-3
 set vod = 1e-3
@@ -136,8 +140,8 @@ foreach tag 035 060 085
       meas tran vsup find v(vdda) at=1e-6
       let vh = vsup/2
       set vhs = $&vh
-      meas tran q1 find v(q) at=$tq1
-      meas tran q2 find v(q) at=$tq2
+      meas tran q1 find v(xc.m) at=$tq1
+      meas tran q2 find v(xc.m) at=$tq2
       * flipped: q left the state that edge 0 set, at edge 1 or edge 2
       let flip = 0
       if $dir = 1 & (q1 < $vhs | q2 < $vhs)
@@ -233,23 +237,31 @@ foreach tag 035 060 085
     meas tran tck when v(clk)=$vhs rise=$ed
     let tw = tck + 1.25e-6
     let tq = -1
-    meas tran tq when v(q)=$vhs cross=LAST from=$&tck to=$&tw
+    meas tran tq when v(xc.m)=$vhs cross=LAST from=$&tck to=$&tw
     let tq1 = -1
-    meas tran tq1 when v(q)=$vhs cross=1 from=$&tck to=$&tw
+    meas tran tq1 when v(xc.m)=$vhs cross=1 from=$&tck to=$&tw
     if tq1 > 0 & tq1 < tq - 1e-12
       let nglitch = nglitch + 1
     end
-    meas tran qe find v(q) at=$&tw
+    meas tran qe find v(xc.m) at=$&tw
+    * q: held from the rising edge, takes m over at the falling edge (tck + tc/2)
+    let tqo = tck + 0.5*$tc + 0.3e-6
+    meas tran qo find v(q) at=$&tqo
+    let tqx = -1
+    meas tran tqx when v(q)=$vhs cross=2 from=$&tck to=$&tqo
+    if tqx > 0
+      let nglitch = nglitch + 1
+    end
     let up = 0
     if $ed = 3 | $ed = 6 | $ed = 8
       let up = 1
     end
     let ok = 0
     if tq > 0
-      if up = 1 & qe > vh
+      if up = 1 & qe > vh & qo > vh
         let ok = 1
       end
-      if up = 0 & qe < vh
+      if up = 0 & qe < vh & qo < vh
         let ok = 1
       end
     end
@@ -342,15 +354,15 @@ foreach tag 035 060 085
   meas tran qpd find v(q) at=$&t2
   meas tran qbpd find v(qb) at=$&t2
   let t1 = 6.5*$tc + 1.25e-6
-  meas tran qr1 find v(q) at=$&t1
-  let t1 = 7.5*$tc + 1.25e-6
+  meas tran qr1 find v(xc.m) at=$&t1
+  let t1 = 7*$tc + 0.3e-6
   meas tran qr2 find v(q) at=$&t1
   let idd_pd = -ipd*1e9
   echo "idd_pd_na_cm$tag = $&idd_pd"
   echo "q_in_pd_v_cm$tag = $&qpd"
   echo "qb_in_pd_v_cm$tag = $&qbpd"
-  echo "q_first_edge_after_pd_v_cm$tag = $&qr1"
-  echo "q_second_edge_after_pd_v_cm$tag = $&qr2"
+  echo "m_first_decision_after_pd_v_cm$tag = $&qr1"
+  echo "q_after_it_v_cm$tag = $&qr2"
   destroy all
 end
 echo "t_dec_1mv_max_ns = $worst_t"
