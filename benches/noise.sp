@@ -77,8 +77,8 @@ btemp tc 0 v='temper'
 * ---- measurement ----
 .control
 op
-* DAC kT/C: C_DAC nominal (4 units of 9.13 um), 384 kHz, 1.5 kHz band
-let in_dac_pa = 1e12*sqrt(2*1.380649e-23*(v(tc)+273.15)*4*(1.5e-15*9.13*9.13+40e-18*4*9.13))*384e3*sqrt(2*1.5e3/384e3)
+* DAC kT/C: C_DAC as drawn (4 units of 9.07 um), 384 kHz, 1.5 kHz band
+let in_dac_pa = 1e12*sqrt(2*1.380649e-23*(v(tc)+273.15)*4*(1.5e-15*9.07*9.07+40e-18*4*9.07))*384e3*sqrt(2*1.5e3/384e3)
 set dacpa = "$&in_dac_pa"
 destroy all
 noise v(nota) vref dec 50 1.5 1.5k

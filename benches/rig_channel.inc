@@ -18,7 +18,9 @@
 
 * ---- clock and nominal constants ----
 .param fs=384k T='1/fs'
-* nominal DAC packet and C_INT: the kit's typical cap_cmim (1.5 fF/um^2, 40 aF/um) at the drawn sizes
+* the reading's scale: a packet of 506.0 fF x vref (four 9.13 um units of the kit's typical cap_cmim,
+* 1.5 fF/um^2 and 40 aF/um; I_FS = 116.6 nA); the drawn DAC (4 x 9.07 um) reaches it with its switches'
+* charge (blocks/jb_cdac.sp). C_INT nominal: typical cap_cmim at the drawn size
 .param cdac_nom='4*(1.5f*9.13*9.13+40a*4*9.13)'
 .param qnom='cdac_nom*0.6'
 .param cint_nom='1.5f*44.67*44.67+40a*4*44.67'

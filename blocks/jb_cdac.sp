@@ -14,24 +14,28 @@
 .subckt jb_cdac vdda vss vref x dis con conb cf cfb
 
 * ---- capacitor array: 4 x 125 fF, top plate (PLUS, Metal3) switched, bottom plate on vss ----
-* unit 9.13 um x 9.13 um: 1.5 fF/um^2 x 83.4 um^2 + 40 aF/um x 36.5 um = 126.5 fF at typical
-xcu1 t vss cap_cmim w=9.13u l=9.13u
-xcu2 t vss cap_cmim w=9.13u l=9.13u
-xcu3 t vss cap_cmim w=9.13u l=9.13u
-xcu4 t vss cap_cmim w=9.13u l=9.13u
+* unit 9.07 um x 9.07 um: 1.5 fF/um^2 x 82.3 um^2 + 40 aF/um x 36.3 um = 124.8 fF at typical (499.4 fF
+* drawn). Trimmed from 9.13 um (506.0 fF): the switches' drains on t and their channel charge added ~1.3 %
+* to each packet, so the channel read ~1.2 % of its input low at every current (CI at 1587b83: 78.98 nA
+* for 80 nA, 49.32 for 50, tt); the packet with its switches now aims at the reading's scale, 506.0 fF x
+* vref (benches/rig_channel.inc). The dummies keep the units' size.
+xcu1 t vss cap_cmim w=9.07u l=9.07u
+xcu2 t vss cap_cmim w=9.07u l=9.07u
+xcu3 t vss cap_cmim w=9.07u l=9.07u
+xcu4 t vss cap_cmim w=9.07u l=9.07u
 * dummy ring: twelve units around the 2 x 2 core, both plates on vss (edge effects fall on them)
-xcd1  vss vss cap_cmim w=9.13u l=9.13u
-xcd2  vss vss cap_cmim w=9.13u l=9.13u
-xcd3  vss vss cap_cmim w=9.13u l=9.13u
-xcd4  vss vss cap_cmim w=9.13u l=9.13u
-xcd5  vss vss cap_cmim w=9.13u l=9.13u
-xcd6  vss vss cap_cmim w=9.13u l=9.13u
-xcd7  vss vss cap_cmim w=9.13u l=9.13u
-xcd8  vss vss cap_cmim w=9.13u l=9.13u
-xcd9  vss vss cap_cmim w=9.13u l=9.13u
-xcd10 vss vss cap_cmim w=9.13u l=9.13u
-xcd11 vss vss cap_cmim w=9.13u l=9.13u
-xcd12 vss vss cap_cmim w=9.13u l=9.13u
+xcd1  vss vss cap_cmim w=9.07u l=9.07u
+xcd2  vss vss cap_cmim w=9.07u l=9.07u
+xcd3  vss vss cap_cmim w=9.07u l=9.07u
+xcd4  vss vss cap_cmim w=9.07u l=9.07u
+xcd5  vss vss cap_cmim w=9.07u l=9.07u
+xcd6  vss vss cap_cmim w=9.07u l=9.07u
+xcd7  vss vss cap_cmim w=9.07u l=9.07u
+xcd8  vss vss cap_cmim w=9.07u l=9.07u
+xcd9  vss vss cap_cmim w=9.07u l=9.07u
+xcd10 vss vss cap_cmim w=9.07u l=9.07u
+xcd11 vss vss cap_cmim w=9.07u l=9.07u
+xcd12 vss vss cap_cmim w=9.07u l=9.07u
 
 * ---- phase-1 discharge of the top plate to vss ----
 * NMOS 0.5 um at full gate drive: ~4 kOhm, 500 fF discharges in ~10 ns of a 1.3 us phase. Small, since

@@ -24,7 +24,7 @@ CTRL_LINE = ".include benches/ctrl.inc"
 # ---- hand values ----
 FS = 384e3
 T = 1 / FS
-CDAC = 4 * (1.5e-15 * 9.13**2 + 40e-18 * 4 * 9.13)  # four 9.13 um cmim units
+CDAC = 4 * (1.5e-15 * 9.13**2 + 40e-18 * 4 * 9.13)  # the reading's scale: 506.0 fF (benches/rig_channel.inc)
 QNOM = CDAC * 0.6  # packet at vref
 CINT = 1.5e-15 * 44.67**2 + 40e-18 * 4 * 44.67  # one 44.67 um cmim
 U = FS * QNOM / 256  # reading per one of bs over a 256-cycle window (A)

@@ -30,7 +30,7 @@ K = 1.380649e-23
 T = 300.15  # ngspice's default 27 C, which the deck runs at outside sign-off
 F1, F2 = 1.5, 1.5e3  # the deck's band (its log grid starts at 1.5 Hz so that it ends on 1.5 kHz)
 CP, CX, RP = 100e-12, 0.5e-12, 1e9  # electrode Cp, X's own capacitance, Rp (the deck's values)
-CDAC = 4 * (1.5e-15 * 9.13**2 + 40e-18 * 4 * 9.13)  # four 9.13 um cmim units
+CDAC = 4 * (1.5e-15 * 9.07**2 + 40e-18 * 4 * 9.07)  # four 9.07 um cmim units, as drawn
 FS = 384e3
 
 
@@ -66,9 +66,9 @@ def run_noise(ngspice_env, tmp_path):
 
 
 def test_hand_values_are_what_they_claim():
-    # the hand formula itself: 1 MOhm through 100 pF over 1.5 kHz is 2.71 pA; DAC kT/C 2.20 pA
+    # the hand formula itself: 1 MOhm through 100 pF over 1.5 kHz is 2.71 pA; DAC kT/C 2.18 pA (499.4 fF)
     assert weighted_pa(1e6, CP) == pytest.approx(2.712, abs=0.002)
-    assert DAC_PA == pytest.approx(2.198, abs=0.001)
+    assert DAC_PA == pytest.approx(2.184, abs=0.001)
 
 
 def test_potentiostat_weighting(run_noise):
