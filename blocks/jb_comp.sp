@@ -29,7 +29,8 @@
 * as much (vovr + 12.5 mV).
 * Unit bench (benches/unit/jb_comp_tb.sp, CM 0.35/0.6/0.85 V) at tt, this cut: threshold 12.1, 12.6,
 * 13.1 mV, no hysteresis, 1 mV decides in 415..424 ns (the held node m; q takes it over at the falling
-* edge, 1.30 us), no wrong decision, kick-back <= 0.25 mV, 3.0..3.3 uA average, pd 2.9..3.0 nA. The
+* edge, 1.30 us; 544..571 ns with the bench set to ss_cold by hand, kick-back 0.41 mV there), no wrong
+* decision, kick-back <= 0.25 mV, 3.0..3.3 uA average, pd 2.9..3.0 nA. The
 * second cut (one hold gate, 0.3/2 um lclk inverter): 408..417 ns, kick-back <= 0.046 mV. First cut at
 * tt/ss_cold/ff_hot: 1 mV decided in 12..18 ns, kick-back <= 0.35 mV, 1.1..1.7 uA; pd 1..13 nA
 * (leakage). Offset from mismatch: -10..+4 mV over 10 samples at tt (sigma ~4 mV, mostly the preamp's

@@ -39,13 +39,13 @@ I = fs (N1 C_DAC,nom vref - C_INT,nom dVo) / 256.
 
 | file | block |
 |---|---|
-| `blocks/jb_bias.sp` | self-biased reference with its own start-up leg; four 0.5 uA outputs, vovr; pd stops every current |
+| `blocks/jb_bias.sp` | self-biased reference with its own start-up leg and a kick at pd release; four 0.5 uA outputs, vovr; pd stops every current |
 | `blocks/jb_pstat.sp` | potentiostat: low-noise folded-cascode input, class-AB output, compensation referred to vss |
 | `blocks/jb_inswitch.sp` | the electrode and test T-switches on X, each with its shunt to vref; the electrode is cut off X for ~0.37 us while a packet lands |
 | `blocks/jb_rtest.sp` | test resistor: rhigh 0.87 MOhm in series with rppd 1.29 MOhm |
 | `blocks/jb_integ.sp` | NMOS-input wide-swing folded-cascode OTA, C_INT 3 pF cap_cmim, T-switch reset, 1 pF on X |
-| `blocks/jb_comp.sp` | preamp, StrongARM latch that regenerates slowly, its decision held on 25 fF through phase 2 (used twice: the bit, and overrange) |
-| `blocks/jb_cdac.sp` | 4 x 126 fF cap_cmim in a 2 x 2 common centroid inside twelve dummies, T-switch to X through 77 kOhm |
+| `blocks/jb_comp.sp` | preamp, StrongARM latch that regenerates slowly, its decision passed by two transmission gates in master and slave onto capacitors, so the output changes only at the falling edge (used twice: the bit, and overrange) |
+| `blocks/jb_cdac.sp` | 4 x 125 fF cap_cmim (9.07 um units, trimmed so that the packet with its switches' charge meets the reading's scale of 506 fF x vref) in a 2 x 2 common centroid inside twelve dummies, T-switch to X through 77 kOhm |
 | `blocks/jb_clkgen.sp` | kit sg13g2 single-stage cells at transistor level: clock buffers, strobe, phase gating with slow turn-on ramps for the DAC and discharge gates, the bitstream on a held node, power-on detector; no flip-flop |
 | `rtl/jb_ctrl.sv` | the reset-hold state logic (32 counted cycles after power-up, pd release and TEST change), run in the channel's transient through d_cosim (Icarus); its clock stops once the hold has ended; `rtl/jb_ctrl_tb.sv` is its self-checking Icarus bench (34 checks, run by `tests/test_ctrl.py` with four planted logic bugs) |
 | `top/jb_channel.sp` | the channel: the leaves wired with estimated wire loads |
@@ -53,41 +53,44 @@ I = fs (N1 C_DAC,nom vref - C_INT,nom dVo) / 256.
 
 ## Results
 
-Figures from the sign-off run inside `.ci/run` on a clean clone of commit 1587b83, 2026-12-24 (8 cores;
+Figures from the sign-off run inside `.ci/run` on a clean clone of commit 0d8bf08, 2026-12-24 (8 cores;
 its report, `build/signoff/jabot/report.json`, is not committed), all on the schematic (no layout is
-drawn yet). Every row is printed at every corner it names; the verdict was SIGNOFF OPEN (every
-failure a row of `signoff/pending`); `.ci/run` took 44.6 minutes of wall time and 328 CPU-minutes.
+drawn yet). Every row is printed at every corner it names; the verdict was SIGNOFF OPEN (21 of 29 spec
+items passed, every failure a row of `signoff/pending`, the planted fault caught); `.ci/run` took
+50.5 minutes of wall time and 371 CPU-minutes.
 
 | row | figure (per corner) | limit | view | stands |
 |---|---|---|---|---|
-| function_tt | 0.685 %FS at tt (49.32 nA read for 50 nA) | <= 1 %FS | schematic | met |
-| function_corners | 0.685 tt, 5.12 ss_cold (44.88 nA), 4.62 ff_hot (54.62 nA) %FS | <= 7 %FS | schematic | met |
+| function_tt | 0.037 %FS at tt (49.96 nA read for 50 nA) | <= 1 %FS | schematic | met |
+| function_corners | 0.037 tt, 4.53 ss_cold (45.47 nA), 5.33 ff_hot (55.33 nA) %FS | <= 7 %FS | schematic | met |
 | power | 24.4 uW at tt | <= 30 uW | schematic | met |
 | window_clean_channel | 0 at tt, ss_cold, ff_hot | 0 | schematic | met |
-| zero_error | 59.2 pA tt, 56.9 ss_cold, 45.6 ff_hot (from power-up: see zero_bench_start in signoff/pending; 8.6 pA at tt from the operating point) | <= 100 pA | schematic | met |
-| zero_error_mismatch | 56.8..61.0 pA over 8 samples at tt | <= 100 pA | schematic | met |
-| zero_error_stretch | 59.2 pA worst (tt) | <= 30 pA (stretch) | schematic | missed, gates nothing |
+| zero_error | 58.6 pA tt, 56.9 ss_cold, 45.7 ff_hot (from power-up: see zero_bench_start in signoff/pending) | <= 100 pA | schematic | met |
+| zero_error_mismatch | 56.5..60.4 pA over 8 samples at tt | <= 100 pA | schematic | met |
+| zero_error_stretch | 58.6 pA worst (tt) | <= 30 pA (stretch) | schematic | missed, gates nothing |
 | window_clean_zero | 0 at tt, ss_cold, ff_hot | 0 | schematic | met |
-| test_current | 45.2 nA tt, 61.6 nA ff_hot; ss_cold: the run stops | 30..70 nA | schematic | pending |
-| window_clean_testmode | 0 at tt and ff_hot; ss_cold: the run stops | 0 | schematic | pending |
-| gain_1n, gain_10n | 0.083 %FS (0.917 nA read for 1 nA), 0.108 %FS (9.89 nA for 10 nA), tt | <= 1 %FS | schematic | met |
-| gain_80n | 1.023 %FS at tt (78.98 nA for 80 nA) | <= 1 %FS | schematic | missed, pending |
-| linearity_10n | 0.082 %FS tt, 0.064 ff_hot; ss_cold: the run stops | <= 0.3 %FS | schematic | pending |
-| linearity_10n_mismatch | 0.078..0.083 %FS over 4 samples at tt | <= 0.3 %FS | schematic | met |
-| window_clean_transfer | 0 at tt and ff_hot; ss_cold: the run stops | 0 | schematic | pending |
+| test_current | 45.8 nA tt, 34.6 nA ss_cold, 62.4 nA ff_hot | 30..70 nA | schematic | met |
+| window_clean_testmode | 0 at tt, ss_cold, ff_hot | 0 | schematic | met |
+| gain_1n, gain_10n, gain_80n | 0.071, 0.023, 0.010 %FS at tt | <= 1 %FS | schematic | met |
+| linearity_10n | 0.085 %FS tt, 0.126 ss_cold, 0.065 ff_hot | <= 0.3 %FS | schematic | met |
+| linearity_10n_mismatch | 0.083..0.086 %FS over 4 samples at tt | <= 0.3 %FS | schematic | met |
+| window_clean_transfer | 0 at tt, ss_cold, ff_hot and in the 4 samples | 0 | schematic | met |
 | supply_shift, window_clean_supply | none: the 1359-cycle run is held to 5 minutes in CI | <= 100 pA; 0 | schematic | pending |
-| noise (estimate) | 5.06 pA tt, 5.08 ss_cold, 5.22 ff_hot (potentiostat 3.55, OTA 2.86, DAC 2.20 at tt) | <= 10 pA rms | schematic | met |
+| noise (estimate) | 5.05 pA tt, 5.07 ss_cold, 5.21 ff_hot (potentiostat 3.55, OTA 2.86, DAC 2.18 at tt) | <= 10 pA rms | schematic | met |
 | stability_integrator | 67.5 deg worst (ff_hot, TEST 1); six values 67.5..150.7 | >= 45 deg | schematic | met |
 | stability_potentiostat | 72.1 deg worst (ff_hot, vre 0.3); nine values 72.1..77.7 | >= 45 deg | schematic | met |
-| startup | 32.9..46.9 us (worst ss_cold) | <= 50 us | schematic | met |
+| startup | 32.9 ff_hot, 40.5 tt, 48.5 us ss_cold (supply ramp; pd release 12.3..16.8 us) | <= 50 us | schematic | met |
 | modes_we_held | 0.098..0.295 mV (worst ff_hot, mode 1) | <= 1 mV | schematic | met |
 | modes_no_bits_negative | 0 at tt, ss_cold, ff_hot (mode 0) | 0 | schematic | met |
 | sndr, model_agreement, logic_* | not built | see the limits | model, RTL, flow | pending |
 | planted fault pstat_cc_size | the potentiostat's Miller capacitor drawn 8 um instead of 80 um: stability_potentiostat falls to 22.5 deg (ss_cold, vre 0.9), 6 of 9 values under 45 | fails the row | schematic | caught |
 
+The transfer bench also prints cp_residue_pa: 68.5 pA tt, 119.2 ss_cold, 40.5 ff_hot (no row).
+
 Block figures by hand (each block's own bench in `benches/unit/`, at tt unless said; not sign-off
-runs): comparator threshold 12.1..13.1 mV, no hysteresis, 1 mV decides in 408..417 ns at tt and
-507..532 ns at ss_cold; input switches at ff_hot 1.32 V 70 C: 1.7 pA into X averaged over whole
+runs): comparator threshold 12.1..13.1 mV, no hysteresis, 1 mV decides in 415..424 ns at tt and
+up to 571 ns at ss_cold (the bench's .lib lines, supply and temperature set to ss_cold in a scratch
+copy), kick-back 0.25 mV at tt and 0.41 mV at ss_cold; input switches at ff_hot 1.32 V 70 C: 1.7 pA into X averaged over whole
 cycles (2.3 pA with the DAC and the reset switch) against 15 pA, the OTA's gate -4.1 pA; clock
 generator: 32-cycle hold after power-up and after a TEST change, one cycle on overrange, dis/con
 gaps 21..38 ns at the three corners.
@@ -128,29 +131,32 @@ power-up, 10.5 us with pd high, then the 35-cycle hold):
 
 | bench | runs | cycles a run | time a run | note |
 |---|---|---|---|---|
-| channel | 3 corners | 303 | 594..636 s | 1.96..2.10 s a cycle |
-| transfer | 3 corners + 4 samples | 831 | 1424..1483 s | ss_cold stopped at 686 s |
-| zero | 3 corners + 8 samples | 303 | 443..480 s | |
-| testmode | 3 corners | 303 | 534..555 s | ss_cold stopped at 327 s |
-| modes | 3 corners x 2 modes | 150 | 199..240 s | |
-| supply | 3 corners | 1359 | held to 5 minutes | needs ~40 minutes |
-| startup | 3 corners | | 78..87 s (run folder times) | |
-| noise, stab_integ, stab_pstat, the planted fault | 33 runs | | a few seconds each | |
+| channel | 3 corners | 303 | 595..606 s | 1.96..2.00 s a cycle |
+| transfer | 3 corners + 4 samples | 831 | 1474..1552 s | limit 40 minutes |
+| zero | 3 corners + 8 samples | 303 | 482..536 s | |
+| testmode | 3 corners | 303 | 585..600 s | |
+| modes | 3 corners x 2 modes | 150 | 248..294 s | |
+| supply | 3 corners | 1359 | held to 5 minutes | needs ~45 minutes |
+| startup, noise, stab_integ, stab_pstat, the planted fault | 36 runs | | seconds to ~1.5 minutes each | |
 
-The whole `.ci/run` on a clean clone of commit 1587b83: 44.6 minutes of wall time, 328 CPU-minutes
+The whole `.ci/run` on a clean clone of commit 0d8bf08: 50.5 minutes of wall time, 371 CPU-minutes
 (the measurement tests 1.1 minutes of it). The review of the first landing asks for at most 1.0 CPU-s
 a cycle (aim 0.5) and CI within 60 minutes (aim 30): the first is not met (`cycle_cost` in
-signoff/pending), the second is met only with the supply bench held to 5 minutes.
+signoff/pending; a 60-cycle run of the channel by hand: 1.90 s a cycle, ~310 time points a cycle with a
+quarter of them rejected, 3.7 Newton iterations a point), the second is met only with the supply bench
+held to 5 minutes. No run comes within 5 minutes of its limit (the longest, 25.9 minutes, against 40).
 
 ## Where the circuit departs from the architecture
 
-- jb_comp has no SR latch: the StrongARM's decided side is held on 25 fF behind a transmission gate
-  through phase 2, and a 1 pF capacitor across its latch nodes slows the regeneration so that the
-  simulator's step follows it at about one time constant, not twice (docs/failures.md, jb_comp; at
-  ss_cold two runs still stop during the decision). It decides 1 mV
-  in ~0.4 us at tt (the architecture's row says 100 ns; the bit is used 1.3 us after the strobe) and
-  its threshold is drawn at +12.5 mV, so that the integrator's reset level reads as no bit (design
-  review R5).
+- jb_comp has no SR latch: the StrongARM's decided side passes through two transmission gates in
+  master and slave onto capacitors, so that its output, and every gate behind it, changes only a few
+  ns after the falling edge, where the simulator's steps are short; a 1 pF capacitor across its latch
+  nodes slows the regeneration so that the simulator's step follows it at about one time constant,
+  not twice (docs/failures.md, jb_comp and "The whole channel in ngspice", causes 7 and 10). It
+  decides 1 mV in ~0.42 us at tt (the architecture's row says 100 ns; the bit is used from the falling
+  edge, 1.3 us after the strobe) and its threshold is drawn at +12.5 mV, so that the integrator's
+  reset level reads as no bit (design review R5). An overrange decision resets the integrator from
+  the next falling edge for one cycle.
 - jb_clkgen has no flip-flop: the reset hold is rtl/jb_ctrl.sv run through d_cosim, as the updated
   architecture allows; every signal it hands to the analog side leaves through a kit inverter.
 - Every transient bench starts from power-up, not from the operating point with pd low as the review

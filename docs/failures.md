@@ -14,6 +14,10 @@ runs (`signoff sim` or `signoff run`) named where they appear.
   (1u/0.13u), the start-up kick device and the inverter PMOS leak at Vgs = 0. Fix: longer L on each
   (1u, 2u, 0.5u); now 4 nA.
 
+- **The core's start-up after a pd release stopped a run at ss_cold** (third cut, modes bench at
+  10.90 us; cause 10 of "The whole channel in ngspice"). Fix: 55 fF from pdb to nst kicks MS0 on at
+  the pd edge; start-up after pd release 12.3..16.8 us, after a supply ramp 32.9..48.5 us (CI).
+
 ## jb_pstat
 - **Systematic offset -1.6..-2.2 mV** (unit bench by hand, three corners). Cause: the output NMOS
   was too strong against the mirror diode (drain-voltage effect at Vds 0.6 V), pulling o1 40 mV
@@ -116,6 +120,15 @@ named and `signoff sim signoff/jabot.toml noise|stab_pstat --corner ...`:
   at tt (unit bench); the channel, test-mode and modes benches complete at ss_cold (`signoff sim`).
   A bound on the step (`.tran` at 30 ns) did not replace these: with (c) the channel still stopped
   at ss_cold, 460 ns after an edge.
+- **The held node's inverter chain stopped the runs at ss_cold** (third cut; cause 10 of "The whole
+  channel in ngspice" below). Fix: master and slave: the first transmission gate passes e1 to a
+  passive 150 fF node m in phase 1, the second passes m to qi in phase 2, so during a decision only e1
+  and m move and q changes a few ns after the falling edge; the latch clock's inverter 0.5/1 um at
+  L 0.5 um (~1 ns edges at ss_cold, kick-back 0.18..0.25 mV; at 1/2 um, L 0.13 um, 0.85..1.14 mV).
+  Unit bench at tt: 1 mV decides in 415..424 ns, no hysteresis, no wrong decision, q holds each
+  decision from the falling edge to the next. A 0.5 pF load on e1 instead (so that a step's gain
+  stays ~1) stopped the test-mode run at ss_cold at 155 us: e1 then ramped at ~2.7 mV/ns, a linear
+  ramp the truncation check does not see, and qi crossed qbi's threshold inside a 60 ns step.
 
 ## jb_clkgen
 - **The first non-overlap delay, 2 x 80 delay cells per direction, stalled ngspice** ("timestep too
@@ -184,6 +197,14 @@ Second cut (review of the first landing, F3 and F6), unit benches by hand at the
 - **jb_inswitch_tb read the gates' displacement currents as leakage** (-240 / +1347 pA on / off, with
   the new gate ramps). Fix: the leakage is averaged over whole cycles, where they cancel.
 
+- **The channel read ~1.2 % of its input low at every current** (CI at 1587b83, tt: 78.98 nA for
+  80 nA, gain_80n 1.023 %FS against 1; 49.32 nA for 50). Cause: each packet carried ~1.3 % more than
+  C_DAC x vref, the plate-side switches' drains on t and their channel charge (jb_cdac's own bench
+  had put the switch part at ~1 %). Fix (attempt 1): the four units drawn 9.07 um instead of 9.13 um
+  (499.4 fF drawn against the reading's scale of 506.0 fF), the dummies with them. CI at 0d8bf08:
+  gain_80n 0.010 %FS, 50 nA read as 49.96 nA (0.037 %FS) at tt; ss_cold -4.53 and ff_hot +5.33 %FS
+  (cap_cmim's corners; the limit there is 7).
+
 ## The whole channel in ngspice
 - **Every transient run of the whole channel stopped with "Timestep too small" after 4..160 clock
   cycles** (first landing; review of the first landing, F1). Mechanism (the review's, confirmed here
@@ -207,8 +228,9 @@ Second cut (review of the first landing, F3 and F6), unit benches by hand at the
   5. **pd released in phase 1** (channel deck at ss_cold with the probe: the overrange comparator's latch
      at 9 V): with the clock high, releasing pd lets both latches decide at once with their preamps
      still unbiased. The channel and modes benches release pd in phase 2 (10.5 us); the others release
-     it at 1 us, also in phase 2. Not changed in the circuit: a release in phase 1 is still to be shown
-     safe (listed in signoff/pending).
+     it at 1 us, also in phase 2. Shown safe on the third cut (by hand: `signoff sim ... channel` with
+     pd released at 11.9 us, clock high, at tt, ss_cold and ff_hot): every run completes and reads
+     49.96, 45.47 and 55.33 nA, as with the release in phase 2 (CI at 0d8bf08), no reset in the window.
   6. Simulator settings tried on the way, each on the whole channel: gear (stopped at cycle 134 and
      179), itl4 100 and 50 (same stop), reltol 1e-5 (cycle 126, 3.2 CPU-s a cycle), xmu 0.2/0.3 (helped
      at tt and ff_hot, not ss_cold), KLU (slower), reltol 1e-3 (stops within 10..140 cycles at every
@@ -230,7 +252,8 @@ Second cut (review of the first landing, F3 and F6), unit benches by hand at the
      held on a capacitor through phase 2). The steps now follow the regeneration at about one time
      constant. Still open at ss_cold (1.08 V, 0 C), where the decision takes ~0.5 us: in the CI runs the
      test-mode bench stopped at 509.6 us (467 ns after a rising edge) and the transfer bench at 1111 us
-     (260 ns after one); the channel, zero and modes benches complete there. The diagnostic PSP copy also shows iterates of 2..10 V on the comparators' clock gates
+     (260 ns after one); the channel, zero and modes benches complete there. Closed in the third cut
+     (cause 10). The diagnostic PSP copy also shows iterates of 2..10 V on the comparators' clock gates
      and the input switches' gate drivers at every rising edge, without a failed step.
   8. **The operating point with the supplies up failed to converge** (second cut, zero and test-mode
      benches at ss_cold: gmin stepping, source stepping and the transient operating point all failed;
@@ -249,6 +272,36 @@ Second cut (review of the first landing, F3 and F6), unit benches by hand at the
      the clock tree and the input switches' gate drivers, with slower cells, so that no node moves faster
      than ~1 V/ns (the iterates above 2 V fell by a fifth, but the run took 9 % more points, since the
      truncation check scales its steps with the edges, and with the latch-free comparator it stopped).
+  10. **Slow ramps into gain stages inside long steps** (third cut, ss_cold; the test-mode run's stop at
+     509.6 us, re-run with every node saved from 509.0 us and the same maximum step, 0.2 us; then each
+     new stop the same way). The truncation-error check sees curvature, not slope: a node that ramps
+     linearly, or a latch near balance, lets the step double up to ~50..110 ns, and a gain stage whose
+     threshold that node then crosses moves a volt inside the step; with several stages in a row
+     Newton's iterates run away. Three places, each found on saved waveforms: (a) the comparator's
+     decision at ss_cold regenerates with a time constant of ~140 ns (measured from d2 - d1), d1 crosses
+     its inverter's threshold at ~0.1 mV/ns, and e1, qi, qbi, q and the clock generator's bit gates
+     were all in their high-gain region inside 40..53 ns steps (467 ns after a rising edge); (b) the
+     latch clock's 0.3/2 um inverter ramped over ~10 ns, the steps doubled through it and the latch's
+     tail turned on inside a 4..9 ns step (14 ns after a rising edge, a run with a 50 ns maximum step);
+     (c) jb_bias's start-up after pd release: pd's fall coupled nst to -0.36 V through the pull-up's
+     gate, the 20 nA pull-up brought it back over ~0.4 us, and the core's loop turned on inside a
+     110 ns step (10.90 us, modes bench). Fixes: jb_comp's master-slave hold and faster latch clock
+     (jb_comp above), a 55 fF kick from pdb to nst in jb_bias. With them every transient run completes at
+     tt, ss_cold and ff_hot, mismatch samples and the planted fault included (`.ci/run` on a clean clone
+     of 0d8bf08: channel, transfer, zero, test mode, modes, startup; supply is held to 5 minutes). Not a fix: a maximum step of 14 ns passed the
+     first stop once but adds ~70 points a cycle; 50 ns and 20 ns (with the looser tolerances of 11)
+     stopped at 168 us and 388 us.
+  11. **Looser tolerances for cost, tried on the third cut and not adopted** (a 60-cycle run of the
+     channel at tt with `.options acct`, several runs at once; then the test-mode bench at ss_cold):
+     | settings | CPU-s a cycle (tt) | ss_cold test mode |
+     |---|---|---|
+     | reltol 1e-4 (adopted) | 1.90..1.96 | completes with cause 10's fixes (CI at 0d8bf08) |
+     | reltol 3e-4 | 1.12 | stopped at 327 us (second-cut circuit) |
+     | reltol 1e-4, chgtol 1e-13 | 1.33 | stopped at 262 us (second-cut circuit) |
+     | reltol 3e-4, chgtol 1e-13 | 0.85 | stopped at 0.67 us and 155 us (two comparator variants); the transfer run at 47 us |
+     Looser tolerances let the steps grow and make more runs stop; the zero reading did not move at tt
+     (-59.6 pA against -59.2 with reltol 3e-4 and chgtol 1e-13). itl4 at 5 and 25 gave the same iteration
+     count as the default: ngspice-45 raises a transient iteration limit below 100 to 100.
 - **Cost of a cycle** (review F2; a 52-cycle run of the channel from its operating point at 50 nA, tt,
   with `.options acct`, by hand): 1.74 CPU-s a cycle, 247 time points a cycle in conversion, 25 % of
   them rejected, 3.9 Newton iterations a point, 91 % of the time in device evaluation (~330 PSP
@@ -256,8 +309,10 @@ Second cut (review of the first landing, F3 and F6), unit benches by hand at the
   tree's cascade of ~1 ns edges, the step marks), about 44 in the latch's decision 40..130 ns after the
   rising edge. The comparator's slower regeneration (cause 7) adds ~7 % (265 points a cycle in the same
   run with its first version). In CI, eight runs at once on eight cores, the channel bench's 303 cycles
-  from power-up take 594..636 s of ngspice's analysis timer at the three corners: 1.96..2.10 s a cycle.
-  The target of 1.0 CPU-s a cycle is not met (listed in signoff/pending).
+  from power-up take 594..636 s of ngspice's analysis timer at the three corners: 1.96..2.10 s a cycle;
+  with the third cut (CI at 0d8bf08) 595..606 s, 1.96..2.00 s a cycle. The target of 1.0 CPU-s a
+  cycle is not met (listed in signoff/pending); the tolerances that would reach it stop runs at
+  ss_cold (cause 11).
 - **XSPICE in the transient** (a diagnostic copy of the deck with the d_cosim logic replaced by a
   source ran past the point where the full deck stopped, before cause 3 was found). The logic's clock
   is now gated off once the hold has ended, so no digital event happens during a conversion (~18 %
@@ -299,3 +354,24 @@ Second cut (review of the first landing, F3 and F6), unit benches by hand at the
   parks on Cp; vo has settled by 400 ns and then only integrates the input (16.7 mV/us at 50 nA) up to
   the strobe at 1302 ns. The dip itself is the OTA's slewing against the 77 kOhm path (a packet of
   306 fC in ~50 ns); the 10 mV bound is not met yet (listed in signoff/pending).
+- **Attempt 1 at the 10 mV: a current-limited packet** (third cut; a helper's copy of the project,
+  `signoff sim ... channel` at the three corners and jb_cdac's unit bench; not adopted). The X-side
+  PMOS became a current source (10 x 1/0.13 um, source on X, gate switched between vdda and a replica
+  of vref - Vsg fed by a copy of the integrator's bias and an rhigh leg that tracks the input switches'
+  isolation window), the 77 kOhm resistor removed. X dipped 31 mV at tt in the channel (68 before; unit
+  bench 38 mV tt, 54 ff_hot, 21 ss_cold), no reset at any corner, the packet complete to < 10 ppm. One
+  packet at tt (cycle 49, 50 nA, from the falling edge):
+
+  | t (ns) | 0 | 20 | 40 | 60 | 100 | 150 | 200 | 250 | 300 | 400 | 700 | 1280 |
+  |---|---|---|---|---|---|---|---|---|---|---|---|---|
+  | X - vref (mV) | 0.57 | -10.0 | -29.5 | -29.6 | -25.0 | -23.3 | -21.2 | -12.5 | -2.4 | -0.15 | 0.51 | 0.56 |
+  | vo (V) | 0.5586 | 0.5484 | 0.5330 | 0.5416 | 0.5657 | 0.5899 | 0.6127 | 0.6389 | 0.6575 | 0.6611 | 0.6583 | 0.6464 |
+
+  Why 10 mV is out of reach this way: a packet Q that lands within a window T with X within delta
+  needs Q <= Gm delta T; the OTA's transconductance in the loop measured ~55 uS (0.5 uA drawn from X
+  dips it 9.9 mV) and the usable isolation window ~250 ns at tt and ~150 ns at ff_hot (jb_inswitch's
+  header says ~0.35 us: measured shorter there, from the clock's falling edge until we starts to
+  move), so delta >= ~30..50 mV for any packet shape. Not adopted because the larger switch added
+  ~5 fF of channel charge to each packet and moved the 50 nA reading at tt to -1.12 % FS (function_tt
+  allows 1). Next: about three times the OTA's Gm within the power budget, or the packet's charge fed
+  forward into vo.
