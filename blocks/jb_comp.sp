@@ -3,8 +3,9 @@
 * Continuous NMOS-input preamp (gain ~8, isolates the inputs from the latch's kick-back), StrongARM
 * regenerative latch (reset while clk is low, decides on the rising edge), one inverter on each
 * latch output, two transmission gates in master and slave on capacitors that pass the decision to
-* the output at the falling edge and hold it for one cycle, output inverters. All own MOS, no standard cells. The StrongARM is the only regenerative loop, and it
-* regenerates slowly (below): no flip inside one of the simulator's steps.
+* the output at the falling edge and hold it for one cycle, output inverters. All own MOS, no
+* standard cells. The StrongARM is the only regenerative loop, and it regenerates slowly (below): no
+* flip inside one of the simulator's steps.
 *
 * The latch outputs d1/d2 see only their inverters' gates, equal whatever q holds: a NAND SR latch
 * on d1/d2 (first cut) loaded the side that would flip q with a conducting stack and the other with
@@ -30,8 +31,8 @@
 * Unit bench (benches/unit/jb_comp_tb.sp, CM 0.35/0.6/0.85 V) at tt, this cut: threshold 12.1, 12.6,
 * 13.1 mV, no hysteresis, 1 mV decides in 415..424 ns (the held node m; q takes it over at the falling
 * edge, 1.30 us; 544..571 ns with the bench set to ss_cold by hand, kick-back 0.41 mV there), no wrong
-* decision, kick-back <= 0.25 mV, 3.0..3.3 uA average, pd 2.9..3.0 nA. The
-* second cut (one hold gate, 0.3/2 um lclk inverter): 408..417 ns, kick-back <= 0.046 mV. First cut at
+* decision, kick-back <= 0.25 mV, 3.0..3.3 uA average, pd 2.9..3.0 nA. The second cut (one hold
+* gate, 0.3/2 um lclk inverter): 408..417 ns, kick-back <= 0.046 mV. First cut at
 * tt/ss_cold/ff_hot: 1 mV decided in 12..18 ns, kick-back <= 0.35 mV, 1.1..1.7 uA; pd 1..13 nA
 * (leakage). Offset from mismatch: -10..+4 mV over 10 samples at tt (sigma ~4 mV, mostly the preamp's
 * 4 um^2 pair and loads); inside the modulator loop it only moves vo's mean, and the overrange threshold

@@ -6,10 +6,11 @@ serotonin sensor, on IHP SG13G2 at 1.2 V (vdda and vddd 1.08 to 1.32 V, 0 to 70 
 sampled at 384 kHz (OSR 128, 1.5 kHz band, 10-bit code after a sinc-squared decimator), and it
 gives a production tester a test mode that forces a known current through an on-chip resistor.
 
-This landing is the second cut: every analog block at transistor level on the kit, the state logic of
-the reset hold as synthesisable SystemVerilog run inside the same transient, wired into one channel that
-now converts in ngspice from power-up, with a bench for each transistor row of the specification. The
-decimator, the real-number model, the drawn core and its extraction are not built yet.
+This landing is the third cut: every analog block at transistor level on the kit, the state logic of
+the reset hold as synthesisable SystemVerilog run inside the same transient (with its own self-checking
+bench), wired into one channel that converts in ngspice from power-up at every corner, with a bench for
+each transistor row of the specification. The decimator, the real-number model, the drawn core and its
+extraction are not built yet.
 
 ## Block diagram
 
@@ -24,13 +25,13 @@ decimator, the real-number model, the drawn core and its extraction are not buil
      vforce --[ jb_rtest: rhigh + rppd ]---------+                    | X                              +-----+-----+
                                                               +-------+------+   dis, con, conb, rst, tst  |
      jb_bias: self-biased reference, start-up leg, pd         |   jb_cdac    |<----------------------------+
-              -> ib to every amplifier, vovr (overrange)      |  510 fF cmim |
+              -> ib to every amplifier, vovr (overrange)      |  499 fF cmim |
                                                               +--------------+
 ```
 
 Red-ox current flows into the picoamp node X and integrates on C_INT (3 pF); each cycle the
-comparator decides bit = (vo < vref - 12.5 mV) at the clock's rising edge and holds it through phase
-2, and for bit = 1 the DAC removes C_DAC x V(X) from X in phase 2 while the electrode is cut off X. The potentiostat holds re at vre
+comparator decides bit = (vo < vref - 12.5 mV) after the clock's rising edge and hands it on at the
+falling edge, holding it through phase 2, and for bit = 1 the DAC removes C_DAC x V(X) from X in phase 2 while the electrode is cut off X. The potentiostat holds re at vre
 through ce; the integrator's virtual ground holds the working electrode at vref. The clock
 generator holds the integrator in reset with the DAC idle for 32 counted cycles after power-up,
 pd release and any TEST change, and for one cycle when the second comparator flags vo above
@@ -105,7 +106,8 @@ reason, in `signoff/pending`, which CI prints.
 
 Also needed: ngspice (45, with OSDI and XSPICE's d_cosim), Icarus Verilog (`iverilog`, for the
 state logic that runs inside the transient), the IHP SG13G2 kit under `PDK_ROOT` (its PSP, r3_cmc
-and mosvar OSDI models and the sg13g2_stdcell SPICE netlists), GNU make, Python 3 with pytest.
+and mosvar OSDI models and the sg13g2_stdcell SPICE netlists), GNU make, GNU patch (installed by
+`.ci/run` when missing), Python 3 with pytest.
 
 Simulator settings, the same for every run and set only in `[spice]` of `signoff/jabot.toml`:
 trapezoidal integration, reltol 1e-4, and a truncation-error tolerance of 15 (`xtrtol`; XSPICE would

@@ -263,9 +263,14 @@ Second cut (review of the first landing, F3 and F6), unit benches by hand at the
      This departs from the review's ask (review of the first landing, F2) that benches not about
      start-up begin from the operating point; it costs 4 of ~300 cycles a run. It also moves the zero
      reading: -59.2 pA at tt from power-up against -8.6 pA from the operating point (the same circuit,
-     `signoff sim ... zero --corner tt` with the old start). The likely cause, not yet checked on the
-     waveforms: the electrode's Cp, charged while the supplies come up, still discharges through Rp
-     (Rp Cp = 0.1 s) in the window. Open (signoff/pending).
+     `signoff sim ... zero --corner tt` with the old start). Cause (third cut, the tt run by hand with the
+     cell's nodes saved; Rp was suspected first, wrongly): the cell's counter-electrode branch (100 kOhm
+     with 1 nF, 100 us) is still settling when the window opens at cycle 47, 122 us after power-up. Over
+     the window ce moves 20.6 mV and the potentiostat, whose loop gain at ~kHz is finite, lets the sensed
+     node s follow by 0.35 mV (s - we: -0.07 mV at cycle 47, -0.33 at 100, -0.41 at 175, -0.42 at 302);
+     Cp (100 pF) turns that drift into 100 pF x 0.35 mV / 0.667 ms = 53 pA out of X, the difference
+     between the two starts. A window opened ~130 cycles later, or an operating-point start (still
+     failing at ss_cold with the third cut), would remove it; neither is made yet (signoff/pending).
   9. **Settings and circuit changes tried in the second cut, none adopted**: reltol 1e-3 (the channel
      stopped at 0.28 us, 130 us and 358 us at ss_cold, ff_hot and tt); xtrtol 30 and 60 (a 52-cycle run
      of the channel from its operating point stopped at 103 us and 1.5 us); 55..150 fF on every node of
