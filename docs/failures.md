@@ -284,18 +284,19 @@ Second cut (review of the first landing, F3 and F6), unit benches by hand at the
      threshold that node then crosses moves a volt inside the step; with several stages in a row
      Newton's iterates run away. Three places, each found on saved waveforms: (a) the comparator's
      decision at ss_cold regenerates with a time constant of ~140 ns (measured from d2 - d1), d1 crosses
-     its inverter's threshold at ~0.1 mV/ns, and e1, qi, qbi, q and the clock generator's bit gates
-     were all in their high-gain region inside 40..53 ns steps (467 ns after a rising edge); (b) the
+     its inverter's threshold at ~0.1 mV/ns, and inside 40..53 ns steps e1 and qi were crossing
+     mid-swing while qbi, q and the clock generator's bit gates began to follow (467 ns after a rising
+     edge); (b) the
      latch clock's 0.3/2 um inverter ramped over ~10 ns, the steps doubled through it and the latch's
      tail turned on inside a 4..9 ns step (14 ns after a rising edge, a run with a 50 ns maximum step);
      (c) jb_bias's start-up after pd release: pd's fall coupled nst to -0.36 V through the pull-up's
      gate, the 20 nA pull-up brought it back over ~0.4 us, and the core's loop turned on inside a
      110 ns step (10.90 us, modes bench). Fixes: jb_comp's master-slave hold and faster latch clock
-     (jb_comp above), a 55 fF kick from pdb to nst in jb_bias. With them every transient run completes at
-     tt, ss_cold and ff_hot, mismatch samples and the planted fault included (`.ci/run` on a clean clone
-     of 0d8bf08: channel, transfer, zero, test mode, modes, startup; supply is held to 5 minutes). Not a fix: a maximum step of 14 ns passed the
-     first stop once but adds ~70 points a cycle; 50 ns and 20 ns (with the looser tolerances of 11)
-     stopped at 168 us and 388 us.
+     (jb_comp above), a 55 fF kick from pdb to nst in jb_bias. With them every transient run completes
+     at tt, ss_cold and ff_hot, mismatch samples and the planted fault included (`.ci/run` on a clean
+     clone of 0d8bf08: channel, transfer, zero, test mode, modes, startup; supply is held to 5 minutes).
+     Not a fix: a maximum step of 14 ns passed the first stop once (391 s to 509.7 us against 325 s);
+     50 ns and 20 ns (with the looser tolerances of 11) stopped at 168 us and 388 us.
   11. **Looser tolerances for cost, tried on the third cut and not adopted** (a 60-cycle run of the
      channel at tt with `.options acct`, several runs at once; then the test-mode bench at ss_cold):
      | settings | CPU-s a cycle (tt) | ss_cold test mode |
@@ -305,8 +306,8 @@ Second cut (review of the first landing, F3 and F6), unit benches by hand at the
      | reltol 1e-4, chgtol 1e-13 | 1.33 | stopped at 262 us (second-cut circuit) |
      | reltol 3e-4, chgtol 1e-13 | 0.85 | stopped at 0.67 us and 155 us (two comparator variants); the transfer run at 47 us |
      Looser tolerances let the steps grow and make more runs stop; the zero reading did not move at tt
-     (-59.6 pA against -59.2 with reltol 3e-4 and chgtol 1e-13). itl4 at 5 and 25 gave the same iteration
-     count as the default: ngspice-45 raises a transient iteration limit below 100 to 100.
+     (-59.6 pA against -59.2 with reltol 3e-4 and chgtol 1e-13). itl4 at 5 and 25 gave exactly the
+     default's iteration count (ngspice-45 appears to hold the transient limit at 100 or more).
 - **Cost of a cycle** (review F2; a 52-cycle run of the channel from its operating point at 50 nA, tt,
   with `.options acct`, by hand): 1.74 CPU-s a cycle, 247 time points a cycle in conversion, 25 % of
   them rejected, 3.9 Newton iterations a point, 91 % of the time in device evaluation (~330 PSP
@@ -358,7 +359,9 @@ Second cut (review of the first landing, F3 and F6), unit benches by hand at the
   The electrode is cut off X through the dip, so the working electrode moves only 2 mV and no charge
   parks on Cp; vo has settled by 400 ns and then only integrates the input (16.7 mV/us at 50 nA) up to
   the strobe at 1302 ns. The dip itself is the OTA's slewing against the 77 kOhm path (a packet of
-  306 fC in ~50 ns); the 10 mV bound is not met yet (listed in signoff/pending).
+  306 fC in ~50 ns); the 10 mV bound is not met yet (listed in signoff/pending). The third cut dips
+  the same, 67.8..68.2 mV at 80..88 ns after the falling edge (a 60-cycle run of the channel at tt,
+  50 nA, by hand, X saved).
 - **Attempt 1 at the 10 mV: a current-limited packet** (third cut; a helper's copy of the project,
   `signoff sim ... channel` at the three corners and jb_cdac's unit bench; not adopted). The X-side
   PMOS became a current source (10 x 1/0.13 um, source on X, gate switched between vdda and a replica
