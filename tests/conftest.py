@@ -12,10 +12,17 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 SPICEINIT = ROOT / "build" / "spiceinit" / ".spiceinit"
 
 
+def require_tool(name):
+    """The path of the program name; a test that needs it fails (never skips) when it is missing."""
+    path = shutil.which(name)
+    if path is None:
+        pytest.fail(f"{name} is not on PATH")
+    return path
+
+
 @pytest.fixture(scope="session")
 def ngspice_env():
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
+    require_tool("ngspice")
     made = subprocess.run(["make", "-s", "spiceinit"], cwd=ROOT, capture_output=True, text=True)
     if made.returncode != 0 or not SPICEINIT.is_file():
         pytest.fail(f"`make -s spiceinit` did not write {SPICEINIT}:\n{made.stdout}{made.stderr}")

@@ -15,7 +15,7 @@ import subprocess
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, require_tool
 
 RTL = ROOT / "rtl" / "jb_ctrl.sv"
 BENCH = ROOT / "rtl" / "jb_ctrl_tb.sv"
@@ -23,22 +23,15 @@ FAULTS = sorted((ROOT / "tests" / "faults").glob("ctrl_*.patch"))
 CHECK = r"JB_CTRL_TB CHECK (\S+)\s+(PASS|FAIL)\b"
 
 
-def tool(name):
-    path = shutil.which(name)
-    if path is None:
-        pytest.fail(f"{name} is not on PATH (Icarus Verilog and patch are needed by this test)")
-    return path
-
-
 def run_bench(design, folder):
     """Compiles design (a jb_ctrl.sv) with the bench in folder and runs it:
     (vvp's exit code, its output, {check: 'PASS' or 'FAIL'})."""
     vvp = folder / "jb_ctrl_tb.vvp"
-    made = subprocess.run([tool("iverilog"), "-g2012", "-s", "jb_ctrl_tb", "-o", str(vvp),
+    made = subprocess.run([require_tool("iverilog"), "-g2012", "-s", "jb_ctrl_tb", "-o", str(vvp),
                            str(design), str(BENCH)], cwd=folder, capture_output=True, text=True)
     if made.returncode != 0:
         pytest.fail(f"iverilog failed on {design}:\n{made.stdout}{made.stderr}")
-    done = subprocess.run([tool("vvp"), "-n", str(vvp)], cwd=folder, capture_output=True,
+    done = subprocess.run([require_tool("vvp"), "-n", str(vvp)], cwd=folder, capture_output=True,
                           text=True, timeout=60)
     log = done.stdout + done.stderr
     (folder / "jb_ctrl_tb.log").write_text(log)
@@ -77,7 +70,7 @@ def test_ctrl_bench_fails_on_fault(patch, real, tmp_path):
     copy = tmp_path / "rtl" / "jb_ctrl.sv"
     copy.parent.mkdir()
     shutil.copy(RTL, copy)
-    applied = subprocess.run([tool("patch"), "-p1", "--forward", "--no-backup-if-mismatch",
+    applied = subprocess.run([require_tool("patch"), "-p1", "--forward", "--no-backup-if-mismatch",
                               "-d", str(tmp_path), "-i", str(patch)],
                              capture_output=True, text=True)
     assert applied.returncode == 0, f"{patch.name} does not apply:\n{applied.stdout}{applied.stderr}"
