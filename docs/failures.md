@@ -318,7 +318,9 @@ Second cut (review of the first landing, F3 and F6), unit benches by hand at the
   from power-up take 594..636 s of ngspice's analysis timer at the three corners: 1.96..2.10 s a cycle;
   with the third cut (CI at 0d8bf08) 595..606 s, 1.96..2.00 s a cycle. The target of 1.0 CPU-s a
   cycle is not met (listed in signoff/pending); the tolerances that would reach it stop runs at
-  ss_cold (cause 11).
+  ss_cold (cause 11). Attempts at it: 1, xtrtol 15 and the logic's clock gated off after the hold
+  (second cut, adopted: 1.96..2.10 s); 2, looser reltol and chgtol (third cut, 0.85 s, not adopted:
+  cause 11).
 - **XSPICE in the transient** (a diagnostic copy of the deck with the d_cosim logic replaced by a
   source ran past the point where the full deck stopped, before cause 3 was found). The logic's clock
   is now gated off once the hold has ended, so no digital event happens during a conversion (~18 %
