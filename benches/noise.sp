@@ -40,23 +40,22 @@ vpd  pd 0 0
 vrst rst 0 0
 vtst tst 0 0
 vtsb tstb 0 {vddd}
-* phase 1 held: the electrode switch on (measuring mode)
-vdis vdis 0 {vddd}
+* phase 1 held (inverted clock low): the electrode switch on (measuring mode)
+vckb ckb1 0 0
 
 * ---- the amplifiers as followers ----
-xbias  vdda 0 pd vref ib_pstat ib_integ ib_comp ib_ovr vovr jb_bias
+xbias  vdda 0 pd vref ib_pstat ib_integ ib_comp vovr jb_bias
 * integrator OTA: output tied to X (C_INT shorted), so v(x) - vref is its input-referred noise
 xint   vdda 0 vref x x x rst ib_integ pd jb_integ
 * potentiostat: output tied to its inverting input
 xpstat vdda 0 vre pf pf ib_pstat pd jb_pstat
 * the bias block's unused outputs, loaded as in the channel
 xld1 ib_comp ib_comp 0 0 sg13_lv_nmos w=2u l=2u
-xld2 ib_ovr  ib_ovr  0 0 sg13_lv_nmos w=2u l=2u
 
 * ---- weighting: noiseless copies of each v_n drive the electrode admittance into a node at vref ----
 * OTA: X's noise across the electrode T-switch (measuring mode), then Rp || (Cp + C_X) into sen1
 eota a1 0 x 0 1
-xsw  vdda 0 b1 rtn a1 vref tst tstb vdis jb_inswitch
+xsw  vdda 0 b1 rtn a1 vref tst tstb ckb1 jb_inswitch
 rtn  rtn vref 1g
 rp1  b1 sen1 1g
 cp1  b1 sen1 '100p+cx'

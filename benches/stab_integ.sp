@@ -21,6 +21,7 @@
 .include blocks/jb_rtest.sp
 .include blocks/jb_integ.sp
 .include blocks/jb_comp.sp
+.include blocks/jb_ovr.sp
 .include blocks/jb_cdac.sp
 .include tests/cases/electrode.sp
 
@@ -36,24 +37,24 @@ vtst tst_s 0 {test*vddd}
 rtst tst_s tst 1k
 vtsb tsb_s 0 {(1-test)*vddd}
 rtsb tsb_s tstb 1k
-* DAC switch closed (con high), discharge open; comparators' clock low; no reset, no power-down
+* DAC switch closed (con high), discharge open; comparators in reset (their inverted clock high), electrode switch B on (phase 2); no reset, no power-down
 vcon con 0 {vddd}
 vconb conb 0 0
 vcf  dcf 0 {vddd}
 vcfb dcfb 0 0
 vdis dis 0 0
-vstb strobe 0 0
+vckb ckb 0 {vddd}
 vrst rst 0 0
 vpd  pd 0 0
 
 * ---- the chain ----
-xbias  vdda 0 pd vref ib_pstat ib_integ ib_comp ib_ovr vovr jb_bias
+xbias  vdda 0 pd vref ib_pstat ib_integ ib_comp vovr jb_bias
 xpstat vdda 0 vre re ce ib_pstat pd jb_pstat
-xsw    vdda 0 we rt x vref tst tstb dis jb_inswitch
+xsw    vdda 0 we rt x vref tst tstb ckb jb_inswitch
 xrt    vforce rt 0 jb_rtest
 xint   vdda 0 vref x out cfb rst ib_integ pd jb_integ
-xcmp   vdda 0 vref out strobe bit bitb ib_comp pd jb_comp
-xovr   vdda 0 out vovr strobe ovr ovrb ib_ovr pd jb_comp
+xcmp   vdda 0 vref out ckb bitb ib_comp pd jb_comp
+xovr   vdda 0 out vovr ckb ovr ovrb pd jb_ovr
 xdac   vdda 0 vref x dis con conb dcf dcfb jb_cdac
 xel    ce re we jb_electrode ifar=0
 * wire loads as in jb_channel

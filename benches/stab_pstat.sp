@@ -17,6 +17,7 @@
 .include blocks/jb_rtest.sp
 .include blocks/jb_integ.sp
 .include blocks/jb_comp.sp
+.include blocks/jb_ovr.sp
 .include blocks/jb_cdac.sp
 .include tests/cases/electrode.sp
 
@@ -28,24 +29,24 @@ vvre vre_s 0 {vre}
 rvre vre_s vre 1k
 vfor vfor_s 0 0.6
 rfor vfor_s vforce 1k
-* measuring mode, integrator in reset, DAC idle, comparators' clock low, no power-down
+* measuring mode, integrator in reset, DAC idle, comparators in reset (their inverted clock high), electrode switch A on (phase 1), no power-down
 vtst tst 0 0
 vtsb tstb 0 {vddd}
 vrst rst 0 {vddd}
 vcon con 0 0
 vconb conb 0 {vddd}
 vdis dis 0 {vddd}
-vstb strobe 0 0
+vckb ckb 0 {vddd}
 vpd  pd 0 0
 
 * ---- the chain ----
-xbias  vdda 0 pd vref ib_pstat ib_integ ib_comp ib_ovr vovr jb_bias
+xbias  vdda 0 pd vref ib_pstat ib_integ ib_comp vovr jb_bias
 xpstat vdda 0 vre inn ce ib_pstat pd jb_pstat
-xsw    vdda 0 we rt x vref tst tstb dis jb_inswitch
+xsw    vdda 0 we rt x vref tst tstb 0 jb_inswitch
 xrt    vforce rt 0 jb_rtest
 xint   vdda 0 vref x vo vo rst ib_integ pd jb_integ
-xcmp   vdda 0 vref vo strobe bit bitb ib_comp pd jb_comp
-xovr   vdda 0 vo vovr strobe ovr ovrb ib_ovr pd jb_comp
+xcmp   vdda 0 vref vo ckb bitb ib_comp pd jb_comp
+xovr   vdda 0 vo vovr ckb ovr ovrb pd jb_ovr
 xdac   vdda 0 vref x dis con conb con conb jb_cdac
 xel    ce re we jb_electrode ifar=0
 * wire loads as in jb_channel

@@ -3,42 +3,44 @@
 * Continuous NMOS-input preamp (gain ~8, isolates the inputs from the latch's kick-back), StrongARM
 * regenerative latch (reset while clk is low, decides on the rising edge), one inverter on each
 * latch output, two transmission gates in master and slave on capacitors that pass the decision to
-* the output at the falling edge and hold it for one cycle, output inverters. All own MOS, no
+* the output at the falling edge and hold it for one cycle, an output inverter. All own MOS, no
 * standard cells. The StrongARM is the only regenerative loop, and it regenerates slowly (below): no
 * flip inside one of the simulator's steps.
 *
-* The latch outputs d1/d2 see only their inverters' gates, equal whatever q holds: a NAND SR latch
-* on d1/d2 (first cut) loaded the side that would flip q with a conducting stack and the other with
+* The latch outputs d1/d2 see only their inverters' gates, equal whatever qb holds: a NAND SR latch
+* on d1/d2 (first cut) loaded the side that would flip its output with a conducting stack and the other with
 * a floating one, several mV of state-dependent offset at the latch input.
 *
 * Ports
 *   vdda vss  supply
 *   inp inn   inputs, common mode 0.35..0.85 V
-*   clk       strobe, full swing at vdda level (from the digital supply, equal in value); rising edge decides
-*   q qb      q = 1 when V(inp) > V(inn) + ~12.5 mV at a rising edge of clk; q takes the decision at the
-*             falling edge that follows it (a few ns after) and holds it to the next falling edge
+*   clkb      the clock inverted (ckb from jb_clkgen: low in phase 1), full swing at vdda level (from the
+*             digital supply, equal in value); the latch decides at its falling edge (clk rising)
+*   qb        qb = 0 (the bit) when V(inp) > V(inn) + ~12.5 mV at a rising edge of clk; qb takes the
+*             decision at the falling edge of clk that follows it (a few ns after) and holds it to the next
+*             falling edge. The clock generator reads it.
 *   ib        bias current 0.5 uA flowing INTO this pin (from jb_bias); own NMOS diode terminates it
-*   pd        high (vdda level): no static current, latch held in reset (clk gated), q low, qb high
+*   pd        high (vdda level): no static current, latch held in reset (lclk low), qb high
 *
 * Budget (tt): 1.5 uA static from vdda (preamp tail 3 x ib); latch and logic draw only switching charge.
 * Decides within ~0.6 us at 1 mV overdrive (the bit is used 1.3 us after the strobe), hysteresis < 5 mV,
 * kick-back < 1 mV from 10 kOhm.
-* Threshold: the input pair is drawn 3.6 um (inp) against 4.5 um (inn), so q = 1 needs inp ~12.5 mV above
+* Threshold: the input pair is drawn 3.6 um (inp) against 4.5 um (inn), so a bit (qb = 0) needs inp ~12.5 mV above
 * inn. In the channel the bit is vref > vo + 12.5 mV: the integrator's reset level (vo = vref + the OTA's
 * offset) reads as no bit, so zero input sets no bit after a reset (design review R5; the modes bench).
-* Inside the loop the offset only moves vo's mean; on the overrange instance it raises the threshold by
-* as much (vovr + 12.5 mV).
+* Inside the loop the offset only moves vo's mean.
 * Unit bench (benches/unit/jb_comp_tb.sp, CM 0.35/0.6/0.85 V) at tt, this cut: threshold 12.1, 12.6,
-* 13.1 mV, no hysteresis, 1 mV decides in 415..424 ns (the held node m; q takes it over at the falling
+* 13.1 mV, no hysteresis, 1 mV decides in 415..424 ns (the held node m; the output takes it over at the falling
 * edge, 1.30 us; 544..571 ns with the bench set to ss_cold by hand, kick-back 0.41 mV there), no wrong
 * decision, kick-back <= 0.25 mV, 3.0..3.3 uA average, pd 2.9..3.0 nA. The second cut (one hold
 * gate, 0.3/2 um lclk inverter): 408..417 ns, kick-back <= 0.046 mV. First cut at
 * tt/ss_cold/ff_hot: 1 mV decided in 12..18 ns, kick-back <= 0.35 mV, 1.1..1.7 uA; pd 1..13 nA
 * (leakage). Offset from mismatch: -10..+4 mV over 10 samples at tt (sigma ~4 mV, mostly the preamp's
-* 4 um^2 pair and loads); inside the modulator loop it only moves vo's mean, and the overrange threshold
-* by as much. No hysteresis with mismatch either.
+* 4 um^2 pair and loads); inside the modulator loop it only moves vo's mean. No hysteresis with mismatch
+* either. The unit-bench figures above predate the fourth cut's clock gate and tail (below), which the
+* channel's runs measure.
 *
-.subckt jb_comp vdda vss inp inn clk q qb ib pd
+.subckt jb_comp vdda vss inp inn clkb qb ib pd
 
 * ---- pd inverters (own, on vdda): pdb for the latch and its clock gate, pdba for the preamp's tail
 *      switch alone, so the clock gate's edges that couple into pdb do not reach the tail (and the inputs)
@@ -69,24 +71,25 @@ xmc2  ap   an   vdda vdda sg13_lv_pmos w=1.5u l=2u
 xcan  an   vss  cap_cmim w=10u l=10u
 xcap  ap   vss  cap_cmim w=10u l=10u
 
-* ---- latch clock: lclk = clk AND pdb, so pd holds the latch in reset (d1 = d2 = vdda, no switching)
-xgn1  clkn clk  sg1  vss  sg13_lv_nmos w=0.5u l=0.13u    ; NAND2, one small gate on the strobe line
-xgn2  sg1  pdb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u
-xgp1  clkn clk  vdda vdda sg13_lv_pmos w=0.5u l=0.13u
-xgp2  clkn pdb  vdda vdda sg13_lv_pmos w=0.5u l=0.13u
-* lclk's edges: ~1 ns at ss_cold, inside the short steps that follow each clock edge. The first cut's
-* 0.3/2 um inverter took ~10 ns there: its linear ramp hides from the truncation-error check, the steps
-* doubled through it, and a run stopped as the latch's tail turned on inside one (ss_cold, docs/failures.md,
-* "The whole channel in ngspice", cause 10). Not faster: 1/0.13 um gave 1.1 mV of kick-back (0.2 here)
-xgin  lclk clkn vss  vss  sg13_lv_nmos w=0.5u l=0.5u
-xgip  lclk clkn vdda vdda sg13_lv_pmos w=1u   l=0.5u
+* ---- latch clock: lclk = NOR(clkb, pd) = clk and not pd, one gate after the clock line, and the
+*      master-slave gates below take clkb itself as the complement (in pd the latch rests in reset, e1
+*      low, and qi is held low, so clkb may toggle there). Every clock-driven gate of the channel sits one
+*      or two stages after the clock pin, so the edges of one clock edge overlap inside the same few
+*      simulator steps (review of the third landing, G1; the third cut's NAND and inverter here were two
+*      more stages behind four in the clock generator). Edges ~0.5 ns; L = 0.5 um keeps the latch
+*      clock's kick-back low (docs/failures.md, jb_comp)
+xgn1  lclk clkb vss  vss  sg13_lv_nmos w=0.5u l=0.5u
+xgn2  lclk pd   vss  vss  sg13_lv_nmos w=0.5u l=0.5u
+xgp1  lcp  pd   vdda vdda sg13_lv_pmos w=2u   l=0.5u
+xgp2  lclk clkb lcp  vdda sg13_lv_pmos w=2u   l=0.5u
 
 * ---- StrongARM latch: inputs ap (rises when inp > inn) and an; d1 falls when inp > inn
-xlt   ns   lclk nt   vss  sg13_lv_nmos w=0.3u l=8u       ; weak clocked tail (~1 uA): x1/x2 and d1/d2 fall over
-*                                                           tens of ns, so their swing reaches ap/an and the inputs
-*                                                           slowly, and the regeneration below is slow
-xlts  nt   pdb  vss  vss  sg13_lv_nmos w=1u l=0.13u      ; pd: second off device under the latch (held in reset,
-*                                                           x1/x2 at vdda, ns floats up): leakage / 5 at ff 70 C
+* Tail: a small clocked switch over a long, weak device that is always on (gate on pdb: off in pd). The
+* third cut clocked the long device itself (0.3/8 um): at each rising edge its channel charge, taken from
+* the floating tail node, pumped ns to 3.2 V and x1/x2 above vdda (a 53-cycle run of the channel at tt,
+* every node saved), and the simulator spent steps and Newton iterations on the spike.
+xlt   ns   lclk nt   vss  sg13_lv_nmos w=0.3u l=0.13u    ; clocked switch, small gate
+xlts  nt   pdb  vss  vss  sg13_lv_nmos w=0.3u l=8u       ; weak tail (~1 uA), on unless pd
 xl1   x1   ap   ns   vss  sg13_lv_nmos w=1u l=0.25u       ; small: its Cgd kicks ap/an; offset / preamp gain
 xl2   x2   an   ns   vss  sg13_lv_nmos w=1u l=0.25u
 * Regeneration: the trapezoidal rule turns a regenerating pair's Jacobian singular when the step reaches
@@ -116,7 +119,7 @@ xr2   d2   lclk vdda vdda sg13_lv_pmos w=0.3u l=4u       ;   same reason, the re
 xr3   x1   lclk vdda vdda sg13_lv_pmos w=0.3u l=4u
 xr4   x2   lclk vdda vdda sg13_lv_pmos w=0.3u l=4u
 
-* ---- latch output inverters: equal gate loads on d1/d2 whatever q holds (both outputs low in reset)
+* ---- latch output inverters: equal gate loads on d1/d2 whatever qb holds (both outputs low in reset)
 xe1n  e1   d1   vss  vss  sg13_lv_nmos w=0.3u l=0.5u     ; small: adds ~2 fF to d1/d2
 xe1p  e1   d1   vdda vdda sg13_lv_pmos w=0.6u l=0.5u
 xe2n  e2   d2   vss  vss  sg13_lv_nmos w=0.3u l=0.5u
@@ -127,9 +130,9 @@ xce2  e2   vss  cap_cmim w=3u l=3u
 * ---- the decision, held, master and slave without a regenerative loop: a transmission gate open while
 *      clk is high passes e1 to m (150 fF); it closes at the falling edge, before the latch's reset lifts
 *      d1 (the equalisers and resets take tens of ns). A second one, open while clk is low, passes m to
-*      qi (25 fF; m's charge sets qi to >= 85 % of the swing, qbi restores it), which holds the bit from
+*      qi (25 fF; m's charge sets qi to >= 85 % of the swing, qb restores it), which holds the bit from
 *      the falling edge through the next phase 1 (leakage at ff 70 C ~1 nA: < 50 mV over the 1.3 us
-*      phase). So the decision moves only e1 and the passive m, whenever in phase 1 it comes; q, qb and
+*      phase). So the decision moves only e1 and the passive m, whenever in phase 1 it comes; qb and
 *      the clock generator's gates behind them change only at the falling edge, where the simulator's
 *      steps are short. When qi followed e1 (second cut), the latch's slow decision drove a chain of
 *      four inverters through their thresholds inside a 40 ns step and runs stopped at ss_cold
@@ -138,22 +141,16 @@ xce2  e2   vss  cap_cmim w=3u l=3u
 *      The clock generator reads the bit in phase 2; an overrange decision resets the integrator from
 *      the next falling edge for one cycle.
 xhn   e1   lclk m    vss  sg13_lv_nmos w=0.3u l=0.13u
-xhp   e1   clkn m    vdda sg13_lv_pmos w=0.3u l=0.13u
+xhp   e1   clkb m    vdda sg13_lv_pmos w=0.3u l=0.13u
 xcm   m    vss  cap_cmim w=10u l=10u                        ; 150 fF
-xtn   m    clkn qi   vss  sg13_lv_nmos w=0.3u l=0.13u
+xtn   m    clkb qi   vss  sg13_lv_nmos w=0.3u l=0.13u
 xtp   m    lclk qi   vdda sg13_lv_pmos w=0.3u l=0.13u
-xhd   qi   pd   vss  vss  sg13_lv_nmos w=0.3u l=0.5u     ; pd: (both gates of the second TG on) qi and m low,
-*                                                          so q low and qb high
+xhd   qi   pd   vss  vss  sg13_lv_nmos w=0.3u l=0.5u     ; pd: qi low, and m with it (the second TG's PMOS is
+*                                                          on), so qb high
 xcqi  qi   vss  cap_cmim w=4u l=4u                          ; 25 fF
-xqbn  qbi  qi   vss  vss  sg13_lv_nmos w=0.3u l=0.5u     ; qbi = not qi
-xqbp  qbi  qi   vdda vdda sg13_lv_pmos w=0.6u l=0.5u
-xcqb  qbi  vss  cap_cmim w=3u l=3u
-
-* ---- output inverters (drive ~20 fF of wire and gates in ~1 ns): q = not qbi, qb = not qi;
-*      L = 0.5 um: slow edges for Newton and little off-leakage at ff 70 C
-xoqn  q    qbi  vss  vss  sg13_lv_nmos w=0.5u l=0.5u
-xoqp  q    qbi  vdda vdda sg13_lv_pmos w=1u   l=0.5u
-xobn  qb   qi   vss  vss  sg13_lv_nmos w=0.5u l=0.5u
-xobp  qb   qi   vdda vdda sg13_lv_pmos w=1u   l=0.5u
+* ---- output inverter: qb = not qi, to the clock generator (15 fF of wire and two gates); L = 0.5 um:
+*      edges of ~1 ns and little off-leakage at ff 70 C
+xqbn  qb   qi   vss  vss  sg13_lv_nmos w=0.5u l=0.5u
+xqbp  qb   qi   vdda vdda sg13_lv_pmos w=1u   l=0.5u
 
 .ends jb_comp

@@ -24,7 +24,7 @@
 *        together; jb_cdac_tb's we_shift_mv: 1.2 mV tt, 1.8 mV ss_cold, 0.85 mV ff_hot, not met at
 *        ss_cold); leakage on X's net (this block) <= 10 pA at ff_hot. Supply: ~0.23 uA at tt, mostly
 *        charging C_d and the rhigh's own capacitance each cycle.
-.subckt jb_inswitch vdda vss we rt x vref tst tstb ck
+.subckt jb_inswitch vdda vss we rt x vref tst tstb ckb
 
 * ---- the electrode switch's timing: no gate that snaps after a delay ----
 * Two switches in parallel between we and X, each driven so that it turns off at an edge of the clock
@@ -41,15 +41,15 @@
 *   sa  = not(ck and not tst)  : A's PMOS gate (low = on)      sab = not sa : A's NMOS gate
 *   sr  = ck or tst            : through R_r C_r to r, B's PMOS gate; srb = not sr, through R_r C_r to rb
 * The gates switch only at clock edges and TEST changes; L = 0.5 um keeps their edges at ~ns.
-xckb  ckb  ck   vdda vdda sg13_lv_pmos w=0.6u l=0.5u     ; ckb = not ck
-xckbn ckb  ck   vss  vss  sg13_lv_nmos w=0.3u l=0.5u
-xsa1  sa   ck   vdda vdda sg13_lv_pmos w=0.6u l=0.5u     ; NAND(ck, tstb)
-xsa2  sa   tstb vdda vdda sg13_lv_pmos w=0.6u l=0.5u
-xsa3  sa   ck   san  vss  sg13_lv_nmos w=0.6u l=0.5u
-xsa4  san  tstb vss  vss  sg13_lv_nmos w=0.6u l=0.5u
-xsb1  sab  sa   vdda vdda sg13_lv_pmos w=0.6u l=0.5u     ; sab = not sa
-xsb2  sab  sa   vss  vss  sg13_lv_nmos w=0.3u l=0.5u
-xsr1  sr   ckb  vdda vdda sg13_lv_pmos w=0.6u l=0.5u     ; NAND(ckb, tstb) = ck or tst
+xsb1  sab  ckb  sbn  vdda sg13_lv_pmos w=1.2u l=0.5u     ; sab = NOR(ckb, tst): A's NMOS gate
+xsb0  sbn  tst  vdda vdda sg13_lv_pmos w=1.2u l=0.5u
+xsb2  sab  ckb  vss  vss  sg13_lv_nmos w=0.3u l=0.5u
+xsb3  sab  tst  vss  vss  sg13_lv_nmos w=0.3u l=0.5u
+xsa1  sa   sab  vdda vdda sg13_lv_pmos w=0.6u l=0.5u     ; sa = not sab: A's PMOS gate
+xsa2  sa   sab  vss  vss  sg13_lv_nmos w=0.3u l=0.5u
+xcsa  sa   vss  cap_cmim w=3u l=3u                      ; 14 fF each: edges of ~0.5 ns, not 0.2
+xcsab sab  vss  cap_cmim w=3u l=3u
+xsr1  sr   ckb  vdda vdda sg13_lv_pmos w=0.6u l=0.5u     ; sr = NAND(ckb, tstb) = ck or tst
 xsr2  sr   tstb vdda vdda sg13_lv_pmos w=0.6u l=0.5u
 xsr3  sr   ckb  srn  vss  sg13_lv_nmos w=0.6u l=0.5u
 xsr4  srn  tstb vss  vss  sg13_lv_nmos w=0.6u l=0.5u

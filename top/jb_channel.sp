@@ -11,21 +11,21 @@
 .subckt jb_channel vdda vddd vss clk vref vre test pd vforce ce re we bs
 
 * ---- bias: self-biased reference, four 0.5 uA outputs, overrange threshold ----
-xbias  vdda vss pd vref ib_pstat ib_integ ib_comp ib_ovr vovr jb_bias
+xbias  vdda vss pd vref ib_pstat ib_integ ib_comp vovr jb_bias
 * ---- potentiostat: re follows vre, driving the counter electrode ----
 xpstat vdda vss vre re ce ib_pstat pd jb_pstat
 * ---- input T-switches and the test resistor ----
-xsw    vdda vss we rt x vref tst tstb strobe jb_inswitch
+xsw    vdda vss we rt x vref tst tstb ckb jb_inswitch
 xrt    vforce rt vss jb_rtest
 * ---- integrator: C_INT between X and vo, reset T-switch ----
 xint   vdda vss vref x vo vo rst ib_integ pd jb_integ
 * ---- comparators: the bit (vo below vref) and the overrange flag (vo above vovr) ----
-xcmp   vdda vss vref vo strobe bit bitb ib_comp pd jb_comp
-xovr   vdda vss vo vovr strobe ovr ovrb ib_ovr pd jb_comp
+xcmp   vdda vss vref vo ckb bitb ib_comp pd jb_comp
+xovr   vdda vss vo vovr ckb ovr ovrb pd jb_ovr
 * ---- charge DAC ----
 xdac   vdda vss vref x dis con conb cf cfb jb_cdac
 * ---- clock generator, bit register, reset hold ----
-xclk   vddd vss clk pd test bit ovr dis con conb cf cfb strobe rst tst tstb bs jb_clkgen
+xclk   vddd vss clk pd test bitb ovrb dis con conb cf cfb ckb rst tst tstb bs jb_clkgen
 
 * ---- estimated wire loads ----
 * X: short and shielded, 40 um of Metal2 between switch, DAC, integrator
@@ -44,10 +44,10 @@ cw_con  con vss 20f
 cw_conb conb vss 20f
 cw_cf   cf vss 20f
 cw_cfb  cfb vss 20f
-cw_stb  strobe vss 25f
+cw_ckb  ckb vss 25f
 cw_rst  rst vss 20f
 cw_tst  tst vss 20f
 cw_tstb tstb vss 20f
-cw_bit  bit vss 15f
-cw_ovr  ovr vss 15f
+cw_bit  bitb vss 15f
+cw_ovr  ovrb vss 15f
 .ends jb_channel

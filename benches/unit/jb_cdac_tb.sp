@@ -3,7 +3,7 @@
 * (a) Packet charge with X held by a source: C_DAC = Q / 0.6 V, and the charge of a bit = 0 cycle (none).
 * (b) Closed loop, two identical chains A and B: jb_bias, jb_pstat holding re at vre through the
 *     electrode model (tests/cases/electrode.sp, Cp 100 pF), jb_inswitch in measuring mode, jb_integ,
-*     jb_cdac, and the two comparators (jb_comp, strobe low) as the load on vo. Phases dis / con / conb
+*     jb_cdac, and the two comparators (jb_comp, jb_ovr, in reset) as the load on vo. Phases dis / con / conb
 *     and rst come from pulse sources through 1 kOhm with 5 ns edges; dis and con do not overlap (50 ns).
 *     In A the DAC fires once (con high in one phase 2, bit = 1); in B never (bit = 0). A - B is the
 *     packet's response alone; every drift common to both cancels.
@@ -53,6 +53,7 @@
 .include blocks/jb_inswitch.sp
 .include blocks/jb_integ.sp
 .include blocks/jb_comp.sp
+.include blocks/jb_ovr.sp
 .include blocks/jb_cdac.sp
 .include tests/cases/electrode.sp
 
@@ -66,6 +67,9 @@ vlo  lo 0 0
 * dis: phase 1 from k*T to k*T + tph; con: phase 2 from k*T + tph + tgap for tph
 vdis dis_s 0 pulse({vdd} 0 {tph} {tedge} {tedge} {T-tph-tedge} {T})
 rdis dis_s dis 1k
+* the input switches' phase: the clock inverted (low in phase 1), as jb_clkgen's ckb
+vckb ckb_s 0 pulse(0 {vdd} {tph} {tedge} {tedge} {T-tph-tedge} {T})
+rckb ckb_s ckb 1k
 * A: con high only in cycle kp; B: con low throughout
 vcon con_s 0 pwl(0 0 {tp} 0 {tp+tedge} {vdd} {tp+tph} {vdd} {tp+tph+tedge} 0)
 rcon con_s cona 1k
@@ -83,17 +87,17 @@ vtsb tsb_s 0 {vdd}
 rtsb tsb_s tstb 1k
 
 * ---- one chain: the channel's analog blocks around X (bench subcircuit, instantiated twice) ----
-.subckt chain vdda vref_s vre_s dis con conb rst tst tstb x xd vo we iin=0 qpre=0
+.subckt chain vdda vref_s vre_s dis ckb con conb rst tst tstb x xd vo we iin=0 qpre=0
 rrf    vref_s vref 1k
 cdrf   vref 0 10p
 rre    vre_s vre 1k
 cdre   vre 0 10p
-xbias  vdda 0 lo vref ib_pstat ib_integ ib_comp ib_ovr vovr jb_bias
+xbias  vdda 0 lo vref ib_pstat ib_integ ib_comp vovr jb_bias
 xpstat vdda 0 vre re ce ib_pstat lo jb_pstat
-xsw    vdda 0 we rt x vref tst tstb dis jb_inswitch
+xsw    vdda 0 we rt x vref tst tstb ckb jb_inswitch
 xint   vdda 0 vref x vo vo rst ib_integ lo jb_integ
-xcmp   vdda 0 vref vo lo bit bitb ib_comp lo jb_comp
-xovr   vdda 0 vo vovr lo ovr ovrb ib_ovr lo jb_comp
+xcmp   vdda 0 vref vo vdda bitb ib_comp lo jb_comp
+xovr   vdda 0 vo vovr vdda ovr ovrb lo jb_ovr
 xdac   vdda 0 vref xd dis con conb con conb jb_cdac
 xel    ce re we jb_electrode ifar={iin}
 * test path: rt held at vref through the 2.2 MOhm test resistor's place (jb_rtest left out: open switch)
@@ -110,8 +114,8 @@ icmp   x 0 {iin}
 ipre   x 0 pwl(0 0 42u 0 42.1u {qpre/15u} 57u {qpre/15u} 57.1u 0)
 .ends chain
 
-xa vdda vref_s vre_s dis cona conba rst tst tstb xa xda voa wea chain iin={iin} qpre={qpre}
-xb vdda vref_s vre_s dis lo   conbb rst tst tstb xb xdb vob web chain iin={iin} qpre={qpre}
+xa vdda vref_s vre_s dis ckb cona conba rst tst tstb xa xda voa wea chain iin={iin} qpre={qpre}
+xb vdda vref_s vre_s dis ckb lo   conbb rst tst tstb xb xdb vob web chain iin={iin} qpre={qpre}
 * zero-volt ammeters between each DAC's x pin and X (a wire; they read the packet's charge)
 vama xa xda 0
 vamb xb xdb 0

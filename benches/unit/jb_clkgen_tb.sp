@@ -7,7 +7,7 @@
 .param fclk=384k T='1/fclk'    $ clock, falling edge k at k T, rising edges at (k + 1/2) T
 .param tedge=5n                $ s, rise/fall of every bench input
 .param tcomp=20n               $ s, the comparator outputs change this long after a rising edge
-.param novr=60                 $ ovr is high from rising edge novr-1/2 to novr+1/2
+.param novr=60                 $ ovr is high (ovrb low) from rising edge novr-1/2 to novr+1/2
 .param ntest=70                $ test rises in phase 2 of cycle ntest
 .param npdon=110 npdoff=114    $ pd high from phase 2 of cycle npdon to phase 2 of cycle npdoff
 
@@ -31,12 +31,13 @@ vss  vss 0 0
 vclk clks 0 pulse(0 {vddd} {T/2} {tedge} {tedge} {T/2-tedge} {T})
 rclk clks clk 1k
 cclk clk 0 100f
-* bit_in: 1, 1, 0, 0, ... (decided at rising edges (k - 1/2) T, k = 1, 2, 3, ...)
-vbit bits 0 pulse(0 {vddd} {T/2+tcomp} {tedge} {tedge} {2*T-tedge} {4*T})
-rbit bits bit_in 1k
-vovr ovrs 0 pwl(0 0 {(novr-0.5)*T+tcomp} 0 {(novr-0.5)*T+tcomp+tedge} {vddd}
-+ {(novr+0.5)*T+tcomp} {vddd} {(novr+0.5)*T+tcomp+tedge} 0)
-rovr ovrs ovr 1k
+* the bit: 1, 1, 0, 0, ... (decided at rising edges (k - 1/2) T, k = 1, 2, 3, ...), given inverted as the
+* comparator's qb (bitb); ovrb likewise is the overrange flag inverted
+vbit bits 0 pulse({vddd} 0 {T/2+tcomp} {tedge} {tedge} {2*T-tedge} {4*T})
+rbit bits bitb 1k
+vovr ovrs 0 pwl(0 {vddd} {(novr-0.5)*T+tcomp} {vddd} {(novr-0.5)*T+tcomp+tedge} 0
++ {(novr+0.5)*T+tcomp} 0 {(novr+0.5)*T+tcomp+tedge} {vddd})
+rovr ovrs ovrb 1k
 vtest tests 0 pwl(0 0 {(ntest+0.25)*T} 0 {(ntest+0.25)*T+tedge} {vddd})
 rtest tests test 1k
 vpd pds 0 pwl(0 0 {(npdon+0.25)*T} 0 {(npdon+0.25)*T+tedge} {vddd}
@@ -44,20 +45,20 @@ vpd pds 0 pwl(0 0 {(npdon+0.25)*T} 0 {(npdon+0.25)*T+tedge} {vddd}
 rpd pds pd 1k
 
 * ---- device under test and its loads (gates of the next stage and wire, as in jb_channel) ----
-xdut vddd vss clk pd test bit_in ovr dis con conb cf cfb strobe rst tst tstb bs jb_clkgen
+xdut vddd vss clk pd test bitb ovrb dis con conb cf cfb ckb rst tst tstb bs jb_clkgen
 cldis dis 0 20f
 clcon con 0 30f
 clcnb conb 0 30f
 clcf  cf 0 25f
 clcfb cfb 0 25f
-clstb strobe 0 30f
+clckb ckb 0 85f
 clrst rst 0 25f
 cltst tst 0 20f
 cltsb tstb 0 20f
 clbs  bs 0 50f
 
 .tran 0.2u '150.25*T'
-.save v(clk) v(dis) v(con) v(conb) v(cf) v(bs) v(rst) v(strobe) i(vsd)
+.save v(clk) v(dis) v(con) v(conb) v(cf) v(bs) v(rst) v(ckb) i(vsd)
 
 * ---- the hold: rst falls at rising edge 34.5 after power-up (3 synchronising, 32 counted) ----
 .meas tran t_rst_up when v(rst)='vddd/2' fall=1

@@ -34,16 +34,22 @@ vcm   inpsrc 0 0.6
 rinp  inpsrc inp {rsrc}
 vstep innsrc inpsrc pwl(0 0 1u 0)
 rinn  innsrc inn {rsrc}
-* clock from the digital supply through 1 kOhm, rising edges at (k + 1/2) * tclk
+* clock from the digital supply through 1 kOhm, rising edges at (k + 1/2) * tclk; the comparator takes
+* it inverted (clkb, as jb_clkgen's ckb), which falls at those instants
 vclk  clkg 0 pulse(0 {vdd} '0.5*tclk' {tedge} {tedge} '0.5*tclk-tedge' {tclk})
 rclk  clkg clk 1k
+vclkb clkbg 0 pulse({vdd} 0 '0.5*tclk' {tedge} {tedge} '0.5*tclk-tedge' {tclk})
+rclkb clkbg clkb 1k
 vpd   pdg 0 pwl(0 0 1u 0)
 rpd   pdg pd 1k
 
-xc vdda 0 inp inn clk q qb ib pd jb_comp
-* ---- loads: q and qb drive the clock generator's bit register input and wire
-cq1 q  0 {cq}
+xc vdda 0 inp inn clkb qb ib pd jb_comp
+* ---- loads: qb drives the clock generator's gates and wire; q = not qb is the bench's own inverter
+*      (the comparator's second output inverter of the third cut), so the measurements read q as before
 cq2 qb 0 {cq}
+xoqn  q    qb   0    0    sg13_lv_nmos w=0.5u l=0.5u
+xoqp  q    qb   vdda vdda sg13_lv_pmos w=1u   l=0.5u
+cq1 q  0 {cq}
 
 * ---- measurement
 * Trip runs (3 cycles each, first): edge 0 sets q hard (dv = -+vset), edge 1 sees dv -+ vstp, edge 2

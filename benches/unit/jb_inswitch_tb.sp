@@ -5,9 +5,10 @@
 * Leakage sign: positive = current into X. Budget (architecture, section 6): 15 pA at ff_hot for the
 * X-side junctions, reset switch included; the OTA's gate (5 pA) is printed apart.
 *
-* (1) R_on: 1 mV across each path (op), measuring mode (dis high, phase 1) and TEST.
-* (2) Isolation window: the clock (port ck, here dis2) from a pulse source through 1 kOhm, 5 ns edges; t_iso
-*     from ck falling to the gate r of the delayed switch B crossing 0.25 V (vref - |Vtp|); vdda current.
+* (1) R_on: 1 mV across each path (op), measuring mode (ckb low, phase 1) and TEST.
+* (2) Isolation window: the inverted clock (port ckb, here ckb2) from a pulse source through 1 kOhm, 5 ns
+*     edges; t_iso from ckb rising (the end of phase 1) to the gate r of the delayed switch B crossing
+*     0.25 V (vref - |Vtp|); vdda current.
 * (3) Leakage, measuring mode: what leaks onto X and we all ends on X (we has no other path than Rp,
 *     1 GOhm), so X's leakage is i(vx) + i(vwe) with both held at vref, averaged in the transient over
 *     two whole cycles (the gate ramps' displacement currents cancel over a cycle); phase 1 alone from
@@ -33,19 +34,19 @@ vwe1 we1 0 0.601
 vrt1 rt1 0 0.601
 vts1 tst1 0 0
 vtb1 tstb1 0 {vdd}
-vds1 dis1 0 {vdd}
-xr   vdda 0 we1 rt1 x1 vref tst1 tstb1 dis1 jb_inswitch
+vds1 ckb1 0 0
+xr   vdda 0 we1 rt1 x1 vref tst1 tstb1 ckb1 jb_inswitch
 
-* ---- (2) and (3): dis running, measuring mode; x, we and rt held at vref ----
+* ---- (2) and (3): clock running, measuring mode; x, we and rt held at vref ----
 vx2  x2 0 0.6
 vwe2 we2 0 0.6
 vrt2 rt2 0 0.6
 vdd2 vdda2 0 {vdd}
 vts2 tst2 0 0
 vtb2 tstb2 0 {vdd}
-vdis ds 0 pulse({vdd} 0 {tph} 5n 5n {T-tph-5n} {T})
-rdis ds dis2 1k
-xl   vdda2 0 we2 rt2 x2 vref tst2 tstb2 dis2 jb_inswitch
+vdis ds 0 pulse(0 {vdd} {tph} 5n 5n {T-tph-5n} {T})
+rdis ds ckb2 1k
+xl   vdda2 0 we2 rt2 x2 vref tst2 tstb2 ckb2 jb_inswitch
 
 * ---- TEST mode leakage: x, we and rt held at vref ----
 vx3  x3 0 0.6
@@ -53,7 +54,7 @@ vwe3 we3 0 0.6
 vrt3 rt3 0 0.6
 vts3 tst3 0 {vdd}
 vtb3 tstb3 0 0
-xt   vdda 0 we3 rt3 x3 vref tst3 tstb3 tstb3 jb_inswitch
+xt   vdda 0 we3 rt3 x3 vref tst3 tstb3 tst3 jb_inswitch
 
 * ---- (4) DAC idle ----
 vxd  xd 0 0.6
@@ -114,13 +115,13 @@ op
 let ileak_dac_ph2 = i(vxd)*1e12
 echo "ileak_dac_phase2_pa = $&ileak_dac_ph2"
 set dac2 = "$&ileak_dac_ph2"
-* (2) and (3): dis running
+* (2) and (3): clock running
 let tstop = 6*T
 tran 1n $&tstop 0 10n
 let t0 = 3*T
 let t1 = 5*T
 meas tran idda avg i(vdd2) from=$&t0 to=$&t1
-meas tran tdf when v(dis2)=0.6 fall=4
+meas tran tdf when v(ckb2)=0.6 rise=4
 meas tran tgf when v(xl.r)=0.25 fall=4
 let t_iso_ns = (tgf - tdf)*1e9
 let ilx = i(vx2) + i(vwe2)
