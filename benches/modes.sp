@@ -10,29 +10,17 @@
 * holds it) and 140 (mode 1: after the hold that follows TEST falling).
 * Figures: we_err_mv (worst |we - vref|), ones_neg (bits over cycles 50 .. 60, in mode 0 also 60 .. 150;
 * the row reads it at mode 0).
+* Start: the clock runs from power-up (tc = 0), unlike the current benches: the hold is tested on the
+* unsettled cell on purpose (design review R5), and no figure here is a current reading (ones_neg counts bits).
 
 * ---- kit and circuit ----
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.include sg13g2_stdcell.spice
 .param vdd=1.2 vddd=1.2 mode=0
-.include blocks/jb_bias.sp
-.include blocks/jb_pstat.sp
-.include blocks/jb_inswitch.sp
-.include blocks/jb_rtest.sp
-.include blocks/jb_integ.sp
-.include blocks/jb_comp.sp
-.include blocks/jb_cdac.sp
-.include blocks/jb_clkgen.sp
-.include top/jb_channel.sp
-.include benches/ctrl.inc
-.include tests/cases/electrode.sp
+.include benches/channel_parts.inc
 
 * ---- conditions ----
 .param fsr=384k Tr='1/fsr'
 .param ifar=0 ifar2=-2n t2='45*Tr' ifar3=-2n t3=1
-.param vre_set='0.3+0.6*mode' vforce_set=0.6 sup0=0 tpd=10.5u
+.param vre_set='0.3+0.6*mode' vforce_set=0.6 sup0=0 tpd=10.5u tc=0
 .param test0=0 ttest1='mode*60.25*Tr+(1-mode)*1' ttest2='mode*100.25*Tr+(1-mode)*2'
 vrip rip 0 0
 .include benches/rig_channel.inc

@@ -6,15 +6,20 @@
 * wiring (100 fF on clk, 1 pF on the control pins) and the references with 10 pF of bench decoupling;
 * the three-electrode model hangs on ce, re and we.
 * The deck sets, before including this file: ifar, ifar2, t2, ifar3, t3 (electrode current schedule),
-* vre_set, vforce_set, sup0, tpd (pd release), and the test pin's waveform: test0 (its level at 0) and the
-* times ttest1, ttest2 at which it toggles;
+* vre_set, vforce_set, sup0, tpd (pd release), tc (the time the bench clock starts), and the test pin's
+* waveform: test0 (its level at 0) and the times ttest1, ttest2 at which it toggles;
 * and a source from the node rip to ground: the supply ripple both supplies ride on (0 V for none).
-* Clock: rising edges at (k + 1/2) T start phase 1; falling edges at k T end it. Windows open and
-* close at k T - 20 ns, the end of phase 1, when X has settled (architecture, section 1).
-* The reset hold ends at the 35th rising edge after pd falls (jb_ctrl: 3 to synchronise, 32 counted).
-* bs is high from k T to (k + 1) T for a packet that lands at k T: the ones of a window from k0 T to
-* k1 T are the integral of bs from (k0 + 1/4) T to (k1 + 1/4) T, divided by T vddd and rounded (the
-* first bit counts 3/4, the one after the window 1/4).
+* Clock: held low (phase 2) until tc, as a system enables the clock once the sensor is biased: with pd
+* released before tc the state logic holds the integrator in reset, the potentiostat biases the cell and
+* the integrator's follower holds X at vref, and the simulator crosses the stretch in 0.2 us steps.
+* From tc on, rising edges at tc + (k - 1/2) T start phase 1 and falling edges at tc + k T end it
+* (tc = 0: the clock runs from power-up). Windows open and close at tc + k T - 20 ns, the end of
+* phase 1, when X has settled (architecture, section 1).
+* The reset hold ends at the 35th rising edge after pd falls (jb_ctrl: 3 to synchronise, 32 counted):
+* at tc + 34.5 T when pd falls before tc.
+* bs is high from tc + k T to tc + (k + 1) T for a packet that lands at tc + k T: the ones of a window
+* from cycle k0 to k1 are the integral of bs from tc + (k0 + 1/4) T to tc + (k1 + 1/4) T, divided by
+* T vddd and rounded (the first bit counts 3/4, the one after the window 1/4).
 
 * ---- clock and nominal constants ----
 .param fs=384k T='1/fs'
@@ -33,14 +38,14 @@ vsd  vd_s rip pwl(0 {sup0*vddd} 1u {vddd})
 rsd  vd_s vddd 1
 cdecd vddd 0 100p
 
-* ---- clock 384 kHz, 50 %, 5 ns edges, 1 kOhm ----
-vclk clk_s 0 pulse(0 {vddd} {T/2} 5n 5n {T/2-5n} {T})
+* ---- clock 384 kHz, 50 %, 5 ns edges, 1 kOhm; low until tc + T/2 ----
+vclk clk_s 0 pulse(0 {vddd} {tc+T/2} 5n 5n {T/2-5n} {T})
 * Step marks: a source that drives only its own 1 MOhm and has its corners 2 ns and 1 ns before each clock
 * edge. ngspice starts the step after a breakpoint at a tenth of the step before it; without these marks
 * it arrived at each clock edge with a ~200 ns step and took the next one ~20 ns long, across the whole
 * 5 ns edge, so the clock tree switched inside one step and Newton diverged (docs/failures.md, "The whole
-* channel in ngspice"). The marks change no node of the channel.
-vmark mark 0 pulse(0 1 {T/2-2n} 1n 1n {T/2-1n} {T})
+* channel in ngspice"). The marks change no node of the channel; they start with the clock.
+vmark mark 0 pulse(0 1 {tc+T/2-2n} 1n 1n {T/2-1n} {T})
 rmark mark 0 1meg
 rclk clk_s clk 1k
 cpclk clk 0 100f

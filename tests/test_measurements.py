@@ -1,13 +1,14 @@
 """Known-answer tests of the transient benches' measurement lines.
 
-Each test copies a real bench deck (benches/*.sp) to a temporary folder, puts the test stand-in
+Each test copies a real bench deck (benches/*.sp) to a temporary folder with its shared include of
+the kit and the circuit (benches/channel_parts.inc) written in, puts the test stand-in
 tests/cases/fake_channel*.sp where `.include top/jb_channel.sp` stood (and drops the line that builds
 the clock generator's state logic, which the stand-in does not have), runs it with ngspice from
 the repository root and reads the "name = value" lines that its .meas lines print. The fake lays
 down bs, vo, x, rst, ovr, ce and we from parameters, so every figure has a value worked out by hand
-here, independently of the deck: the windows are the benches' (every bench starts from power-up:
-cycles 47..303, then 256-cycle windows after 8 warm-up cycles), the nominal capacitors the drawn sizes
-on the kit's typical cap_cmim.
+here, independently of the deck: the windows are the benches' (counted from tc, when the bench clock
+starts: cycles 43..299, then 256-cycle windows after 8 warm-up cycles), the nominal capacitors the
+drawn sizes on the kit's typical cap_cmim.
 A run takes 1 to 4 seconds.
 """
 import pathlib
@@ -18,6 +19,7 @@ from conftest import read_figures, run_deck
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
+PARTS_LINE = ".include benches/channel_parts.inc"
 DUT_LINE = ".include top/jb_channel.sp"
 CTRL_LINE = ".include benches/ctrl.inc"
 
@@ -30,9 +32,10 @@ CINT = 1.5e-15 * 44.67**2 + 40e-18 * 4 * 44.67  # one 44.67 um cmim
 U = FS * QNOM / 256  # reading per one of bs over a 256-cycle window (A)
 K = FS * CINT / 256  # reading per volt of vo change over the window (A/V)
 # window cycles (first, last): clean or 1 nA, then 10 nA, 80 nA or the rippled ones
-# every transient bench starts from power-up with pd released at 10.5 us: the first window opens at 47
-WINDOWS = {"a": (47, 303), "b": (311, 567), "c": (575, 831), "d": (839, 1095), "e": (1103, 1359)}
-NEVER = 1.0  # a flag pulse time past every run (s)
+# cycles count from tc, when the bench clock starts (the fake lays its waveforms from the deck's tc):
+# the reset hold ends at the 35th rising edge, the first window opens at 43
+WINDOWS = {"a": (43, 299), "b": (307, 563), "c": (571, 827), "d": (835, 1091), "e": (1099, 1355)}
+NEVER = 1.0  # a flag pulse time past every run (s after tc)
 
 
 def reading(n, v0, v1):
@@ -71,6 +74,8 @@ def run_bench(ngspice_env, tmp_path):
 
     def run(bench, params=None, fake_file="fake_channel.sp"):
         deck = (ROOT / "benches" / f"{bench}.sp").read_text()
+        assert deck.count(PARTS_LINE + "\n") == 1, f"{bench}.sp: no single '{PARTS_LINE}' line"
+        deck = deck.replace(PARTS_LINE + "\n", (ROOT / "benches" / "channel_parts.inc").read_text())
         assert deck.count(DUT_LINE + "\n") == 1, f"{bench}.sp: no single '{DUT_LINE}' line"
         assert deck.count(CTRL_LINE + "\n") == 1, f"{bench}.sp: no single '{CTRL_LINE}' line"
         stand_in = "".join(f".param {k}={v!r}\n" for k, v in (params or {}).items())
@@ -89,7 +94,7 @@ def run_bench(ngspice_env, tmp_path):
 
 # ---- 1. channel bench: the reading, the power, the reset count ----
 
-# bs: ones on cycles 47..106 and 253..302 (110, so a window moved by a cycle loses one);
+# bs: ones on cycles 43..102 and 249..298 (110, so a window moved by a cycle loses one);
 # vo: 0.75 V at the opening, 0.55 V at the closing (a residue term of +0.90 nA)
 CHANNEL = dict(ana=60, anb=50, av0=0.75, av1=0.55)
 
@@ -134,9 +139,12 @@ def test_channel_resets_in_window(run_bench, flags, count):
 
 def test_zero_signed_and_absolute(run_bench):
     target = -37e-12  # a negative zero-input error: two ones, vo rising
-    log, f = run_bench("zero", fake(**window("a", target, 2, v0=0.60)))
+    # V(we) rises 0.4 mV across the window: V(s) - V(we) falls, the figure is its size
+    log, f = run_bench("zero", fake(**window("a", target, 2, v0=0.60), awd=0.4e-3))
     assert f["zero_signed_pa"] == pytest.approx(-37.0, abs=0.01)
     assert f["err_pa"] == pytest.approx(37.0, abs=0.01)
+    # 100 pF * 0.4 mV over 256 cycles
+    assert f["cp_residue_pa"] == pytest.approx(100e-12 * 0.4e-3 / (256 * T) * 1e12, rel=1e-3)
     assert f["resets_in_window"] == 0
 
 

@@ -270,7 +270,23 @@ Second cut (review of the first landing, F3 and F6), unit benches by hand at the
      node s follow by 0.35 mV (s - we: -0.07 mV at cycle 47, -0.33 at 100, -0.41 at 175, -0.42 at 302);
      Cp (100 pF) turns that drift into 100 pF x 0.35 mV / 0.667 ms = 53 pA out of X, the difference
      between the two starts. A window opened ~130 cycles later, or an operating-point start (still
-     failing at ss_cold with the third cut), would remove it; neither is made yet (signoff/pending).
+     failing at ss_cold with the third cut), would remove it.
+     Fix (review of the third landing, G2): the bench clock starts at tc (benches/rig_channel.inc): power-up
+     at 0 and pd released at 10.5 us with the clock held low (phase 2: the reset hold keeps the integrator
+     in reset, the potentiostat biases the cell, the follower holds X at vref), the clock from tc on, every
+     current-reading window counted from it (hold to the 35th rising edge, 8.5 cycles of warm-up, window
+     from cycle 43 after tc); the modes bench keeps tc = 0 (design review R5 tests the hold on the
+     unsettled cell). tc chosen from `signoff sim signoff/jabot.toml zero --corner tt --samples 0`
+     (schematic, uncommitted worktree on 8c3a69a):
+     | tc | zero_signed_pa | cp_residue_pa | ngspice analysis time |
+     |---|---|---|---|
+     | from power-up (CI at 0d8bf08) | -58.6 | (not printed) | |
+     | 300 us | -8.09 | 2.87 | 414 s |
+     | 500 us (adopted: five time constants) | -5.57 | 0.34 | 426 s |
+     | 700 us | -5.22 | 0.001 | 464 s |
+     The clock-less stretch to 500 us costs 2701 accepted points (86 rejected), 11.1 s of ngspice's analysis
+     timer (the zero deck cut at tc, `.options acct`, by hand): about six clock cycles' worth, against the
+     4 cycles a run saves (windows from cycle 43 after tc instead of 47 after power-up).
   9. **Settings and circuit changes tried in the second cut, none adopted**: reltol 1e-3 (the channel
      stopped at 0.28 us, 130 us and 358 us at ss_cold, ff_hot and tt); xtrtol 30 and 60 (a 52-cycle run
      of the channel from its operating point stopped at 103 us and 1.5 us); 55..150 fF on every node of
