@@ -336,7 +336,33 @@ Second cut (review of the first landing, F3 and F6), unit benches by hand at the
   cycle is not met (listed in signoff/pending); the tolerances that would reach it stop runs at
   ss_cold (cause 11). Attempts at it: 1, xtrtol 15 and the logic's clock gated off after the hold
   (second cut, adopted: 1.96..2.10 s); 2, looser reltol and chgtol (third cut, 0.85 s, not adopted:
-  cause 11).
+  cause 11); 3, the fourth cut's edges and devices (below).
+- **Attempt 3 at the cost of a cycle: the edges resolved together, and fewer devices** (fourth cut; review
+  of the third landing, G1). Where the points went, read from 80-cycle runs of the channel at tt, 50 nA,
+  from power-up, every accepted point written out (a scratch deck of the same circuit and rig, `.options
+  acct`; points counted over cycles 50..80), and a 53-cycle run with every node saved to see which nodes
+  move at each edge. In the third cut each clock edge ran through up to ten single stages in series
+  (pin inverter, ckp, ckn, strobe, the comparators' NAND and latch-clock inverter, the input switches'
+  own inverter, NAND and inverter, the bit's hand-over through qi, qbi, q, the NAND3, cf, cfb), each a
+  0.2..0.3 ns edge, staggered over ~2.4 ns, which the simulator followed in 0.03..0.05 ns steps; and at
+  each rising edge the comparators' clocked tail device (0.3/8 um), turning on, pumped its floating tail
+  node to 3.2 V and the latch's sources above vdda. Changes: one inverter from the clock pin makes ckb and
+  every phase gate is one gate after ckb or ck (latch clock lclk = NOR(ckb, pd) in one gate, the input
+  switches' gates NOR and NAND of ckb, cf = NOR(ck, bitb, rst) from the comparator's first output
+  inverter, bs's gate NOR(bitb, rst)); the fastest nodes (ck, the input switches' A gates, dis's fall,
+  bs) slowed from 0.2 to ~0.5..1 ns; the latch's tail a small clocked switch over the long device, always
+  on; the overrange flag its own 27-device latch without preamp or bias (jb_ovr, 47 devices before); the
+  bit comparator's unused output inverter removed. 290 PSP devices became 250. Two runs at once, same
+  load, before (main at 8c3a69a) and after: 248 against 206 accepted points a cycle, 60 % against 54 %
+  of them within 26 ns after the edges, 93,177 against 75,313 Newton iterations, 149.6 against 115.1 s
+  of ngspice's analysis timer for the 80 cycles (-23 %); the channel bench at tt, ss_cold and ff_hot
+  (`signoff sim`, seven runs at once) 412, 376 and 390 s for 303 cycles (1.24..1.36 s a cycle), readings
+  49.958, 45.504 and 55.326 nA (third cut, CI: 49.963, 45.47, 55.33). Tried and not adopted: removing the
+  step marks (-12 % points but only ~5 % of the time: the marks' points are cheap; they stay, cause 3).
+  What is left is the circuit's own dynamics: ~73 points a cycle away from the edges (the packet and
+  the OTA's recovery, the latch's ~0.4 us decision, the dis and con ramps, the input switches' RC) and
+  ~55 within 5 ns of the two edges. The target of 1.0 CPU-s a cycle is not met (pending, with the CI
+  figure).
 - **XSPICE in the transient** (a diagnostic copy of the deck with the d_cosim logic replaced by a
   source ran past the point where the full deck stopped, before cause 3 was found). The logic's clock
   is now gated off once the hold has ended, so no digital event happens during a conversion (~18 %
