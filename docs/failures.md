@@ -289,7 +289,7 @@ Second cut (review of the first landing, F3 and F6), unit benches by hand at the
      4 cycles a run saves (windows from cycle 43 after tc instead of 47 after power-up). With tc = 500 us
      (`signoff sim ... BENCH --corner CORNER --samples 0`, schematic, commit cb9d13f): zero at ss_cold
      -1.13 pA, cp_residue_pa 0.46 pA (was 56.9 pA from power-up, CI at 0d8bf08), 530 s; channel at tt
-     50.05 nA (49.96 from power-up), 619 s, no reset in the window.
+     50.05 nA (49.96 from power-up), 619 s, no reset in the window; testmode at tt 45.78 nA (45.8), 497 s.
   9. **Settings and circuit changes tried in the second cut, none adopted**: reltol 1e-3 (the channel
      stopped at 0.28 us, 130 us and 358 us at ss_cold, ff_hot and tt); xtrtol 30 and 60 (a 52-cycle run
      of the channel from its operating point stopped at 103 us and 1.5 us); 55..150 fF on every node of
