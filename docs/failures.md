@@ -289,7 +289,11 @@ Second cut (review of the first landing, F3 and F6), unit benches by hand at the
      4 cycles a run saves (windows from cycle 43 after tc instead of 47 after power-up). With tc = 500 us
      (`signoff sim ... BENCH --corner CORNER --samples 0`, schematic, commit cb9d13f): zero at ss_cold
      -1.13 pA, cp_residue_pa 0.46 pA (was 56.9 pA from power-up, CI at 0d8bf08), 530 s; channel at tt
-     50.05 nA (49.96 from power-up), 619 s, no reset in the window; testmode at tt 45.78 nA (45.8), 497 s.
+     50.05 nA (49.96 from power-up), 619 s, no reset in the window; testmode at tt 45.78 nA (45.8), 497 s;
+     transfer at tt 1.0024, 10.023 and 80.007 nA (gain_1n 0.0024 %FS, was 0.071), cp_residue_pa 14.6 pA
+     (was 68.5), 1457 s. The worst window is now the 80 nA one, after the step from 10 nA with 8 cycles of
+     warm-up (V(s) - V(we) -0.69 mV at 10 nA, -2.53 mV at 80 nA: the potentiostat's control error still
+     settling), not the cell's start-up; ss_cold not read yet.
   9. **Settings and circuit changes tried in the second cut, none adopted**: reltol 1e-3 (the channel
      stopped at 0.28 us, 130 us and 358 us at ss_cold, ff_hot and tt); xtrtol 30 and 60 (a 52-cycle run
      of the channel from its operating point stopped at 103 us and 1.5 us); 55..150 fF on every node of
