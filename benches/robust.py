@@ -13,6 +13,7 @@ N1 the integral of bs from (k0 + 1/4) T to (k1 + 1/4) T over T vddd, rounded, vo
 (benches/rig_channel.inc).
 """
 import argparse
+import bisect
 import csv
 import datetime
 import math
@@ -80,6 +81,292 @@ def run_case(case):
     return case["id"]
 
 
+# ---- the saved nodes ----
+
+def load(path):
+    """{name: [values]} of an ngspice wrdata file (one time column, names on the first line); 'time' first."""
+    lines = pathlib.Path(path).read_text().splitlines()
+    if not lines:
+        raise ValueError(f"{path}: empty")
+    names = lines[0].split()
+    cols = [[] for _ in names]
+    for ln in lines[1:]:
+        vals = ln.split()
+        if len(vals) != len(names):
+            raise ValueError(f"{path}: a line with {len(vals)} values under {len(names)} names")
+        for col, v in zip(cols, vals):
+            col.append(float(v))
+    data = dict(zip(names, cols))
+    if names[0] != "time" or len(cols[0]) < 2:
+        raise ValueError(f"{path}: no time column, or no data")
+    return data
+
+
+class Run:
+    """The saved nodes of one run, with the benches' reading over any window of cycles."""
+
+    def __init__(self, data, vddd, vdd=None):
+        self.t = data["time"]
+        self.d = data
+        self.vddd = vddd
+        self.vdd = vdd if vdd is not None else vddd
+        for name in ("v(bs)", "v(xdut.vo)"):
+            if name not in data:
+                raise ValueError(f"no {name} among the saved nodes")
+        # running integral of bs (trapezoid over the accepted points)
+        bs, c = data["v(bs)"], [0.0]
+        for i in range(1, len(self.t)):
+            c.append(c[-1] + (self.t[i] - self.t[i - 1]) * (bs[i] + bs[i - 1]) / 2)
+        self.cum_bs = c
+        hi = []
+        for name, level in (("v(xdut.rst)", self.vddd / 2), ("v(xdut.ovr)", self.vdd / 2)):
+            hi += [t for t, v in zip(self.t, data.get(name, [])) if v > level]
+        self.flag_times = sorted(hi)
+
+    def _seg(self, at):
+        if not self.t[0] <= at <= self.t[-1]:
+            raise ValueError(f"{at:.6g} s lies outside the run (0 .. {self.t[-1]:.6g} s)")
+        i = bisect.bisect_right(self.t, at) - 1
+        return min(i, len(self.t) - 2)
+
+    def at(self, name, at):
+        """V(name) at time at, linear between points."""
+        i, y = self._seg(at), self.d[name]
+        f = (at - self.t[i]) / (self.t[i + 1] - self.t[i])
+        return y[i] + f * (y[i + 1] - y[i])
+
+    def bs_integral(self, t0, t1):
+        def cum(at):
+            i = self._seg(at)
+            return self.cum_bs[i] + (at - self.t[i]) * (self.d["v(bs)"][i] + self.at("v(bs)", at)) / 2
+        return cum(t1) - cum(t0)
+
+    def reading(self, k0, k1):
+        """Current (A) read over cycles k0..k1: fs (N1 Q_nom - C_INT,nom dVo) / (k1 - k0)."""
+        n1 = math.floor(self.bs_integral((k0 + 0.25) * T, (k1 + 0.25) * T) / (T * self.vddd) + 0.5)
+        dvo = self.at("v(xdut.vo)", k1 * T - 20e-9) - self.at("v(xdut.vo)", k0 * T - 20e-9)
+        return FS * (n1 * QNOM - CINT_NOM * dvo) / (k1 - k0)
+
+    def window(self, name, k0, k1, f=None):
+        """(mean, min, max) of f(run, i) (default V(name)) over the window's accepted points, the mean
+        weighted by time (trapezoid)."""
+        t0, t1 = k0 * T - 20e-9, k1 * T - 20e-9
+        i0, i1 = self._seg(t0) + 1, self._seg(t1)
+        idx = range(i0, i1 + 1)
+        vals = [f(self, i) if f else self.d[name][i] for i in idx]
+        if len(vals) < 2:
+            raise ValueError(f"fewer than two points in cycles {k0}..{k1}")
+        ts = [self.t[i] for i in idx]
+        area = sum((ts[j] - ts[j - 1]) * (vals[j] + vals[j - 1]) / 2 for j in range(1, len(ts)))
+        return area / (ts[-1] - ts[0]), min(vals), max(vals)
+
+    def resets(self, k0, k1):
+        """1 if the integrator was reset, or the overrange flag rose, inside the window, else 0."""
+        for name in ("v(xdut.rst)", "v(xdut.ovr)"):
+            if name not in self.d:
+                raise ValueError(f"no {name} among the saved nodes")
+        i = bisect.bisect_left(self.flag_times, k0 * T - 20e-9)
+        return int(i < len(self.flag_times) and self.flag_times[i] <= k1 * T - 20e-9)
+
+
+def control_error(run, i):
+    """V(s) - V(we) - (V(vre) - V(vref)) at point i: the working electrode's control error (V)."""
+    d = run.d
+    return d["v(xel.s)"][i] - d["v(we)"][i] - (d["v(vre)"][i] - d["v(vref)"][i])
+
+
+def first_valid(run, ncyc, tol_pct=VALID_PCT):
+    """(k, settled): the first cycle k at which a 256-cycle window opens from which on every window's
+    reading lies within tol_pct %FS of the settled reading (the run's last window) with no reset in it;
+    None for k when even the last window's predecessors never get there."""
+    last = int(ncyc) - WINDOW
+    settled = run.reading(last, last + WINDOW)
+    k = None
+    for k0 in range(last, HOLD_END - 1, -1):
+        ok = abs(run.reading(k0, k0 + WINDOW) - settled) <= tol_pct / 100 * FULL_SCALE
+        if not ok or run.resets(k0, k0 + WINDOW):
+            break
+        k = k0
+    return k, settled
+
+
+def recovery(run, k_end, ncyc, short=8, tol_pct=SETTLED_PCT, target=None):
+    """After an overload ending at cycle k_end: the cycles after k_end from which on every short reading
+    (short cycles each) lies within tol_pct %FS of target (the input)."""
+    k, k0 = None, int(ncyc) - short
+    while k0 >= k_end:
+        if abs(run.reading(k0, k0 + short) - target) > tol_pct / 100 * FULL_SCALE:
+            break
+        k = k0 - k_end
+        k0 -= short
+    return k
+
+
+# ---- a run's log ----
+
+def read_log(text):
+    """{'analysis_s': ngspice's Total analysis time, 'stop_s': the time of a "Timestep too small" stop,
+    'i_last_na': the deck's own reading of the last window}; absent keys were not printed."""
+    out = {}
+    m = re.search(r"Total analysis time \(seconds\) = *([0-9.eE+-]+)", text)
+    if m:
+        out["analysis_s"] = float(m[1])
+    m = re.search(r"[Tt]imestep too small.*?time *= *([0-9.eE+-]+)", text)
+    if m:
+        out["stop_s"] = float(m[1])
+    elif re.search(r"[Tt]imestep too small", text):
+        out["stop_s"] = float("nan")
+    m = re.search(r"^i_last_na\s*=\s*([0-9.eE+-]+)\s*$", text, re.M)
+    if m:
+        out["i_last_na"] = float(m[1])
+    return out
+
+
+# ---- the table ----
+
+def git(*args):
+    return subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+
+
+def record_run(cmd):
+    """build/robust/RUN.txt: the command, the commit (or the uncommitted worktree at it) and the date."""
+    dirty = git("status", "--porcelain", "--untracked-files=no")
+    commit = git("rev-parse", "--short", "HEAD")
+    where = f"uncommitted worktree at {commit}" if dirty else f"commit {commit}"
+    (OUT / "RUN.txt").write_text(f"{cmd}\n{where}\n{datetime.date.today().isoformat()}\n")
+
+
+def fig(x, fmt):
+    return "missing" if x is None or (isinstance(x, float) and math.isnan(x)) else format(x, fmt)
+
+
+def si(x, unit):
+    for scale, prefix in ((1e9, "G"), (1e6, "M"), (1e3, "k"), (1, ""), (1e-9, "n"), (1e-12, "p")):
+        if abs(x) >= scale * 0.999:
+            return f"{x / scale:g} {prefix}{unit}"
+    return f"{x:g} {unit}"
+
+
+def analyse(case):
+    """The figures of one case from its run folder; 'problems' lists what fails the run."""
+    r = {"case": case, "problems": []}
+    runs = sorted((OUT / case["id"]).glob("spec/robust/*/run.log"))
+    if len(runs) != 1:
+        r["problems"].append(f"{case['id']}: {len(runs)} run folders, not 1")
+        return r
+    folder = runs[0].parent
+    r.update(read_log(runs[0].read_text(errors="replace")))
+    if "analysis_s" not in r:
+        r["problems"].append(f"{case['id']}: no Total analysis time in the log")
+    try:
+        run = Run(load(folder / "robust.dat"), VDDD[case["corner"]])
+    except (OSError, ValueError) as e:
+        r["problems"].append(f"{case['id']}: saved nodes unreadable: {e}")
+        return r
+    ncyc, t_end = int(case["ncyc"]), run.t[-1]
+    r["t_end"] = t_end
+    if "stop_s" in r or t_end < (ncyc + 0.25) * T * (1 - 1e-6):
+        r["stopped"] = True
+        r["problems"].append(f"{case['id']}: stopped at {t_end * 1e6:.2f} us (cycle {t_end / T:.2f})")
+        return r
+    r["stopped"] = False
+    if max(run.d["v(bs)"]) < run.vddd / 2:
+        r["problems"].append(f"{case['id']}: bs never rose: no reading")
+        return r
+    last = ncyc - WINDOW
+    r["reading"] = run.reading(last, ncyc)
+    r["err_pct"] = (r["reading"] - case["iin"]) / FULL_SCALE * 100
+    r["resets"] = run.resets(last, ncyc)
+    r["ctl_mv"] = run.window(None, last, ncyc, control_error)[0] * 1e3
+    k, _ = first_valid(run, ncyc)
+    r["valid_k"] = k
+    r["valid_us"] = None if k is None else (k + WINDOW) * T * 1e6
+    if "i_last_na" in r and abs(r["i_last_na"] - r["reading"] * 1e9) > 1e-3:
+        r["problems"].append(f"{case['id']}: the deck's own last reading {r['i_last_na']:.4f} nA differs")
+    if abs(r["err_pct"]) > SETTLED_PCT or r["resets"]:
+        r["problems"].append(f"{case['id']}: settled reading {r['reading'] * 1e9:.4f} nA for "
+                             f"{case['iin'] * 1e9:g} nA ({r['err_pct']:+.3f} %FS, resets {r['resets']})")
+    if case["iov"] is not None:
+        k0, k1 = int(case["kov0"]), int(case["kov1"])
+        r["ov_reading"] = run.reading(k0, k1)
+        r["ov_we"] = run.window("v(we)", k0, k1, lambda q, i: q.d["v(we)"][i] - q.d["v(vref)"][i])
+        r["ov_ctl"] = run.window(None, k0, k1, control_error)
+        r["ov_short"] = [(k, run.reading(k, k + 8)) for k in range(k0 - 16, k1 + 96, 8)]
+        r["ov_windows"] = [(k, run.reading(k1 + k, k1 + k + WINDOW)) for k in (0, 8, 16, 32, 64, 96)
+                           if k1 + k + WINDOW <= ncyc]
+        r["ov_recover_short"] = recovery(run, k1, ncyc, target=case["iin"])
+        settled = r["reading"]
+        r["ov_recover_window"] = next((k for k in range(0, ncyc - WINDOW - k1 + 1)
+                                       if all(abs(run.reading(k1 + j, k1 + j + WINDOW) - settled)
+                                              <= VALID_PCT / 100 * FULL_SCALE
+                                              for j in range(k, ncyc - WINDOW - k1 + 1))), None)
+    return r
+
+
+def write_table(cases):
+    """Writes the robustness run's tables into docs/robustness.md (between its markers); 1 on a problem."""
+    results = [analyse(c) for c in cases]
+    run_txt = OUT / "RUN.txt"
+    cmd, where, date = (run_txt.read_text().splitlines() + ["?"] * 3)[:3] if run_txt.is_file() else ("?",) * 3
+    cpu = sum(r.get("analysis_s", 0) for r in results)
+    rows = ["| case | corner | Rp | Cp | Rs | counter electrode | input (nA) | reading (nA) | error (%FS) | "
+            "control error (mV) | first valid reading (us) | analysis time (s) | run |",
+            "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for r in results:
+        c = r["case"]
+        if r.get("stopped"):
+            outcome = f"stopped at {r['t_end'] * 1e6:.2f} us (cycle {r['t_end'] / T:.1f})"
+        elif "t_end" in r:
+            outcome = "completed"
+        else:
+            outcome = "missing"
+        reading = r.get("reading")
+        valid = r.get("valid_us")
+        rows.append(
+            f"| {c['case']} | {c['corner']} | {si(c['rp'], 'Ohm')} | {si(c['cp'], 'F')} | {si(c['rs'], 'Ohm')} | "
+            f"{si(c['rce'], 'Ohm')} with {si(c['cce'], 'F')} | {c['iin'] * 1e9:g}"
+            + (f", {c['iov'] * 1e9:g} over cycles {int(c['kov0'])}..{int(c['kov1'])}" if c['iov'] else "")
+            + f" | {fig(None if reading is None else reading * 1e9, '.4f')} | {fig(r.get('err_pct'), '+.3f')} | "
+            f"{fig(r.get('ctl_mv'), '+.3f')} | "
+            + (fig(valid, '.0f') + f" (window from cycle {r['valid_k']})" if valid else
+               ("not within the run" if "valid_k" in r else "missing"))
+            + f" | {fig(r.get('analysis_s'), '.0f')} | {outcome} |")
+    text = [f"Run: `{cmd}`, {where}, {date}; schematic (no layout drawn); the cycles of each run and the "
+            f"cases are in tests/cases/robust_cases.csv. ngspice's Total analysis time over all runs: "
+            f"{cpu:.0f} s (one thread a run, three runs at once).", "", *rows, ""]
+    for r in results:
+        if "ov_reading" not in r:
+            continue
+        c = r["case"]
+        k0, k1 = int(c["kov0"]), int(c["kov1"])
+        we, ctl = r["ov_we"], r["ov_ctl"]
+        text += [f"Overload ({c['case']}, {c['corner']}): {c['iin'] * 1e9:g} nA, then {c['iov'] * 1e9:g} nA "
+                 f"over cycles {k0}..{k1}, then {c['iin'] * 1e9:g} nA. Over the overload the channel reads "
+                 f"{r['ov_reading'] * 1e9:.3f} nA; V(we) - vref averages {we[0] * 1e3:+.2f} mV "
+                 f"({we[1] * 1e3:+.2f} to {we[2] * 1e3:+.2f} mV); V(s) - V(we) - (vre - vref) averages "
+                 f"{ctl[0] * 1e3:+.3f} mV ({ctl[1] * 1e3:+.3f} to {ctl[2] * 1e3:+.3f} mV). 8-cycle readings "
+                 f"are within {SETTLED_PCT:g} %FS of the input from {fig(r['ov_recover_short'], 'd')} cycles "
+                 f"after it on; a 256-cycle window reads within {VALID_PCT:g} %FS of the settled reading "
+                 f"when it opens {fig(r['ov_recover_window'], 'd')} or more cycles after it.", "",
+                 "| 8-cycle reading from cycle | " + " | ".join(str(k) for k, _ in r["ov_short"]) + " |",
+                 "|---|" + "---|" * len(r["ov_short"]),
+                 "| reading (nA) | " + " | ".join(f"{v * 1e9:.1f}" for _, v in r["ov_short"]) + " |", "",
+                 "| 256-cycle window opened k cycles after the overload: k | "
+                 + " | ".join(str(k) for k, _ in r["ov_windows"]) + " |",
+                 "|---|" + "---|" * len(r["ov_windows"]),
+                 "| reading (nA) | " + " | ".join(f"{v * 1e9:.3f}" for _, v in r["ov_windows"]) + " |", ""]
+    problems = [p for r in results for p in r["problems"]]
+    text += ["Problems: " + ("; ".join(problems) if problems else "none") + ".", ""]
+    doc = DOC.read_text() if DOC.is_file() else "# Robustness run\n\n<!-- robust: begin -->\n<!-- robust: end -->\n"
+    head, _, rest = doc.partition("<!-- robust: begin -->\n")
+    _, _, tail = rest.partition("<!-- robust: end -->\n")
+    DOC.write_text(head + "<!-- robust: begin -->\n" + "\n".join(text) + "<!-- robust: end -->\n" + tail)
+    for p in problems:
+        print("robust:", p)
+    print(f"robust: {len(results)} cases, {len(problems)} problems; table in {DOC.relative_to(ROOT)}")
+    return 1 if problems else 0
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--table", action="store_true", help="no run: the table from the runs in build/robust")
@@ -89,6 +376,7 @@ def main(argv=None):
     cases = read_cases()
     OUT.mkdir(parents=True, exist_ok=True)
     if not args.table:
+        record_run("python3 benches/robust.py" + (f" --only {args.only}" if args.only else ""))
         todo = [c for c in cases if not args.only or c["id"] in args.only.split(",")]
         with ThreadPoolExecutor(max_workers=min(args.j, 3)) as pool:
             for done in pool.map(run_case, todo):
