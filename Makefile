@@ -5,7 +5,7 @@ export PDK := ihp-sg13g2
 SPICEINIT := build/spiceinit/.spiceinit
 PYTHON ?= python3
 
-.PHONY: channel test pytest signoff spiceinit unit clean
+.PHONY: channel test pytest signoff spiceinit unit robust clean
 # The main job: the whole channel at typical, from power-up, converting 50 nA; prints its reading.
 channel:
 	signoff sim signoff/jabot.toml channel --corner tt
@@ -40,6 +40,13 @@ $(UNITINIT): $(SPICEINIT) signoff/jabot.toml
 # Each block's own short bench, run by hand at typical: make unit B=jb_pstat
 unit: $(UNITINIT)
 	mkdir -p build/unit && cd build/unit && SPICE_USERINIT_DIR=$(CURDIR)/build/spiceinit-unit PDK_ROOT=$(PDK_ROOT) PDK=$(PDK) ngspice -b $(CURDIR)/benches/unit/$(B)_tb.sp | tee $(B).log
+
+# The robustness run, outside CI (review of the third landing, G3 and G5): the whole channel over the grid of
+# electrodes and inputs in tests/cases/robust_cases.csv (an overload among them), three runs at once, each in
+# build/robust/CASE.CORNER; about 80 minutes on 3 cores. Writes its tables into docs/robustness.md and fails if a
+# run stopped, a figure is missing or a settled reading is more than 1 %FS from its input.
+robust:
+	$(PYTHON) benches/robust.py
 
 clean:
 	rm -rf build

@@ -124,6 +124,8 @@ class Run:
         self.flag_times = sorted(hi)
 
     def _seg(self, at):
+        if self.t[-1] < at <= self.t[-1] + 1e-12:     # the run's end, to rounding
+            at = self.t[-1]
         if not self.t[0] <= at <= self.t[-1]:
             raise ValueError(f"{at:.6g} s lies outside the run (0 .. {self.t[-1]:.6g} s)")
         i = bisect.bisect_right(self.t, at) - 1
@@ -131,12 +133,14 @@ class Run:
 
     def at(self, name, at):
         """V(name) at time at, linear between points."""
+        at = min(at, self.t[-1]) if at <= self.t[-1] + 1e-12 else at
         i, y = self._seg(at), self.d[name]
         f = (at - self.t[i]) / (self.t[i + 1] - self.t[i])
         return y[i] + f * (y[i + 1] - y[i])
 
     def bs_integral(self, t0, t1):
         def cum(at):
+            at = min(at, self.t[-1]) if at <= self.t[-1] + 1e-12 else at
             i = self._seg(at)
             return self.cum_bs[i] + (at - self.t[i]) * (self.d["v(bs)"][i] + self.at("v(bs)", at)) / 2
         return cum(t1) - cum(t0)
@@ -273,6 +277,16 @@ def analyse(case):
     if max(run.d["v(bs)"]) < run.vddd / 2:
         r["problems"].append(f"{case['id']}: bs never rose: no reading")
         return r
+    try:
+        figures(run, case, r)
+    except ValueError as e:
+        r["problems"].append(f"{case['id']}: {e}")
+    return r
+
+
+def figures(run, case, r):
+    """The settled reading, its error, the control error, the first valid reading and the overload's."""
+    ncyc = int(case["ncyc"])
     last = ncyc - WINDOW
     r["reading"] = run.reading(last, ncyc)
     r["err_pct"] = (r["reading"] - case["iin"]) / FULL_SCALE * 100
@@ -300,7 +314,6 @@ def analyse(case):
                                        if all(abs(run.reading(k1 + j, k1 + j + WINDOW) - settled)
                                               <= VALID_PCT / 100 * FULL_SCALE
                                               for j in range(k, ncyc - WINDOW - k1 + 1))), None)
-    return r
 
 
 def write_table(cases):
