@@ -256,7 +256,7 @@ def analyse(case):
     r = {"case": case, "problems": []}
     runs = sorted((OUT / case["id"]).glob("spec/robust/*/run.log"))
     if len(runs) != 1:
-        r["problems"].append(f"{case['id']}: {len(runs)} run folders, not 1")
+        r["problems"].append(f"{case['id']}: " + ("no run" if not runs else f"{len(runs)} run folders, not 1"))
         return r
     folder = runs[0].parent
     r.update(read_log(runs[0].read_text(errors="replace")))
@@ -265,7 +265,8 @@ def analyse(case):
     try:
         run = Run(load(folder / "robust.dat"), VDDD[case["corner"]])
     except (OSError, ValueError) as e:
-        r["problems"].append(f"{case['id']}: saved nodes unreadable: {e}")
+        r["problems"].append(f"{case['id']}: saved nodes unreadable ({type(e).__name__}: "
+                             f"{str(e).replace(str(OUT), 'build/robust')})")
         return r
     ncyc, t_end = int(case["ncyc"]), run.t[-1]
     r["t_end"] = t_end
@@ -291,7 +292,9 @@ def figures(run, case, r):
     r["reading"] = run.reading(last, ncyc)
     r["err_pct"] = (r["reading"] - case["iin"]) / FULL_SCALE * 100
     r["resets"] = run.resets(last, ncyc)
-    r["ctl_mv"] = run.window(None, last, ncyc, control_error)[0] * 1e3
+    r["ctl"] = run.window(None, last, ncyc, control_error)
+    r["ctl_mv"] = r["ctl"][0] * 1e3
+    r["we"] = run.window(None, last, ncyc, lambda q, i: q.d["v(we)"][i] - q.d["v(vref)"][i])
     k, _ = first_valid(run, ncyc)
     r["valid_k"] = k
     r["valid_us"] = None if k is None else (k + WINDOW) * T * 1e6
@@ -330,7 +333,7 @@ def write_table(cases):
         if r.get("stopped"):
             outcome = f"stopped at {r['t_end'] * 1e6:.2f} us (cycle {r['t_end'] / T:.1f})"
         elif "t_end" in r:
-            outcome = "completed"
+            outcome = f"completed, {int(c['ncyc'])} cycles"
         else:
             outcome = "missing"
         reading = r.get("reading")
@@ -341,7 +344,8 @@ def write_table(cases):
             + (f", {c['iov'] * 1e9:g} over cycles {int(c['kov0'])}..{int(c['kov1'])}" if c['iov'] else "")
             + f" | {fig(None if reading is None else reading * 1e9, '.4f')} | {fig(r.get('err_pct'), '+.3f')} | "
             f"{fig(r.get('ctl_mv'), '+.3f')} | "
-            + (fig(valid, '.0f') + f" (window from cycle {r['valid_k']})" if valid else
+            + ("after the overload: below" if c["iov"] and "reading" in r else
+               fig(valid, '.0f') + f" (window from cycle {r['valid_k']})" if valid else
                ("not within the run" if "valid_k" in r else "missing"))
             + f" | {fig(r.get('analysis_s'), '.0f')} | {outcome} |")
     text = [f"Run: `{cmd}`, {where}, {date}; schematic (no layout drawn); the cycles of each run and the "
@@ -368,6 +372,24 @@ def write_table(cases):
                  + " | ".join(str(k) for k, _ in r["ov_windows"]) + " |",
                  "|---|" + "---|" * len(r["ov_windows"]),
                  "| reading (nA) | " + " | ".join(f"{v * 1e9:.3f}" for _, v in r["ov_windows"]) + " |", ""]
+    spec = {"rp": 1e9, "rs": 10e3, "rce": 100e3, "cce": 1e-9}
+    ctl = [r for r in results if r["case"]["role"] == "control" and "ctl" in r]
+    if ctl:
+        text += ["Control error with the specified electrode (the last window; V(s) - V(we) - (vre - vref), "
+                 "time mean and extremes over the window, and V(we) - vref):", "",
+                 "| input (nA) | corner | control error, mean (mV) | min .. max (mV) | V(we) - vref, mean (mV) |",
+                 "|---|---|---|---|---|"]
+        text += [f"| {r['case']['iin'] * 1e9:g} | {r['case']['corner']} | {r['ctl'][0] * 1e3:+.3f} | "
+                 f"{r['ctl'][1] * 1e3:+.3f} .. {r['ctl'][2] * 1e3:+.3f} | {r['we'][0] * 1e3:+.3f} |"
+                 for r in sorted(ctl, key=lambda r: (r["case"]["corner"], r["case"]["iin"]))] + [""]
+    tv = [r for r in results if r["case"]["iin"] == 10e-9 and r["case"]["corner"] == "tt" and not r["case"]["iov"]
+          and all(r["case"][k] == v for k, v in spec.items()) and "valid_k" in r]
+    if tv:
+        text += [f"Time from power-up to the first valid reading (within {VALID_PCT:g} %FS of the settled one), "
+                 "the specified electrode but for Cp, 10 nA, tt; the clock runs from power-up:", "",
+                 "| Cp | first valid window opens at cycle | reading ready at (us) |", "|---|---|---|"]
+        text += [f"| {si(r['case']['cp'], 'F')} | {fig(r['valid_k'], 'd')} | {fig(r['valid_us'], '.0f')} |"
+                 for r in sorted(tv, key=lambda r: r["case"]["cp"])] + [""]
     problems = [p for r in results for p in r["problems"]]
     text += ["Problems: " + ("; ".join(problems) if problems else "none") + ".", ""]
     doc = DOC.read_text() if DOC.is_file() else "# Robustness run\n\n<!-- robust: begin -->\n<!-- robust: end -->\n"

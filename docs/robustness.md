@@ -45,4 +45,43 @@ layout is drawn yet.
 ## Results
 
 <!-- robust: begin -->
+Run: `python3 benches/robust.py (the command behind make robust)`, commit aa39e48, 2026-12-24; schematic (no layout drawn); the cycles of each run and the cases are in tests/cases/robust_cases.csv. ngspice's Total analysis time over all runs: 4201 s (one thread a run, three runs at once).
+
+| case | corner | Rp | Cp | Rs | counter electrode | input (nA) | reading (nA) | error (%FS) | control error (mV) | first valid reading (us) | analysis time (s) | run |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| slow_ce | tt | 100 MOhm | 10 pF | 100 kOhm | 100 kOhm with 10 nF | 1 | 0.9936 | -0.006 | -0.218 | 768 (window from cycle 39) | 741 | completed, 600 cycles |
+| overload | tt | 1 GOhm | 100 pF | 10 kOhm | 100 kOhm with 1 nF | 50, 150 over cycles 150..198 | 50.0486 | +0.049 | -1.581 | after the overload: below | 855 | completed, 550 cycles |
+| cp300_ce50k | tt | 10 GOhm | 300 pF | 10 kOhm | 50 kOhm with 5 nF | 30 | 30.0370 | +0.037 | -1.027 | 1060 (window from cycle 151) | 715 | completed, 500 cycles |
+| spec_10n | ss_cold | 1 GOhm | 100 pF | 10 kOhm | 100 kOhm with 1 nF | 10 | 9.1352 | -0.865 | -0.427 | 815 (window from cycle 57) | 590 | completed, 450 cycles |
+| cp500_rs1k | ss_cold | 100 MOhm | 500 pF | 1 kOhm | 10 kOhm with 10 nF | 10 | 68.2468 | +58.247 | -25.303 | 1172 (window from cycle 194) | 638 | completed, 450 cycles |
+| cp500_rs100k | ss_cold | 1 GOhm | 500 pF | 100 kOhm | 100 kOhm with 1 nF | 80 | 116.5780 | +36.578 | -108.611 | 839 (window from cycle 66) | 662 | completed, 450 cycles |
+| spec_10n | tt | 1 GOhm | 100 pF | 10 kOhm | 100 kOhm with 1 nF | 10 | missing | missing | missing | missing | missing | missing |
+| spec_1n | tt | 1 GOhm | 100 pF | 10 kOhm | 100 kOhm with 1 nF | 1 | missing | missing | missing | missing | missing | missing |
+| spec_100n | tt | 1 GOhm | 100 pF | 10 kOhm | 100 kOhm with 1 nF | 100 | missing | missing | missing | missing | missing | missing |
+| cp500_rs1k | tt | 100 MOhm | 500 pF | 1 kOhm | 10 kOhm with 10 nF | 10 | missing | missing | missing | missing | missing | missing |
+| cp500_rs100k | tt | 1 GOhm | 500 pF | 100 kOhm | 100 kOhm with 1 nF | 80 | missing | missing | missing | missing | missing | missing |
+| tv_cp300 | tt | 1 GOhm | 300 pF | 10 kOhm | 100 kOhm with 1 nF | 10 | missing | missing | missing | missing | missing | missing |
+| tv_cp500 | tt | 1 GOhm | 500 pF | 10 kOhm | 100 kOhm with 1 nF | 10 | missing | missing | missing | missing | missing | missing |
+| tv_cp30 | tt | 1 GOhm | 30 pF | 10 kOhm | 100 kOhm with 1 nF | 10 | missing | missing | missing | missing | missing | missing |
+| cp10_rs1k | tt | 100 GOhm | 10 pF | 1 kOhm | 10 kOhm with 1 nF | 50 | missing | missing | missing | missing | missing | missing |
+| cp50_rs50k | tt | 100 GOhm | 50 pF | 50 kOhm | 100 kOhm with 1 nF | 100 | missing | missing | missing | missing | missing | missing |
+| spec_0p1n | tt | 1 GOhm | 100 pF | 10 kOhm | 100 kOhm with 1 nF | 0.1 | missing | missing | missing | missing | missing | missing |
+
+Overload (overload, tt): 50 nA, then 150 nA over cycles 150..198, then 50 nA. Over the overload the channel reads 126.685 nA; V(we) - vref averages +11.14 mV (-6.14 to +33.67 mV); V(s) - V(we) - (vre - vref) averages -11.550 mV (-26.686 to -1.354 mV). 8-cycle readings are within 1 %FS of the input from 24 cycles after it on; a 256-cycle window reads within 0.1 %FS of the settled reading when it opens 18 or more cycles after it.
+
+| 8-cycle reading from cycle | 134 | 142 | 150 | 158 | 166 | 174 | 182 | 190 | 198 | 206 | 214 | 222 | 230 | 238 | 246 | 254 | 262 | 270 | 278 | 286 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| reading (nA) | 50.0 | 49.9 | 134.0 | 145.7 | 125.0 | 119.3 | 118.3 | 117.8 | 113.2 | 104.0 | 57.6 | 50.1 | 49.9 | 50.1 | 50.0 | 50.1 | 50.0 | 50.0 | 50.1 | 50.0 |
+
+| 256-cycle window opened k cycles after the overload: k | 0 | 8 | 16 | 32 | 64 | 96 |
+|---|---|---|---|---|---|---|
+| reading (nA) | 53.934 | 51.958 | 50.275 | 50.040 | 50.042 | 50.049 |
+
+Control error with the specified electrode (the last window; V(s) - V(we) - (vre - vref), time mean and extremes over the window, and V(we) - vref):
+
+| input (nA) | corner | control error, mean (mV) | min .. max (mV) | V(we) - vref, mean (mV) |
+|---|---|---|---|---|
+| 10 | ss_cold | -0.427 | -0.515 .. -0.321 | +0.340 |
+
+Problems: cp500_rs1k.ss_cold: settled reading 68.2468 nA for 10 nA (+58.247 %FS, resets 0); cp500_rs100k.ss_cold: settled reading 116.5780 nA for 80 nA (+36.578 %FS, resets 0); spec_10n.tt: no Total analysis time in the log; spec_10n.tt: saved nodes unreadable (FileNotFoundError: [Errno 2] No such file or directory: 'build/robust/spec_10n.tt/spec/robust/tt_el_cce_1e-09_el_cp_1e-10_el_rce_100000.0_el_rp_1000000000.0_el_rs_10000.0_iin_1e-08_iov_1e-08_ncyc_450.0/robust.dat'); spec_1n.tt: no Total analysis time in the log; spec_1n.tt: saved nodes unreadable (FileNotFoundError: [Errno 2] No such file or directory: 'build/robust/spec_1n.tt/spec/robust/tt_el_cce_1e-09_el_cp_1e-10_el_rce_100000.0_el_rp_1000000000.0_el_rs_10000.0_iin_1e-09_iov_1e-09_ncyc_450.0/robust.dat'); spec_100n.tt: no Total analysis time in the log; spec_100n.tt: saved nodes unreadable (FileNotFoundError: [Errno 2] No such file or directory: 'build/robust/spec_100n.tt/spec/robust/tt_el_cce_1e-09_el_cp_1e-10_el_rce_100000.0_el_rp_1000000000.0_el_rs_10000.0_iin_1e-07_iov_1e-07_ncyc_450.0/robust.dat'); cp500_rs1k.tt: no run; cp500_rs100k.tt: no run; tv_cp300.tt: no run; tv_cp500.tt: no run; tv_cp30.tt: no run; cp10_rs1k.tt: no run; cp50_rs50k.tt: no run; spec_0p1n.tt: no run.
 <!-- robust: end -->
