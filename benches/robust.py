@@ -232,12 +232,15 @@ def git(*args):
     return subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True).stdout.strip()
 
 
-def record_run(cmd):
-    """build/robust/RUN.txt: the command, the commit (or the uncommitted worktree at it) and the date."""
+def record_run(cmd, append=False):
+    """build/robust/RUN.txt: a line for each invocation that ran cases (the command, the commit or the
+    uncommitted worktree at it, the date); a whole run starts it anew, a run of some cases adds to it."""
     dirty = git("status", "--porcelain", "--untracked-files=no")
     commit = git("rev-parse", "--short", "HEAD")
     where = f"uncommitted worktree at {commit}" if dirty else f"commit {commit}"
-    (OUT / "RUN.txt").write_text(f"{cmd}\n{where}\n{datetime.date.today().isoformat()}\n")
+    line = f"`{cmd}`, {where}, {datetime.date.today().isoformat()}\n"
+    path = OUT / "RUN.txt"
+    path.write_text((path.read_text() if append and path.is_file() else "") + line)
 
 
 def fig(x, fmt):
@@ -323,7 +326,7 @@ def write_table(cases):
     """Writes the robustness run's tables into docs/robustness.md (between its markers); 1 on a problem."""
     results = [analyse(c) for c in cases]
     run_txt = OUT / "RUN.txt"
-    cmd, where, date = (run_txt.read_text().splitlines() + ["?"] * 3)[:3] if run_txt.is_file() else ("?",) * 3
+    runs = "; then ".join(run_txt.read_text().splitlines()) if run_txt.is_file() else "not recorded"
     cpu = sum(r.get("analysis_s", 0) for r in results)
     rows = ["| case | corner | Rp | Cp | Rs | counter electrode | input (nA) | reading (nA) | error (%FS) | "
             "control error (mV) | first valid reading (us) | analysis time (s) | run |",
@@ -348,7 +351,7 @@ def write_table(cases):
                fig(valid, '.0f') + f" (window from cycle {r['valid_k']})" if valid else
                ("not within the run" if "valid_k" in r else "missing"))
             + f" | {fig(r.get('analysis_s'), '.0f')} | {outcome} |")
-    text = [f"Run: `{cmd}`, {where}, {date}; schematic (no layout drawn); the cycles of each run and the "
+    text = [f"Run: {runs}; schematic (no layout drawn); the cycles of each run and the "
             f"cases are in tests/cases/robust_cases.csv. ngspice's Total analysis time over all runs: "
             f"{cpu:.0f} s (one thread a run, three runs at once).", "", *rows, ""]
     for r in results:
@@ -411,7 +414,7 @@ def main(argv=None):
     cases = read_cases()
     OUT.mkdir(parents=True, exist_ok=True)
     if not args.table:
-        record_run("python3 benches/robust.py" + (f" --only {args.only}" if args.only else ""))
+        record_run("python3 benches/robust.py" + (f" --only {args.only}" if args.only else ""), bool(args.only))
         todo = [c for c in cases if not args.only or c["id"] in args.only.split(",")]
         with ThreadPoolExecutor(max_workers=min(args.j, 3)) as pool:
             for done in pool.map(run_case, todo):

@@ -45,7 +45,7 @@ layout is drawn yet.
 ## Results
 
 <!-- robust: begin -->
-Run: `python3 benches/robust.py (the command behind make robust)`, commit aa39e48, 2026-12-24; schematic (no layout drawn); the cycles of each run and the cases are in tests/cases/robust_cases.csv. ngspice's Total analysis time over all runs: 4201 s (one thread a run, three runs at once).
+Run: `python3 benches/robust.py` (make robust), commit aa39e48, 2026-12-24; schematic (no layout drawn); the cycles of each run and the cases are in tests/cases/robust_cases.csv. ngspice's Total analysis time over all runs: 6825 s (one thread a run, three runs at once).
 
 | case | corner | Rp | Cp | Rs | counter electrode | input (nA) | reading (nA) | error (%FS) | control error (mV) | first valid reading (us) | analysis time (s) | run |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -55,10 +55,10 @@ Run: `python3 benches/robust.py (the command behind make robust)`, commit aa39e4
 | spec_10n | ss_cold | 1 GOhm | 100 pF | 10 kOhm | 100 kOhm with 1 nF | 10 | 9.1352 | -0.865 | -0.427 | 815 (window from cycle 57) | 590 | completed, 450 cycles |
 | cp500_rs1k | ss_cold | 100 MOhm | 500 pF | 1 kOhm | 10 kOhm with 10 nF | 10 | 68.2468 | +58.247 | -25.303 | 1172 (window from cycle 194) | 638 | completed, 450 cycles |
 | cp500_rs100k | ss_cold | 1 GOhm | 500 pF | 100 kOhm | 100 kOhm with 1 nF | 80 | 116.5780 | +36.578 | -108.611 | 839 (window from cycle 66) | 662 | completed, 450 cycles |
-| spec_10n | tt | 1 GOhm | 100 pF | 10 kOhm | 100 kOhm with 1 nF | 10 | missing | missing | missing | missing | missing | missing |
-| spec_1n | tt | 1 GOhm | 100 pF | 10 kOhm | 100 kOhm with 1 nF | 1 | missing | missing | missing | missing | missing | missing |
-| spec_100n | tt | 1 GOhm | 100 pF | 10 kOhm | 100 kOhm with 1 nF | 100 | missing | missing | missing | missing | missing | missing |
-| cp500_rs1k | tt | 100 MOhm | 500 pF | 1 kOhm | 10 kOhm with 10 nF | 10 | missing | missing | missing | missing | missing | missing |
+| spec_10n | tt | 1 GOhm | 100 pF | 10 kOhm | 100 kOhm with 1 nF | 10 | 10.0190 | +0.019 | -0.484 | 768 (window from cycle 39) | 597 | completed, 450 cycles |
+| spec_1n | tt | 1 GOhm | 100 pF | 10 kOhm | 100 kOhm with 1 nF | 1 | 0.9970 | -0.003 | -0.237 | 768 (window from cycle 39) | 585 | completed, 450 cycles |
+| spec_100n | tt | 1 GOhm | 100 pF | 10 kOhm | 100 kOhm with 1 nF | 100 | 99.9179 | -0.082 | -2.943 | 784 (window from cycle 45) | 741 | completed, 450 cycles |
+| cp500_rs1k | tt | 100 MOhm | 500 pF | 1 kOhm | 10 kOhm with 10 nF | 10 | 91.7141 | +81.714 | -44.826 | 1172 (window from cycle 194) | 702 | completed, 450 cycles |
 | cp500_rs100k | tt | 1 GOhm | 500 pF | 100 kOhm | 100 kOhm with 1 nF | 80 | missing | missing | missing | missing | missing | missing |
 | tv_cp300 | tt | 1 GOhm | 300 pF | 10 kOhm | 100 kOhm with 1 nF | 10 | missing | missing | missing | missing | missing | missing |
 | tv_cp500 | tt | 1 GOhm | 500 pF | 10 kOhm | 100 kOhm with 1 nF | 10 | missing | missing | missing | missing | missing | missing |
@@ -66,6 +66,9 @@ Run: `python3 benches/robust.py (the command behind make robust)`, commit aa39e4
 | cp10_rs1k | tt | 100 GOhm | 10 pF | 1 kOhm | 10 kOhm with 1 nF | 50 | missing | missing | missing | missing | missing | missing |
 | cp50_rs50k | tt | 100 GOhm | 50 pF | 50 kOhm | 100 kOhm with 1 nF | 100 | missing | missing | missing | missing | missing | missing |
 | spec_0p1n | tt | 1 GOhm | 100 pF | 10 kOhm | 100 kOhm with 1 nF | 0.1 | missing | missing | missing | missing | missing | missing |
+| cp500_rs100k_long | ss_cold | 1 GOhm | 500 pF | 100 kOhm | 100 kOhm with 1 nF | 80 | missing | missing | missing | missing | missing | missing |
+| cp500_rs1k_long | ss_cold | 100 MOhm | 500 pF | 1 kOhm | 10 kOhm with 10 nF | 10 | missing | missing | missing | missing | missing | missing |
+| cp500_rs1k_long | tt | 100 MOhm | 500 pF | 1 kOhm | 10 kOhm with 10 nF | 10 | missing | missing | missing | missing | missing | missing |
 
 Overload (overload, tt): 50 nA, then 150 nA over cycles 150..198, then 50 nA. Over the overload the channel reads 126.685 nA; V(we) - vref averages +11.14 mV (-6.14 to +33.67 mV); V(s) - V(we) - (vre - vref) averages -11.550 mV (-26.686 to -1.354 mV). 8-cycle readings are within 1 %FS of the input from 24 cycles after it on; a 256-cycle window reads within 0.1 %FS of the settled reading when it opens 18 or more cycles after it.
 
@@ -82,6 +85,15 @@ Control error with the specified electrode (the last window; V(s) - V(we) - (vre
 | input (nA) | corner | control error, mean (mV) | min .. max (mV) | V(we) - vref, mean (mV) |
 |---|---|---|---|---|
 | 10 | ss_cold | -0.427 | -0.515 .. -0.321 | +0.340 |
+| 1 | tt | -0.237 | -0.395 .. -0.120 | -0.089 |
+| 10 | tt | -0.484 | -0.626 .. -0.349 | +0.157 |
+| 100 | tt | -2.943 | -3.168 .. -2.631 | +2.604 |
 
-Problems: cp500_rs1k.ss_cold: settled reading 68.2468 nA for 10 nA (+58.247 %FS, resets 0); cp500_rs100k.ss_cold: settled reading 116.5780 nA for 80 nA (+36.578 %FS, resets 0); spec_10n.tt: no Total analysis time in the log; spec_10n.tt: saved nodes unreadable (FileNotFoundError: [Errno 2] No such file or directory: 'build/robust/spec_10n.tt/spec/robust/tt_el_cce_1e-09_el_cp_1e-10_el_rce_100000.0_el_rp_1000000000.0_el_rs_10000.0_iin_1e-08_iov_1e-08_ncyc_450.0/robust.dat'); spec_1n.tt: no Total analysis time in the log; spec_1n.tt: saved nodes unreadable (FileNotFoundError: [Errno 2] No such file or directory: 'build/robust/spec_1n.tt/spec/robust/tt_el_cce_1e-09_el_cp_1e-10_el_rce_100000.0_el_rp_1000000000.0_el_rs_10000.0_iin_1e-09_iov_1e-09_ncyc_450.0/robust.dat'); spec_100n.tt: no Total analysis time in the log; spec_100n.tt: saved nodes unreadable (FileNotFoundError: [Errno 2] No such file or directory: 'build/robust/spec_100n.tt/spec/robust/tt_el_cce_1e-09_el_cp_1e-10_el_rce_100000.0_el_rp_1000000000.0_el_rs_10000.0_iin_1e-07_iov_1e-07_ncyc_450.0/robust.dat'); cp500_rs1k.tt: no run; cp500_rs100k.tt: no run; tv_cp300.tt: no run; tv_cp500.tt: no run; tv_cp30.tt: no run; cp10_rs1k.tt: no run; cp50_rs50k.tt: no run; spec_0p1n.tt: no run.
+Time from power-up to the first valid reading (within 0.1 %FS of the settled one), the specified electrode but for Cp, 10 nA, tt; the clock runs from power-up:
+
+| Cp | first valid window opens at cycle | reading ready at (us) |
+|---|---|---|
+| 100 pF | 39 | 768 |
+
+Problems: cp500_rs1k.ss_cold: settled reading 68.2468 nA for 10 nA (+58.247 %FS, resets 0); cp500_rs100k.ss_cold: settled reading 116.5780 nA for 80 nA (+36.578 %FS, resets 0); cp500_rs1k.tt: settled reading 91.7141 nA for 10 nA (+81.714 %FS, resets 0); cp500_rs100k.tt: no Total analysis time in the log; cp500_rs100k.tt: saved nodes unreadable (FileNotFoundError: [Errno 2] No such file or directory: 'build/robust/cp500_rs100k.tt/spec/robust/tt_el_cce_1e-09_el_cp_5e-10_el_rce_100000.0_el_rp_1000000000.0_el_rs_100000.0_iin_8e-08_iov_8e-08_ncyc_450.0/robust.dat'); tv_cp300.tt: no Total analysis time in the log; tv_cp300.tt: saved nodes unreadable (FileNotFoundError: [Errno 2] No such file or directory: 'build/robust/tv_cp300.tt/spec/robust/tt_el_cce_1e-09_el_cp_3e-10_el_rce_100000.0_el_rp_1000000000.0_el_rs_10000.0_iin_1e-08_iov_1e-08_ncyc_450.0/robust.dat'); tv_cp500.tt: no Total analysis time in the log; tv_cp500.tt: saved nodes unreadable (FileNotFoundError: [Errno 2] No such file or directory: 'build/robust/tv_cp500.tt/spec/robust/tt_el_cce_1e-09_el_cp_5e-10_el_rce_100000.0_el_rp_1000000000.0_el_rs_10000.0_iin_1e-08_iov_1e-08_ncyc_450.0/robust.dat'); tv_cp30.tt: no run; cp10_rs1k.tt: no run; cp50_rs50k.tt: no run; spec_0p1n.tt: no run; cp500_rs100k_long.ss_cold: no run; cp500_rs1k_long.ss_cold: no run; cp500_rs1k_long.tt: no run.
 <!-- robust: end -->
