@@ -2,7 +2,8 @@
 cases of tests/cases/robust_cases.csv, each run of benches/robust.sp through `signoff sim` in its own
 folder build/robust/CASE.CORNER, at most three at once (one ngspice thread each); then the table of
 docs/robustness.md from the runs' saved nodes. Fails (exit 1) if a run stopped, a figure is missing, or a
-settled reading lies more than 1 %FS from its input.
+settled reading lies more than 1 %FS from its input (away from tt: from
+its input times the corner's gain, read with the specified electrode at 10 nA).
 
     python3 benches/robust.py            run every case, then write the table
     python3 benches/robust.py --table    write the table from the runs already in build/robust
@@ -303,9 +304,6 @@ def figures(run, case, r):
     r["valid_us"] = None if k is None else (k + WINDOW) * T * 1e6
     if "i_last_na" in r and abs(r["i_last_na"] - r["reading"] * 1e9) > 1e-3:
         r["problems"].append(f"{case['id']}: the deck's own last reading {r['i_last_na']:.4f} nA differs")
-    if abs(r["err_pct"]) > SETTLED_PCT or r["resets"]:
-        r["problems"].append(f"{case['id']}: settled reading {r['reading'] * 1e9:.4f} nA for "
-                             f"{case['iin'] * 1e9:g} nA ({r['err_pct']:+.3f} %FS, resets {r['resets']})")
     if case["iov"] is not None:
         k0, k1 = int(case["kov0"]), int(case["kov1"])
         r["ov_reading"] = run.reading(k0, k1)
@@ -325,6 +323,26 @@ def figures(run, case, r):
 def write_table(cases):
     """Writes the robustness run's tables into docs/robustness.md (between its markers); 1 on a problem."""
     results = [analyse(c) for c in cases]
+    # The absolute gain follows cap_cmim (the gain rows are held at tt; function_corners allows 7 %FS at the
+    # corners): away from tt a reading is judged against the corner's gain, the specified electrode's
+    # reading at 10 nA over its input (case spec_10n at that corner).
+    gain = {r["case"]["corner"]: r["reading"] / r["case"]["iin"] for r in results
+            if r["case"]["case"] == "spec_10n" and "reading" in r}
+    for r in results:
+        c = r["case"]
+        if "reading" not in r:
+            continue
+        if c["corner"] != "tt":
+            if c["corner"] not in gain:
+                r["problems"].append(f"{c['id']}: no spec_10n reading at {c['corner']} for the corner's gain")
+                continue
+            r["err_gain_pct"] = (r["reading"] - gain[c["corner"]] * c["iin"]) / FULL_SCALE * 100
+        err = r.get("err_gain_pct", r["err_pct"])
+        if abs(err) > SETTLED_PCT or r["resets"]:
+            r["unsettled"] = True
+            r["problems"].append(f"{c['id']}: last reading {r['reading'] * 1e9:.4f} nA for {c['iin'] * 1e9:g} nA "
+                                 f"({err:+.3f} %FS{' against the corner gain' if 'err_gain_pct' in r else ''}, "
+                                 f"resets {r['resets']})")
     run_txt = OUT / "RUN.txt"
     runs = "; then ".join(run_txt.read_text().splitlines()) if run_txt.is_file() else "not recorded"
     cpu = sum(r.get("analysis_s", 0) for r in results)
@@ -345,9 +363,12 @@ def write_table(cases):
             f"| {c['case']} | {c['corner']} | {si(c['rp'], 'Ohm')} | {si(c['cp'], 'F')} | {si(c['rs'], 'Ohm')} | "
             f"{si(c['rce'], 'Ohm')} with {si(c['cce'], 'F')} | {c['iin'] * 1e9:g}"
             + (f", {c['iov'] * 1e9:g} over cycles {int(c['kov0'])}..{int(c['kov1'])}" if c['iov'] else "")
-            + f" | {fig(None if reading is None else reading * 1e9, '.4f')} | {fig(r.get('err_pct'), '+.3f')} | "
+            + f" | {fig(None if reading is None else reading * 1e9, '.4f')} | {fig(r.get('err_pct'), '+.3f')}"
+            + ("" if "err_gain_pct" not in r else " (sets the corner's gain)" if c["case"] == "spec_10n"
+               else f" ({r['err_gain_pct']:+.3f} at the corner's gain)") + " | "
             f"{fig(r.get('ctl_mv'), '+.3f')} | "
-            + ("after the overload: below" if c["iov"] and "reading" in r else
+            + ("not settled within the run" if r.get("unsettled") else
+               "after the overload: below" if c["iov"] and "reading" in r else
                fig(valid, '.0f') + f" (window from cycle {r['valid_k']})" if valid else
                ("not within the run" if "valid_k" in r else "missing"))
             + f" | {fig(r.get('analysis_s'), '.0f')} | {outcome} |")

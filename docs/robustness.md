@@ -45,21 +45,21 @@ layout is drawn yet.
 ## Results
 
 <!-- robust: begin -->
-Run: `python3 benches/robust.py` (make robust), commit aa39e48, 2026-12-24; schematic (no layout drawn); the cycles of each run and the cases are in tests/cases/robust_cases.csv. ngspice's Total analysis time over all runs: 6825 s (one thread a run, three runs at once).
+Run: `python3 benches/robust.py` (make robust), commit aa39e48, 2026-12-24; schematic (no layout drawn); the cycles of each run and the cases are in tests/cases/robust_cases.csv. ngspice's Total analysis time over all runs: 7540 s (one thread a run, three runs at once).
 
 | case | corner | Rp | Cp | Rs | counter electrode | input (nA) | reading (nA) | error (%FS) | control error (mV) | first valid reading (us) | analysis time (s) | run |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | slow_ce | tt | 100 MOhm | 10 pF | 100 kOhm | 100 kOhm with 10 nF | 1 | 0.9936 | -0.006 | -0.218 | 768 (window from cycle 39) | 741 | completed, 600 cycles |
 | overload | tt | 1 GOhm | 100 pF | 10 kOhm | 100 kOhm with 1 nF | 50, 150 over cycles 150..198 | 50.0486 | +0.049 | -1.581 | after the overload: below | 855 | completed, 550 cycles |
 | cp300_ce50k | tt | 10 GOhm | 300 pF | 10 kOhm | 50 kOhm with 5 nF | 30 | 30.0370 | +0.037 | -1.027 | 1060 (window from cycle 151) | 715 | completed, 500 cycles |
-| spec_10n | ss_cold | 1 GOhm | 100 pF | 10 kOhm | 100 kOhm with 1 nF | 10 | 9.1352 | -0.865 | -0.427 | 815 (window from cycle 57) | 590 | completed, 450 cycles |
-| cp500_rs1k | ss_cold | 100 MOhm | 500 pF | 1 kOhm | 10 kOhm with 10 nF | 10 | 68.2468 | +58.247 | -25.303 | 1172 (window from cycle 194) | 638 | completed, 450 cycles |
-| cp500_rs100k | ss_cold | 1 GOhm | 500 pF | 100 kOhm | 100 kOhm with 1 nF | 80 | 116.5780 | +36.578 | -108.611 | 839 (window from cycle 66) | 662 | completed, 450 cycles |
+| spec_10n | ss_cold | 1 GOhm | 100 pF | 10 kOhm | 100 kOhm with 1 nF | 10 | 9.1352 | -0.865 (sets the corner's gain) | -0.427 | 815 (window from cycle 57) | 590 | completed, 450 cycles |
+| cp500_rs1k | ss_cold | 100 MOhm | 500 pF | 1 kOhm | 10 kOhm with 10 nF | 10 | 68.2468 | +58.247 (+59.112 at the corner's gain) | -25.303 | not settled within the run | 638 | completed, 450 cycles |
+| cp500_rs100k | ss_cold | 1 GOhm | 500 pF | 100 kOhm | 100 kOhm with 1 nF | 80 | 116.5780 | +36.578 (+43.497 at the corner's gain) | -108.611 | not settled within the run | 662 | completed, 450 cycles |
 | spec_10n | tt | 1 GOhm | 100 pF | 10 kOhm | 100 kOhm with 1 nF | 10 | 10.0190 | +0.019 | -0.484 | 768 (window from cycle 39) | 597 | completed, 450 cycles |
 | spec_1n | tt | 1 GOhm | 100 pF | 10 kOhm | 100 kOhm with 1 nF | 1 | 0.9970 | -0.003 | -0.237 | 768 (window from cycle 39) | 585 | completed, 450 cycles |
 | spec_100n | tt | 1 GOhm | 100 pF | 10 kOhm | 100 kOhm with 1 nF | 100 | 99.9179 | -0.082 | -2.943 | 784 (window from cycle 45) | 741 | completed, 450 cycles |
-| cp500_rs1k | tt | 100 MOhm | 500 pF | 1 kOhm | 10 kOhm with 10 nF | 10 | 91.7141 | +81.714 | -44.826 | 1172 (window from cycle 194) | 702 | completed, 450 cycles |
-| cp500_rs100k | tt | 1 GOhm | 500 pF | 100 kOhm | 100 kOhm with 1 nF | 80 | missing | missing | missing | missing | missing | missing |
+| cp500_rs1k | tt | 100 MOhm | 500 pF | 1 kOhm | 10 kOhm with 10 nF | 10 | 91.7141 | +81.714 | -44.826 | not settled within the run | 702 | completed, 450 cycles |
+| cp500_rs100k | tt | 1 GOhm | 500 pF | 100 kOhm | 100 kOhm with 1 nF | 80 | 116.5786 | +36.579 | -132.292 | not settled within the run | 716 | completed, 450 cycles |
 | tv_cp300 | tt | 1 GOhm | 300 pF | 10 kOhm | 100 kOhm with 1 nF | 10 | missing | missing | missing | missing | missing | missing |
 | tv_cp500 | tt | 1 GOhm | 500 pF | 10 kOhm | 100 kOhm with 1 nF | 10 | missing | missing | missing | missing | missing | missing |
 | tv_cp30 | tt | 1 GOhm | 30 pF | 10 kOhm | 100 kOhm with 1 nF | 10 | missing | missing | missing | missing | missing | missing |
@@ -95,5 +95,5 @@ Time from power-up to the first valid reading (within 0.1 %FS of the settled one
 |---|---|---|
 | 100 pF | 39 | 768 |
 
-Problems: cp500_rs1k.ss_cold: settled reading 68.2468 nA for 10 nA (+58.247 %FS, resets 0); cp500_rs100k.ss_cold: settled reading 116.5780 nA for 80 nA (+36.578 %FS, resets 0); cp500_rs1k.tt: settled reading 91.7141 nA for 10 nA (+81.714 %FS, resets 0); cp500_rs100k.tt: no Total analysis time in the log; cp500_rs100k.tt: saved nodes unreadable (FileNotFoundError: [Errno 2] No such file or directory: 'build/robust/cp500_rs100k.tt/spec/robust/tt_el_cce_1e-09_el_cp_5e-10_el_rce_100000.0_el_rp_1000000000.0_el_rs_100000.0_iin_8e-08_iov_8e-08_ncyc_450.0/robust.dat'); tv_cp300.tt: no Total analysis time in the log; tv_cp300.tt: saved nodes unreadable (FileNotFoundError: [Errno 2] No such file or directory: 'build/robust/tv_cp300.tt/spec/robust/tt_el_cce_1e-09_el_cp_3e-10_el_rce_100000.0_el_rp_1000000000.0_el_rs_10000.0_iin_1e-08_iov_1e-08_ncyc_450.0/robust.dat'); tv_cp500.tt: no Total analysis time in the log; tv_cp500.tt: saved nodes unreadable (FileNotFoundError: [Errno 2] No such file or directory: 'build/robust/tv_cp500.tt/spec/robust/tt_el_cce_1e-09_el_cp_5e-10_el_rce_100000.0_el_rp_1000000000.0_el_rs_10000.0_iin_1e-08_iov_1e-08_ncyc_450.0/robust.dat'); tv_cp30.tt: no run; cp10_rs1k.tt: no run; cp50_rs50k.tt: no run; spec_0p1n.tt: no run; cp500_rs100k_long.ss_cold: no run; cp500_rs1k_long.ss_cold: no run; cp500_rs1k_long.tt: no run.
+Problems: cp500_rs1k.ss_cold: last reading 68.2468 nA for 10 nA (+59.112 %FS against the corner gain, resets 0); cp500_rs100k.ss_cold: last reading 116.5780 nA for 80 nA (+43.497 %FS against the corner gain, resets 0); cp500_rs1k.tt: last reading 91.7141 nA for 10 nA (+81.714 %FS, resets 0); cp500_rs100k.tt: last reading 116.5786 nA for 80 nA (+36.579 %FS, resets 0); tv_cp300.tt: no Total analysis time in the log; tv_cp300.tt: saved nodes unreadable (FileNotFoundError: [Errno 2] No such file or directory: 'build/robust/tv_cp300.tt/spec/robust/tt_el_cce_1e-09_el_cp_3e-10_el_rce_100000.0_el_rp_1000000000.0_el_rs_10000.0_iin_1e-08_iov_1e-08_ncyc_450.0/robust.dat'); tv_cp500.tt: no Total analysis time in the log; tv_cp500.tt: saved nodes unreadable (FileNotFoundError: [Errno 2] No such file or directory: 'build/robust/tv_cp500.tt/spec/robust/tt_el_cce_1e-09_el_cp_5e-10_el_rce_100000.0_el_rp_1000000000.0_el_rs_10000.0_iin_1e-08_iov_1e-08_ncyc_450.0/robust.dat'); tv_cp30.tt: no Total analysis time in the log; tv_cp30.tt: saved nodes unreadable (FileNotFoundError: [Errno 2] No such file or directory: 'build/robust/tv_cp30.tt/spec/robust/tt_el_cce_1e-09_el_cp_3e-11_el_rce_100000.0_el_rp_1000000000.0_el_rs_10000.0_iin_1e-08_iov_1e-08_ncyc_400.0/robust.dat'); cp10_rs1k.tt: no run; cp50_rs50k.tt: no run; spec_0p1n.tt: no run; cp500_rs100k_long.ss_cold: no run; cp500_rs1k_long.ss_cold: no run; cp500_rs1k_long.tt: no run.
 <!-- robust: end -->
