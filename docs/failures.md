@@ -385,3 +385,24 @@ Second cut (review of the first landing, F3 and F6), unit benches by hand at the
   ~5 fF of channel charge to each packet and moved the 50 nA reading at tt to -1.12 % FS (function_tt
   allows 1). Next: about three times the OTA's Gm within the power budget, or the packet's charge fed
   forward into vo.
+
+## Other electrodes: the robustness run (review of the third landing, G3)
+- **With Cp 500 pF the channel reads full scale for hundreds of cycles after power-up** (`make robust`,
+  docs/robustness.md: cp500_rs1k and cp500_rs100k at tt and ss_cold, tv_cp500; every run completes).
+  Cause, from the runs' saved nodes: power-up leaves the cell's sensing node s at -0.1..-0.3 V, and the
+  potentiostat lifts it to vre over the first 20..40 cycles. That swing's displacement current through Cp
+  enters we and X through the closed electrode switch while the integrator is held in reset as a
+  follower, which sinks only ~2.5 uA (we falls ~13 mV a cycle with 500 pF once s has arrived): X and we
+  rise to 0.9..1.1 V, vo (the follower's output) to 1.0..1.08 V. With Cp 100 pF we is back at vref by
+  cycle 20 (tt) and 30 (ss_cold), inside the reset hold; with 300 pF it is 97 mV high when the hold ends
+  at 38.5 T; with 500 pF 0.25..0.42 V high (with Rs 100 kOhm at ss_cold s itself is still 50 mV short of
+  vre then). After the hold the loop can only take charge off X (zero is the loop's edge), so the
+  modulator runs at full scale until the DAC has removed Cp's excess charge at I_FS - I_in: vo sits at
+  0 V, every bit is 1, each reading is 116.6 nA. Cp 300 pF reads right from cycle ~150 (a window from
+  cycle 151 on is valid); Cp 500 pF at 10 nA from cycle ~350, at 80 nA not within 450 cycles. Not a
+  simulator stop: the circuit's start-up takes longer than its hold.
+  Fix: open (left to the channel's owner). The saved nodes point at: the hold ending only once the cell
+  has settled and X is back at vref (G2's clock start after the cell is biased: ~Cp x 0.5 V / 2.5 uA
+  = 100 us more for 500 pF, on top of s's own settling), or we held at vref through the electrode
+  switch's shunt while the potentiostat charges the cell, as in TEST, so that the follower need not
+  carry Cp's displacement current.
