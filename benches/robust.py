@@ -412,7 +412,9 @@ def write_table(cases):
         text += [f"Time from power-up to the first valid reading (within {VALID_PCT:g} %FS of the settled one), "
                  "the specified electrode but for Cp, 10 nA, tt; the clock runs from power-up:", "",
                  "| Cp | first valid window opens at cycle | reading ready at (us) |", "|---|---|---|"]
-        text += [f"| {si(r['case']['cp'], 'F')} | {fig(r['valid_k'], 'd')} | {fig(r['valid_us'], '.0f')} |"
+        text += [f"| {si(r['case']['cp'], 'F')} ({r['case']['case']}) | "
+                 + ("not settled within the run | - |" if r.get("unsettled") else
+                    f"{fig(r['valid_k'], 'd')} | {fig(r['valid_us'], '.0f')} |")
                  for r in sorted(tv, key=lambda r: r["case"]["cp"])] + [""]
     problems = [p for r in results for p in r["problems"]]
     text += ["Problems: " + ("; ".join(problems) if problems else "none") + ".", ""]

@@ -45,7 +45,7 @@ layout is drawn yet.
 ## Results
 
 <!-- robust: begin -->
-Run: `python3 benches/robust.py` (make robust), commit aa39e48, 2026-12-24; schematic (no layout drawn); the cycles of each run and the cases are in tests/cases/robust_cases.csv. ngspice's Total analysis time over all runs: 7540 s (one thread a run, three runs at once).
+Run: `python3 benches/robust.py` (make robust), commit aa39e48, 2026-12-24; schematic (no layout drawn); the cycles of each run and the cases are in tests/cases/robust_cases.csv. ngspice's Total analysis time over all runs: 10398 s (one thread a run, three runs at once).
 
 | case | corner | Rp | Cp | Rs | counter electrode | input (nA) | reading (nA) | error (%FS) | control error (mV) | first valid reading (us) | analysis time (s) | run |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -60,15 +60,16 @@ Run: `python3 benches/robust.py` (make robust), commit aa39e48, 2026-12-24; sche
 | spec_100n | tt | 1 GOhm | 100 pF | 10 kOhm | 100 kOhm with 1 nF | 100 | 99.9179 | -0.082 | -2.943 | 784 (window from cycle 45) | 741 | completed, 450 cycles |
 | cp500_rs1k | tt | 100 MOhm | 500 pF | 1 kOhm | 10 kOhm with 10 nF | 10 | 91.7141 | +81.714 | -44.826 | not settled within the run | 702 | completed, 450 cycles |
 | cp500_rs100k | tt | 1 GOhm | 500 pF | 100 kOhm | 100 kOhm with 1 nF | 80 | 116.5786 | +36.579 | -132.292 | not settled within the run | 716 | completed, 450 cycles |
-| tv_cp300 | tt | 1 GOhm | 300 pF | 10 kOhm | 100 kOhm with 1 nF | 10 | missing | missing | missing | missing | missing | missing |
-| tv_cp500 | tt | 1 GOhm | 500 pF | 10 kOhm | 100 kOhm with 1 nF | 10 | missing | missing | missing | missing | missing | missing |
-| tv_cp30 | tt | 1 GOhm | 30 pF | 10 kOhm | 100 kOhm with 1 nF | 10 | missing | missing | missing | missing | missing | missing |
-| cp10_rs1k | tt | 100 GOhm | 10 pF | 1 kOhm | 10 kOhm with 1 nF | 50 | missing | missing | missing | missing | missing | missing |
+| tv_cp300 | tt | 1 GOhm | 300 pF | 10 kOhm | 100 kOhm with 1 nF | 10 | 9.9895 | -0.010 | -0.478 | 1026 (window from cycle 138) | 671 | completed, 450 cycles |
+| tv_cp500 | tt | 1 GOhm | 500 pF | 10 kOhm | 100 kOhm with 1 nF | 10 | 93.2009 | +83.201 | -46.392 | not settled within the run | 802 | completed, 450 cycles |
+| tv_cp30 | tt | 1 GOhm | 30 pF | 10 kOhm | 100 kOhm with 1 nF | 10 | 10.0204 | +0.020 | -0.482 | 768 (window from cycle 39) | 639 | completed, 400 cycles |
+| cp10_rs1k | tt | 100 GOhm | 10 pF | 1 kOhm | 10 kOhm with 1 nF | 50 | 50.0650 | +0.065 | -1.598 | 768 (window from cycle 39) | 745 | completed, 400 cycles |
 | cp50_rs50k | tt | 100 GOhm | 50 pF | 50 kOhm | 100 kOhm with 1 nF | 100 | missing | missing | missing | missing | missing | missing |
 | spec_0p1n | tt | 1 GOhm | 100 pF | 10 kOhm | 100 kOhm with 1 nF | 0.1 | missing | missing | missing | missing | missing | missing |
 | cp500_rs100k_long | ss_cold | 1 GOhm | 500 pF | 100 kOhm | 100 kOhm with 1 nF | 80 | missing | missing | missing | missing | missing | missing |
 | cp500_rs1k_long | ss_cold | 100 MOhm | 500 pF | 1 kOhm | 10 kOhm with 10 nF | 10 | missing | missing | missing | missing | missing | missing |
 | cp500_rs1k_long | tt | 100 MOhm | 500 pF | 1 kOhm | 10 kOhm with 10 nF | 10 | missing | missing | missing | missing | missing | missing |
+| tv_cp500_long | tt | 1 GOhm | 500 pF | 10 kOhm | 100 kOhm with 1 nF | 10 | missing | missing | missing | missing | missing | missing |
 
 Overload (overload, tt): 50 nA, then 150 nA over cycles 150..198, then 50 nA. Over the overload the channel reads 126.685 nA; V(we) - vref averages +11.14 mV (-6.14 to +33.67 mV); V(s) - V(we) - (vre - vref) averages -11.550 mV (-26.686 to -1.354 mV). 8-cycle readings are within 1 %FS of the input from 24 cycles after it on; a 256-cycle window reads within 0.1 %FS of the settled reading when it opens 18 or more cycles after it.
 
@@ -93,7 +94,10 @@ Time from power-up to the first valid reading (within 0.1 %FS of the settled one
 
 | Cp | first valid window opens at cycle | reading ready at (us) |
 |---|---|---|
-| 100 pF | 39 | 768 |
+| 30 pF (tv_cp30) | 39 | 768 |
+| 100 pF (spec_10n) | 39 | 768 |
+| 300 pF (tv_cp300) | 138 | 1026 |
+| 500 pF (tv_cp500) | not settled within the run | - |
 
-Problems: cp500_rs1k.ss_cold: last reading 68.2468 nA for 10 nA (+59.112 %FS against the corner gain, resets 0); cp500_rs100k.ss_cold: last reading 116.5780 nA for 80 nA (+43.497 %FS against the corner gain, resets 0); cp500_rs1k.tt: last reading 91.7141 nA for 10 nA (+81.714 %FS, resets 0); cp500_rs100k.tt: last reading 116.5786 nA for 80 nA (+36.579 %FS, resets 0); tv_cp300.tt: no Total analysis time in the log; tv_cp300.tt: saved nodes unreadable (FileNotFoundError: [Errno 2] No such file or directory: 'build/robust/tv_cp300.tt/spec/robust/tt_el_cce_1e-09_el_cp_3e-10_el_rce_100000.0_el_rp_1000000000.0_el_rs_10000.0_iin_1e-08_iov_1e-08_ncyc_450.0/robust.dat'); tv_cp500.tt: no Total analysis time in the log; tv_cp500.tt: saved nodes unreadable (FileNotFoundError: [Errno 2] No such file or directory: 'build/robust/tv_cp500.tt/spec/robust/tt_el_cce_1e-09_el_cp_5e-10_el_rce_100000.0_el_rp_1000000000.0_el_rs_10000.0_iin_1e-08_iov_1e-08_ncyc_450.0/robust.dat'); tv_cp30.tt: no Total analysis time in the log; tv_cp30.tt: saved nodes unreadable (FileNotFoundError: [Errno 2] No such file or directory: 'build/robust/tv_cp30.tt/spec/robust/tt_el_cce_1e-09_el_cp_3e-11_el_rce_100000.0_el_rp_1000000000.0_el_rs_10000.0_iin_1e-08_iov_1e-08_ncyc_400.0/robust.dat'); cp10_rs1k.tt: no run; cp50_rs50k.tt: no run; spec_0p1n.tt: no run; cp500_rs100k_long.ss_cold: no run; cp500_rs1k_long.ss_cold: no run; cp500_rs1k_long.tt: no run.
+Problems: cp500_rs1k.ss_cold: last reading 68.2468 nA for 10 nA (+59.112 %FS against the corner gain, resets 0); cp500_rs100k.ss_cold: last reading 116.5780 nA for 80 nA (+43.497 %FS against the corner gain, resets 0); cp500_rs1k.tt: last reading 91.7141 nA for 10 nA (+81.714 %FS, resets 0); cp500_rs100k.tt: last reading 116.5786 nA for 80 nA (+36.579 %FS, resets 0); tv_cp500.tt: last reading 93.2009 nA for 10 nA (+83.201 %FS, resets 0); cp50_rs50k.tt: no Total analysis time in the log; cp50_rs50k.tt: saved nodes unreadable (FileNotFoundError: [Errno 2] No such file or directory: 'build/robust/cp50_rs50k.tt/spec/robust/tt_el_cce_1e-09_el_cp_5e-11_el_rce_100000.0_el_rp_100000000000.0_el_rs_50000.0_iin_1e-07_iov_1e-07_ncyc_400.0/robust.dat'); spec_0p1n.tt: no Total analysis time in the log; spec_0p1n.tt: saved nodes unreadable (FileNotFoundError: [Errno 2] No such file or directory: 'build/robust/spec_0p1n.tt/spec/robust/tt_el_cce_1e-09_el_cp_1e-10_el_rce_100000.0_el_rp_1000000000.0_el_rs_10000.0_iin_1e-10_iov_1e-10_ncyc_400.0/robust.dat'); cp500_rs100k_long.ss_cold: no run; cp500_rs1k_long.ss_cold: no run; cp500_rs1k_long.tt: no run; tv_cp500_long.tt: no run.
 <!-- robust: end -->
