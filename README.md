@@ -96,6 +96,31 @@ cycles (2.3 pA with the DAC and the reset switch) against 15 pA, the OTA's gate 
 generator: 32-cycle hold after power-up and after a TEST change, one cycle on overrange, dis/con
 gaps 21..38 ns at the three corners.
 
+## At the edges: other electrodes, control error, first reading, overload
+
+From the robustness run (`make robust`, outside CI; review of the third landing, G3 and G5), whose table,
+run and definitions are in `docs/robustness.md`; schematic, at tt unless said, the clock running from
+power-up as in every bench:
+- Control error of the working electrode, V(s) - V(we) - (vre - vref) averaged over a 256-cycle window
+  with the specified electrode: -0.24 mV at 1 nA, -0.48 mV at 10 nA, -2.94 mV at 100 nA (-0.43 mV at
+  10 nA at ss_cold). Most of it at 100 nA is X sitting above vref (I/gm of the integrator's input):
+  V(we) - vref is +2.60 mV there, -0.09 mV at 1 nA.
+- Time from power-up to the first valid reading (within 0.1 %FS of the settled reading, 10 nA): 768 us
+  for Cp 30 and 100 pF (the first 256-cycle window after the reset hold is already valid), 1026 us for
+  300 pF; with 500 pF the channel reads full scale after the hold until the DAC has taken off the charge
+  that power-up left on Cp (docs/failures.md, "Other electrodes"). It grows with Cp because the
+  potentiostat's start-up swing parks Cp's charge on the working electrode and X, which the reset
+  follower returns only slowly.
+- Overload: 150 nA for 48 cycles (above the 116.6 nA full scale) after 50 nA reads 126.7 nA over those
+  cycles (X's and Cp's charge held back); the working electrode drifts +11 mV from vref on average (up to
+  +34 mV); the charge held back is read in the next ~16 cycles (8-cycle readings of 113 and 104 nA),
+  8-cycle readings are within 1 %FS of 50 nA from 24 cycles after the overload on, and a 256-cycle
+  window opened 18 or more cycles after it reads within 0.1 %FS of the settled 50.05 nA.
+- Other electrodes (Cp 10 to 500 pF, Rs 1 to 100 kOhm, Rp 0.1 to 100 GOhm, counter electrode 10 to
+  100 kOhm with 1 to 10 nF, 0.1 to 100 nA): every run completes, at tt and at ss_cold; every case with
+  Cp up to 300 pF reads within 0.1 %FS of its input once settled; with 500 pF the reading is not right
+  for the first ~400 cycles after power-up (not met yet: docs/failures.md).
+
 ## The sign-off, and what it needs
 
 The project is judged by `signoff`, a tool the project needs on the machine (see `signoff help`);
@@ -121,6 +146,8 @@ supplies up failed to converge at ss_cold; docs/failures.md, "The whole channel 
 
     make channel    # the main job: the whole channel at typical from power-up, 50 nA in; prints its reading
     make test       # the tests: measurement known-answer tests (pytest), then signoff run signoff/jabot.toml
+    make robust     # outside CI: the channel with other electrodes, inputs and an overload (~80 minutes,
+                    # three runs at once); tables in docs/robustness.md
 
 `.ci/run` runs `make test` with an empty HOME, prints `signoff/pending`, and fails unless the
 sign-off ends in SIGNOFF PASS or SIGNOFF OPEN. `make unit B=jb_comp` runs one block's own bench.
