@@ -346,6 +346,7 @@ def write_table(cases):
     run_txt = OUT / "RUN.txt"
     runs = "; then ".join(run_txt.read_text().splitlines()) if run_txt.is_file() else "not recorded"
     cpu = sum(r.get("analysis_s", 0) for r in results)
+    cycles = sum(r["case"]["ncyc"] for r in results if "analysis_s" in r)
     rows = ["| case | corner | Rp | Cp | Rs | counter electrode | input (nA) | reading (nA) | error (%FS) | "
             "control error (mV) | first valid reading (us) | analysis time (s) | run |",
             "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
@@ -374,7 +375,8 @@ def write_table(cases):
             + f" | {fig(r.get('analysis_s'), '.0f')} | {outcome} |")
     text = [f"Run: {runs}; schematic (no layout drawn); the cycles of each run and the "
             f"cases are in tests/cases/robust_cases.csv. ngspice's Total analysis time over all runs: "
-            f"{cpu:.0f} s (one thread a run, three runs at once).", "", *rows, ""]
+            f"{cpu:.0f} s over {cycles:.0f} cycles from power-up ({cpu / max(cycles, 1):.2f} s a cycle; one thread a run, "
+            f"three runs of this and up to two of other work at once on eight cores).", "", *rows, ""]
     for r in results:
         if "ov_reading" not in r:
             continue

@@ -45,7 +45,7 @@ layout is drawn yet.
 ## Results
 
 <!-- robust: begin -->
-Run: `python3 benches/robust.py` (make robust), commit aa39e48, 2026-12-24; schematic (no layout drawn); the cycles of each run and the cases are in tests/cases/robust_cases.csv. ngspice's Total analysis time over all runs: 10398 s (one thread a run, three runs at once).
+Run: `python3 benches/robust.py` (make robust), commit aa39e48, 2026-12-24; then `python3 benches/robust.py --only cp500_rs100k_long.ss_cold,cp500_rs1k_long.ss_cold,cp500_rs1k_long.tt`, commit bae0e5b, 2026-12-24; schematic (no layout drawn); the cycles of each run and the cases are in tests/cases/robust_cases.csv. ngspice's Total analysis time over all runs: 11836 s over 7750 cycles from power-up (1.53 s a cycle; one thread a run, three runs of this and up to two of other work at once on eight cores).
 
 | case | corner | Rp | Cp | Rs | counter electrode | input (nA) | reading (nA) | error (%FS) | control error (mV) | first valid reading (us) | analysis time (s) | run |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -64,8 +64,8 @@ Run: `python3 benches/robust.py` (make robust), commit aa39e48, 2026-12-24; sche
 | tv_cp500 | tt | 1 GOhm | 500 pF | 10 kOhm | 100 kOhm with 1 nF | 10 | 93.2009 | +83.201 | -46.392 | not settled within the run | 802 | completed, 450 cycles |
 | tv_cp30 | tt | 1 GOhm | 30 pF | 10 kOhm | 100 kOhm with 1 nF | 10 | 10.0204 | +0.020 | -0.482 | 768 (window from cycle 39) | 639 | completed, 400 cycles |
 | cp10_rs1k | tt | 100 GOhm | 10 pF | 1 kOhm | 10 kOhm with 1 nF | 50 | 50.0650 | +0.065 | -1.598 | 768 (window from cycle 39) | 745 | completed, 400 cycles |
-| cp50_rs50k | tt | 100 GOhm | 50 pF | 50 kOhm | 100 kOhm with 1 nF | 100 | missing | missing | missing | missing | missing | missing |
-| spec_0p1n | tt | 1 GOhm | 100 pF | 10 kOhm | 100 kOhm with 1 nF | 0.1 | missing | missing | missing | missing | missing | missing |
+| cp50_rs50k | tt | 100 GOhm | 50 pF | 50 kOhm | 100 kOhm with 1 nF | 100 | 99.9316 | -0.068 | -3.440 | 768 (window from cycle 39) | 797 | completed, 400 cycles |
+| spec_0p1n | tt | 1 GOhm | 100 pF | 10 kOhm | 100 kOhm with 1 nF | 0.1 | 0.0957 | -0.004 | -0.221 | 768 (window from cycle 39) | 641 | completed, 400 cycles |
 | cp500_rs100k_long | ss_cold | 1 GOhm | 500 pF | 100 kOhm | 100 kOhm with 1 nF | 80 | missing | missing | missing | missing | missing | missing |
 | cp500_rs1k_long | ss_cold | 100 MOhm | 500 pF | 1 kOhm | 10 kOhm with 10 nF | 10 | missing | missing | missing | missing | missing | missing |
 | cp500_rs1k_long | tt | 100 MOhm | 500 pF | 1 kOhm | 10 kOhm with 10 nF | 10 | missing | missing | missing | missing | missing | missing |
@@ -99,7 +99,7 @@ Time from power-up to the first valid reading (within 0.1 %FS of the settled one
 | 300 pF (tv_cp300) | 138 | 1026 |
 | 500 pF (tv_cp500) | not settled within the run | - |
 
-Problems: cp500_rs1k.ss_cold: last reading 68.2468 nA for 10 nA (+59.112 %FS against the corner gain, resets 0); cp500_rs100k.ss_cold: last reading 116.5780 nA for 80 nA (+43.497 %FS against the corner gain, resets 0); cp500_rs1k.tt: last reading 91.7141 nA for 10 nA (+81.714 %FS, resets 0); cp500_rs100k.tt: last reading 116.5786 nA for 80 nA (+36.579 %FS, resets 0); tv_cp500.tt: last reading 93.2009 nA for 10 nA (+83.201 %FS, resets 0); cp50_rs50k.tt: no Total analysis time in the log; cp50_rs50k.tt: saved nodes unreadable (FileNotFoundError: [Errno 2] No such file or directory: 'build/robust/cp50_rs50k.tt/spec/robust/tt_el_cce_1e-09_el_cp_5e-11_el_rce_100000.0_el_rp_100000000000.0_el_rs_50000.0_iin_1e-07_iov_1e-07_ncyc_400.0/robust.dat'); spec_0p1n.tt: no Total analysis time in the log; spec_0p1n.tt: saved nodes unreadable (FileNotFoundError: [Errno 2] No such file or directory: 'build/robust/spec_0p1n.tt/spec/robust/tt_el_cce_1e-09_el_cp_1e-10_el_rce_100000.0_el_rp_1000000000.0_el_rs_10000.0_iin_1e-10_iov_1e-10_ncyc_400.0/robust.dat'); cp500_rs100k_long.ss_cold: no run; cp500_rs1k_long.ss_cold: no run; cp500_rs1k_long.tt: no run; tv_cp500_long.tt: no run.
+Problems: cp500_rs1k.ss_cold: last reading 68.2468 nA for 10 nA (+59.112 %FS against the corner gain, resets 0); cp500_rs100k.ss_cold: last reading 116.5780 nA for 80 nA (+43.497 %FS against the corner gain, resets 0); cp500_rs1k.tt: last reading 91.7141 nA for 10 nA (+81.714 %FS, resets 0); cp500_rs100k.tt: last reading 116.5786 nA for 80 nA (+36.579 %FS, resets 0); tv_cp500.tt: last reading 93.2009 nA for 10 nA (+83.201 %FS, resets 0); cp500_rs100k_long.ss_cold: no Total analysis time in the log; cp500_rs100k_long.ss_cold: saved nodes unreadable (FileNotFoundError: [Errno 2] No such file or directory: 'build/robust/cp500_rs100k_long.ss_cold/spec/robust/ss_cold_el_cce_1e-09_el_cp_5e-10_el_rce_100000.0_el_rp_1000000000.0_el_rs_100000.0_iin_8e-08_iov_8e-08_ncyc_1000.0/robust.dat'); cp500_rs1k_long.ss_cold: no Total analysis time in the log; cp500_rs1k_long.ss_cold: saved nodes unreadable (FileNotFoundError: [Errno 2] No such file or directory: 'build/robust/cp500_rs1k_long.ss_cold/spec/robust/ss_cold_el_cce_1e-08_el_cp_5e-10_el_rce_10000.0_el_rp_100000000.0_el_rs_1000.0_iin_1e-08_iov_1e-08_ncyc_700.0/robust.dat'); cp500_rs1k_long.tt: no Total analysis time in the log; cp500_rs1k_long.tt: saved nodes unreadable (FileNotFoundError: [Errno 2] No such file or directory: 'build/robust/cp500_rs1k_long.tt/spec/robust/tt_el_cce_1e-08_el_cp_5e-10_el_rce_10000.0_el_rp_100000000.0_el_rs_1000.0_iin_1e-08_iov_1e-08_ncyc_700.0/robust.dat'); tv_cp500_long.tt: no run.
 <!-- robust: end -->
 
 ## Findings
