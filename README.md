@@ -107,8 +107,9 @@ power-up as in every bench:
   V(we) - vref is +2.60 mV there, -0.09 mV at 1 nA.
 - Time from power-up to the first valid reading (within 0.1 %FS of the settled reading, 10 nA): 768 us
   for Cp 30 and 100 pF (the first 256-cycle window after the reset hold is already valid), 1026 us for
-  300 pF; with 500 pF the channel reads full scale after the hold until the DAC has taken off the charge
-  that power-up left on Cp (docs/failures.md, "Other electrodes"). It grows with Cp because the
+  300 pF, 1714 us for 500 pF (Rs 1 kOhm; 1589 us at ss_cold): with 500 pF the channel reads full scale
+  after the hold until the DAC has taken off the charge that power-up left on Cp (docs/failures.md,
+  "Other electrodes"). It grows with Cp because the
   potentiostat's start-up swing parks Cp's charge on the working electrode and X, which the reset
   follower returns only slowly.
 - Overload: 150 nA for 48 cycles (above the 116.6 nA full scale) after 50 nA reads 126.7 nA over those
@@ -118,8 +119,9 @@ power-up as in every bench:
   window opened 18 or more cycles after it reads within 0.1 %FS of the settled 50.05 nA.
 - Other electrodes (Cp 10 to 500 pF, Rs 1 to 100 kOhm, Rp 0.1 to 100 GOhm, counter electrode 10 to
   100 kOhm with 1 to 10 nF, 0.1 to 100 nA): every run completes, at tt and at ss_cold; every case with
-  Cp up to 300 pF reads within 0.1 %FS of its input once settled; with 500 pF the reading is not right
-  for the first ~400 cycles after power-up (not met yet: docs/failures.md).
+  Cp up to 300 pF reads within 0.1 %FS of its input (at ss_cold: of its input times the corner's gain)
+  once settled, and so do the 500 pF cases run long enough; with 500 pF the reading is not right for
+  the first ~400 cycles after power-up (not met yet: docs/failures.md).
 
 ## The sign-off, and what it needs
 
