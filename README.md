@@ -148,7 +148,7 @@ supplies up failed to converge at ss_cold; docs/failures.md, "The whole channel 
 
     make channel    # the main job: the whole channel at typical from power-up, 50 nA in; prints its reading
     make test       # the tests: measurement known-answer tests (pytest), then signoff run signoff/jabot.toml
-    make robust     # outside CI: the channel with other electrodes, inputs and an overload (~80 minutes,
+    make robust     # outside CI: the channel with other electrodes, inputs and an overload (~100 minutes,
                     # three runs at once); tables in docs/robustness.md
 
 `.ci/run` runs `make test` with an empty HOME, prints `signoff/pending`, and fails unless the

@@ -2,7 +2,7 @@
 
 The whole channel (every analog block as transistors, the state logic through d_cosim) with electrodes,
 inputs and an overload other than the benches' own (review of the third landing, G3 and G5). Outside CI,
-like the crossings: `make robust` (about 80 minutes on three cores). All figures are schematic: no
+like the crossings: `make robust` (about 100 minutes with three runs at once). All figures are schematic: no
 layout is drawn yet.
 
 ## How it runs
