@@ -401,7 +401,7 @@ Second cut (review of the first landing, F3 and F6), unit benches by hand at the
   0 V, every bit is 1, each reading is 116.6 nA. Cp 300 pF reads right from cycle ~150 (a window from
   cycle 151 on is valid); Cp 500 pF at 10 nA from cycle ~350..400 (cp500_rs1k_long: the first valid window opens at cycle 402 at
   tt and 354 at ss_cold, 1.7 and 1.6 ms after power-up, and then reads 10.011 nA, and 9.134 nA at the
-  ss_cold gain), at 80 nA not within 450 cycles. Not a
+  ss_cold gain); at 80 nA with Rs 100 kOhm at ss_cold from cycle 693 (2.47 ms; cp500_rs100k_long). Not a
   simulator stop: the circuit's start-up takes longer than its hold.
   Fix: open (left to the channel's owner). The saved nodes point at: the hold ending only once the cell
   has settled and X is back at vref (G2's clock start after the cell is biased: ~Cp x 0.5 V / 2.5 uA

@@ -45,7 +45,7 @@ layout is drawn yet.
 ## Results
 
 <!-- robust: begin -->
-Run: `python3 benches/robust.py` (make robust), commit aa39e48, 2026-12-24; then `python3 benches/robust.py --only cp500_rs100k_long.ss_cold,cp500_rs1k_long.ss_cold,cp500_rs1k_long.tt`, commit bae0e5b, 2026-12-24; then `python3 benches/robust.py --only tv_cp500_long.tt`, commit 0c8ff1a, 2026-12-24; schematic (no layout drawn); the cycles of each run and the cases are in tests/cases/robust_cases.csv. ngspice's Total analysis time over all runs: 14326 s over 9150 cycles from power-up (1.57 s a cycle; one thread a run, three runs of this and up to two of other work at once on eight cores).
+Run: `python3 benches/robust.py` (make robust), commit aa39e48, 2026-12-24; then `python3 benches/robust.py --only cp500_rs100k_long.ss_cold,cp500_rs1k_long.ss_cold,cp500_rs1k_long.tt`, commit bae0e5b, 2026-12-24; then `python3 benches/robust.py --only tv_cp500_long.tt`, commit 0c8ff1a, 2026-12-24; schematic (no layout drawn); the cycles of each run and the cases are in tests/cases/robust_cases.csv. ngspice's Total analysis time over all runs: 16287 s (one thread a run, three runs at once).
 
 | case | corner | Rp | Cp | Rs | counter electrode | input (nA) | reading (nA) | error (%FS) | control error (mV) | first valid reading (us) | analysis time (s) | run |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -66,7 +66,7 @@ Run: `python3 benches/robust.py` (make robust), commit aa39e48, 2026-12-24; then
 | cp10_rs1k | tt | 100 GOhm | 10 pF | 1 kOhm | 10 kOhm with 1 nF | 50 | 50.0650 | +0.065 | -1.598 | 768 (window from cycle 39) | 745 | completed, 400 cycles |
 | cp50_rs50k | tt | 100 GOhm | 50 pF | 50 kOhm | 100 kOhm with 1 nF | 100 | 99.9316 | -0.068 | -3.440 | 768 (window from cycle 39) | 797 | completed, 400 cycles |
 | spec_0p1n | tt | 1 GOhm | 100 pF | 10 kOhm | 100 kOhm with 1 nF | 0.1 | 0.0957 | -0.004 | -0.221 | 768 (window from cycle 39) | 641 | completed, 400 cycles |
-| cp500_rs100k_long | ss_cold | 1 GOhm | 500 pF | 100 kOhm | 100 kOhm with 1 nF | 80 | missing | missing | missing | missing | missing | missing |
+| cp500_rs100k_long | ss_cold | 1 GOhm | 500 pF | 100 kOhm | 100 kOhm with 1 nF | 80 | 72.8661 | -7.134 (-0.215 at the corner's gain) | -5.205 | 2471 (window from cycle 693) | 1961 | completed, 1000 cycles |
 | cp500_rs1k_long | ss_cold | 100 MOhm | 500 pF | 1 kOhm | 10 kOhm with 10 nF | 10 | 9.1339 | -0.866 (-0.001 at the corner's gain) | -0.403 | 1589 (window from cycle 354) | 1224 | completed, 700 cycles |
 | cp500_rs1k_long | tt | 100 MOhm | 500 pF | 1 kOhm | 10 kOhm with 10 nF | 10 | 10.0110 | +0.011 | -0.476 | 1714 (window from cycle 402) | 1267 | completed, 700 cycles |
 | tv_cp500_long | tt | 1 GOhm | 500 pF | 10 kOhm | 100 kOhm with 1 nF | 10 | missing | missing | missing | missing | missing | missing |
@@ -99,7 +99,7 @@ Time from power-up to the first valid reading (within 0.1 %FS of the settled one
 | 300 pF (tv_cp300) | 138 | 1026 |
 | 500 pF (tv_cp500) | not settled within the run | - |
 
-Problems: cp500_rs1k.ss_cold: last reading 68.2468 nA for 10 nA (+59.112 %FS against the corner gain, resets 0); cp500_rs100k.ss_cold: last reading 116.5780 nA for 80 nA (+43.497 %FS against the corner gain, resets 0); cp500_rs1k.tt: last reading 91.7141 nA for 10 nA (+81.714 %FS, resets 0); cp500_rs100k.tt: last reading 116.5786 nA for 80 nA (+36.579 %FS, resets 0); tv_cp500.tt: last reading 93.2009 nA for 10 nA (+83.201 %FS, resets 0); cp500_rs100k_long.ss_cold: no Total analysis time in the log; cp500_rs100k_long.ss_cold: saved nodes unreadable (FileNotFoundError: [Errno 2] No such file or directory: 'build/robust/cp500_rs100k_long.ss_cold/spec/robust/ss_cold_el_cce_1e-09_el_cp_5e-10_el_rce_100000.0_el_rp_1000000000.0_el_rs_100000.0_iin_8e-08_iov_8e-08_ncyc_1000.0/robust.dat'); tv_cp500_long.tt: no Total analysis time in the log; tv_cp500_long.tt: saved nodes unreadable (FileNotFoundError: [Errno 2] No such file or directory: 'build/robust/tv_cp500_long.tt/spec/robust/tt_el_cce_1e-09_el_cp_5e-10_el_rce_100000.0_el_rp_1000000000.0_el_rs_10000.0_iin_1e-08_iov_1e-08_ncyc_700.0/robust.dat').
+Problems: cp500_rs1k.ss_cold: last reading 68.2468 nA for 10 nA (+59.112 %FS against the corner gain, resets 0); cp500_rs100k.ss_cold: last reading 116.5780 nA for 80 nA (+43.497 %FS against the corner gain, resets 0); cp500_rs1k.tt: last reading 91.7141 nA for 10 nA (+81.714 %FS, resets 0); cp500_rs100k.tt: last reading 116.5786 nA for 80 nA (+36.579 %FS, resets 0); tv_cp500.tt: last reading 93.2009 nA for 10 nA (+83.201 %FS, resets 0); tv_cp500_long.tt: no Total analysis time in the log; tv_cp500_long.tt: saved nodes unreadable (FileNotFoundError: [Errno 2] No such file or directory: 'build/robust/tv_cp500_long.tt/spec/robust/tt_el_cce_1e-09_el_cp_5e-10_el_rce_100000.0_el_rp_1000000000.0_el_rs_10000.0_iin_1e-08_iov_1e-08_ncyc_700.0/robust.dat').
 <!-- robust: end -->
 
 ## Findings
@@ -111,7 +111,8 @@ Problems: cp500_rs1k.ss_cold: last reading 68.2468 nA for 10 nA (+59.112 %FS aga
   docs/failures.md, "Other electrodes: the robustness run"). The _long cases run the same electrodes
   for 700 and 1000 cycles and show the reading once settled: cp500_rs1k_long reads 10.011 nA at tt and
   within 0.001 %FS of the corner's gain at ss_cold, its first valid window opening at cycle 402 (tt)
-  and 354 (ss_cold). A later clock start with the hold counted
+  and 354 (ss_cold); cp500_rs100k_long (80 nA, ss_cold) reads 72.866 nA, -0.215 %FS at the corner's
+  gain, from a window opening at cycle 693 (2.47 ms after power-up). A later clock start with the hold counted
   after it (review of the third landing, G2) would remove most of it, if the pre-clock stretch covers
   Cp x 0.5 V / 2.5 uA (100 us for 500 pF) on top of the cell's own settling; the rig has no clock start
   yet, so these cases run from power-up with the clock.
@@ -120,5 +121,9 @@ Problems: cp500_rs1k.ss_cold: last reading 68.2468 nA for 10 nA (+59.112 %FS aga
 - The slow counter electrode (100 kOhm with 10 nF, 1 ms) with Cp 10 pF reads right from the first window:
   its drift reaches X only through Cp (10 pF here). With the specified Cp behind it, it would need a
   later window or clock start; not run.
+- The control error grows with the input and at ss_cold: -2.94 mV at 100 nA (tt), -5.2 mV at 80 nA
+  (ss_cold, cp500_rs100k_long), V(we) - vref +2.60 and +5.12 mV there. X's time mean stays within
+  0.45 mV of vref (its packet dip pulls the mean down while it sits above vref through most of the
+  cycle), so the rest is the drop across the electrode switch and the cell floating while it is cut off.
 - Away from tt the readings carry the corner's absolute gain (ss_cold: 9.135 nA for 10 nA, -8.6 %),
   which follows cap_cmim and is calibrated with the electrode; they are judged against that gain.
