@@ -107,7 +107,8 @@ power-up as in every bench:
   V(we) - vref is +2.60 mV there, -0.09 mV at 1 nA.
 - Time from power-up to the first valid reading (within 0.1 %FS of the settled reading, 10 nA): 768 us
   for Cp 30 and 100 pF (the first 256-cycle window after the reset hold is already valid), 1026 us for
-  300 pF, 1714 us for 500 pF (Rs 1 kOhm; 1589 us at ss_cold): with 500 pF the channel reads full scale
+  300 pF, 1719 us for 500 pF (815 us for 100 pF and 1589 us for 500 pF with Rs 1 kOhm at ss_cold):
+  with 500 pF the channel reads full scale
   after the hold until the DAC has taken off the charge that power-up left on Cp (docs/failures.md,
   "Other electrodes"). It grows with Cp because the
   potentiostat's start-up swing parks Cp's charge on the working electrode and X, which the reset

@@ -45,7 +45,7 @@ layout is drawn yet.
 ## Results
 
 <!-- robust: begin -->
-Run: `python3 benches/robust.py` (make robust), commit aa39e48, 2026-12-24; then `python3 benches/robust.py --only cp500_rs100k_long.ss_cold,cp500_rs1k_long.ss_cold,cp500_rs1k_long.tt`, commit bae0e5b, 2026-12-24; then `python3 benches/robust.py --only tv_cp500_long.tt`, commit 0c8ff1a, 2026-12-24; schematic (no layout drawn); the cycles of each run and the cases are in tests/cases/robust_cases.csv. ngspice's Total analysis time over all runs: 16287 s (one thread a run, three runs at once).
+Run: `python3 benches/robust.py` (make robust), commit aa39e48, 2026-12-24; then `python3 benches/robust.py --only cp500_rs100k_long.ss_cold,cp500_rs1k_long.ss_cold,cp500_rs1k_long.tt`, commit bae0e5b, 2026-12-24; then `python3 benches/robust.py --only tv_cp500_long.tt`, commit 0c8ff1a, 2026-12-24; schematic (no layout drawn); the cycles of each run and the cases are in tests/cases/robust_cases.csv. ngspice's Total analysis time over all runs: 17607 s over 10850 cycles from power-up (1.62 s a cycle; one thread a run, three runs of this and up to two of other work at once on eight cores).
 
 | case | corner | Rp | Cp | Rs | counter electrode | input (nA) | reading (nA) | error (%FS) | control error (mV) | first valid reading (us) | analysis time (s) | run |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -69,7 +69,7 @@ Run: `python3 benches/robust.py` (make robust), commit aa39e48, 2026-12-24; then
 | cp500_rs100k_long | ss_cold | 1 GOhm | 500 pF | 100 kOhm | 100 kOhm with 1 nF | 80 | 72.8661 | -7.134 (-0.215 at the corner's gain) | -5.205 | 2471 (window from cycle 693) | 1961 | completed, 1000 cycles |
 | cp500_rs1k_long | ss_cold | 100 MOhm | 500 pF | 1 kOhm | 10 kOhm with 10 nF | 10 | 9.1339 | -0.866 (-0.001 at the corner's gain) | -0.403 | 1589 (window from cycle 354) | 1224 | completed, 700 cycles |
 | cp500_rs1k_long | tt | 100 MOhm | 500 pF | 1 kOhm | 10 kOhm with 10 nF | 10 | 10.0110 | +0.011 | -0.476 | 1714 (window from cycle 402) | 1267 | completed, 700 cycles |
-| tv_cp500_long | tt | 1 GOhm | 500 pF | 10 kOhm | 100 kOhm with 1 nF | 10 | missing | missing | missing | missing | missing | missing |
+| tv_cp500_long | tt | 1 GOhm | 500 pF | 10 kOhm | 100 kOhm with 1 nF | 10 | 9.9768 | -0.023 | -0.479 | 1719 (window from cycle 404) | 1319 | completed, 700 cycles |
 
 Overload (overload, tt): 50 nA, then 150 nA over cycles 150..198, then 50 nA. Over the overload the channel reads 126.685 nA; V(we) - vref averages +11.14 mV (-6.14 to +33.67 mV); V(s) - V(we) - (vre - vref) averages -11.550 mV (-26.686 to -1.354 mV). 8-cycle readings are within 1 %FS of the input from 24 cycles after it on; a 256-cycle window reads within 0.1 %FS of the settled reading when it opens 18 or more cycles after it.
 
@@ -98,8 +98,9 @@ Time from power-up to the first valid reading (within 0.1 %FS of the settled one
 | 100 pF (spec_10n) | 39 | 768 |
 | 300 pF (tv_cp300) | 138 | 1026 |
 | 500 pF (tv_cp500) | not settled within the run | - |
+| 500 pF (tv_cp500_long) | 404 | 1719 |
 
-Problems: cp500_rs1k.ss_cold: last reading 68.2468 nA for 10 nA (+59.112 %FS against the corner gain, resets 0); cp500_rs100k.ss_cold: last reading 116.5780 nA for 80 nA (+43.497 %FS against the corner gain, resets 0); cp500_rs1k.tt: last reading 91.7141 nA for 10 nA (+81.714 %FS, resets 0); cp500_rs100k.tt: last reading 116.5786 nA for 80 nA (+36.579 %FS, resets 0); tv_cp500.tt: last reading 93.2009 nA for 10 nA (+83.201 %FS, resets 0); tv_cp500_long.tt: no Total analysis time in the log; tv_cp500_long.tt: saved nodes unreadable (FileNotFoundError: [Errno 2] No such file or directory: 'build/robust/tv_cp500_long.tt/spec/robust/tt_el_cce_1e-09_el_cp_5e-10_el_rce_100000.0_el_rp_1000000000.0_el_rs_10000.0_iin_1e-08_iov_1e-08_ncyc_700.0/robust.dat').
+Problems: cp500_rs1k.ss_cold: last reading 68.2468 nA for 10 nA (+59.112 %FS against the corner gain, resets 0); cp500_rs100k.ss_cold: last reading 116.5780 nA for 80 nA (+43.497 %FS against the corner gain, resets 0); cp500_rs1k.tt: last reading 91.7141 nA for 10 nA (+81.714 %FS, resets 0); cp500_rs100k.tt: last reading 116.5786 nA for 80 nA (+36.579 %FS, resets 0); tv_cp500.tt: last reading 93.2009 nA for 10 nA (+83.201 %FS, resets 0).
 <!-- robust: end -->
 
 ## Findings
