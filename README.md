@@ -107,22 +107,20 @@ power-up as in every bench:
   V(we) - vref is +2.60 mV there, -0.09 mV at 1 nA.
 - Time from power-up to the first valid reading (within 0.1 %FS of the settled reading, 10 nA): 768 us
   for Cp 30 and 100 pF (the first 256-cycle window after the reset hold is already valid), 1026 us for
-  300 pF, 1719 us for 500 pF (815 us for 100 pF and 1589 us for 500 pF with Rs 1 kOhm at ss_cold):
-  with 500 pF the channel reads full scale
-  after the hold until the DAC has taken off the charge that power-up left on Cp (docs/failures.md,
-  "Other electrodes"). It grows with Cp because the
-  potentiostat's start-up swing parks Cp's charge on the working electrode and X, which the reset
-  follower returns only slowly.
+  300 pF, 1719 us for 500 pF (at ss_cold 815 us for 100 pF, 1589 us for 500 pF behind 1 kOhm). It grows
+  with Cp because the potentiostat's start-up swing parks charge through Cp on the working electrode and
+  X, which the reset follower returns only slowly; with 500 pF the channel then reads full scale after
+  the hold until the DAC has taken that charge off X (docs/failures.md, "Other electrodes").
 - Overload: 150 nA for 48 cycles (above the 116.6 nA full scale) after 50 nA reads 126.7 nA over those
-  cycles (X's and Cp's charge held back); the working electrode drifts +11 mV from vref on average (up to
-  +34 mV); the charge held back is read in the next ~16 cycles (8-cycle readings of 113 and 104 nA),
-  8-cycle readings are within 1 %FS of 50 nA from 24 cycles after the overload on, and a 256-cycle
-  window opened 18 or more cycles after it reads within 0.1 %FS of the settled 50.05 nA.
+  cycles (the rest is held back on Cp and X); the working electrode drifts +11 mV from vref on average
+  (up to +34 mV); the charge held back is read in the next ~16 cycles (8-cycle readings of 113 and
+  104 nA), 8-cycle readings are within 1 %FS of 50 nA from 24 cycles after the overload on, and a
+  256-cycle window opened 18 or more cycles after it reads within 0.1 %FS of the settled 50.05 nA.
 - Other electrodes (Cp 10 to 500 pF, Rs 1 to 100 kOhm, Rp 0.1 to 100 GOhm, counter electrode 10 to
-  100 kOhm with 1 to 10 nF, 0.1 to 100 nA): every run completes, at tt and at ss_cold; every case with
-  Cp up to 300 pF reads within 0.1 %FS of its input (at ss_cold: of its input times the corner's gain)
-  once settled, and so do the 500 pF cases run long enough; with 500 pF the reading is not right for
-  the first ~400 cycles after power-up (not met yet: docs/failures.md).
+  100 kOhm with 1 to 10 nF, 0.1 to 100 nA): every run completes, at tt and at ss_cold, and every
+  settled reading lies within 0.1 %FS of its input (at ss_cold: of its input times the corner's gain,
+  read at 10 nA; 0.215 %FS at 80 nA there), the 500 pF cases once run long enough; with 500 pF the
+  reading is wrong for the first ~400 cycles after power-up (not met yet: docs/failures.md).
 
 ## The sign-off, and what it needs
 
