@@ -120,8 +120,8 @@ Problems: cp500_rs1k.ss_cold: last reading 68.2468 nA for 10 nA (+59.112 %FS aga
 - Cp 300 pF settles within the run but late: the first valid reading opens at cycle 138 (tv_cp300,
   Rs 10 kOhm) and 151 (cp300_ce50k), against cycle 39 for 30 and 100 pF.
 - The slow counter electrode (100 kOhm with 10 nF, 1 ms) with Cp 10 pF reads right from the first window:
-  its drift reaches X only through Cp (10 pF here). With the specified Cp behind it, it would need a
-  later window or clock start; not run.
+  its drift reaches X only through Cp (10 pF here). The slow counter electrode with a larger Cp was
+  not run.
 - The control error grows with the input and at ss_cold: -2.94 mV at 100 nA (tt), -5.2 mV at 80 nA
   (ss_cold, cp500_rs100k_long), V(we) - vref +2.60 and +5.12 mV there. X's time mean stays within
   0.45 mV of vref (its packet dip pulls the mean down while it sits above vref through most of the
