@@ -1,0 +1,130 @@
+# Robustness run
+
+The whole channel (every analog block as transistors, the state logic through d_cosim) with electrodes,
+inputs and an overload other than the benches' own (review of the third landing, G3 and G5). Outside CI,
+like the crossings: `make robust` (about 100 minutes with three runs at once). All figures are schematic: no
+layout is drawn yet.
+
+## How it runs
+- The bench is `benches/robust.sp`, a plain deck on the same rig as every transient bench
+  (`benches/rig_channel.inc`), listed in `signoff/jabot.toml` but read by no row. `signoff run` leaves
+  such a bench out (it prints "not run, as no row uses them"; checked on a scratch configuration with one
+  bench read by a row and one not), so CI does not run it. `benches/robust.py` runs it through `signoff
+  sim signoff/jabot.toml robust --corner C --out build/robust/CASE.C --at NAME=VALUE ...`: signoff's
+  corners, its `[spice]` settings (reltol 1e-4, xtrtol 15) and nothing else. `--at` may be given once
+  for each parameter; signoff writes each one both before and after the deck, and the last `.param` of
+  a name is the one ngspice uses, so a case overrides the deck's own values (and signoff refuses a
+  parameter that the deck never uses).
+- The electrode (`tests/cases/electrode.sp`) takes its values from the parameters el_rp, el_cp, el_rs,
+  el_rre, el_rce and el_cce, whose values in that file are the specified electrode (Rp 1 GOhm, Cp 100 pF,
+  Rs 10 kOhm, 10 kOhm to re, counter electrode 100 kOhm with 1 nF).
+- The grid is `tests/cases/robust_cases.csv`: one case a line, its electrode, input, overload, corner
+  and length in cycles. At most three runs at once, one ngspice thread each.
+- Every run starts from power-up as the other benches do (supplies in 1 us, pd released at 10.5 us,
+  the reset hold to 38.5 T) with the clock running from the start: the rig has no later clock start yet,
+  so each case spends cycles on the cell's settling. A case with a slow counter electrode (100 kOhm with
+  10 nF, 1 ms) runs 600 cycles, which is still less than five of its time constants.
+- The deck writes its saved nodes at every accepted point (ngspice's wrdata) into its run folder, then
+  ngspice's resource counts; `benches/robust.py` reads everything from them (its measurements have
+  known-answer tests in `tests/test_robust.py`). The deck's own `.meas` lines read the last window
+  too (i_last_na), and the script checks that both agree to 1 pA.
+
+## What the figures mean
+- Reading: the benches' own, I = fs (N1 C_DAC,nom vref - C_INT,nom dVo) / 256 over a 256-cycle window
+  opened and closed at the end of phase 1. The settled reading is the run's last window; its error is
+  (reading - input) / 100 nA. The input is the faradaic current; what Rp carries (V(s) - V(we) over Rp)
+  is part of the error.
+- Control error: the time mean of V(s) - V(we) - (V(vre) - V(vref)) over the last window, at the cell's
+  sensing node s (vre = vref = 0.6 V).
+- First valid reading: the end of the first 256-cycle window, opened at any cycle after the reset hold,
+  from which on every window reads within 0.1 %FS of the settled reading with no reset or overrange
+  in it; time from power-up (the start of the supply ramp).
+- Overload: the reading over the overload, V(we) - vref and the control error across it, 8-cycle readings
+  around it, and 256-cycle windows opened k cycles after it.
+
+## Results
+
+<!-- robust: begin -->
+Run: `python3 benches/robust.py` (make robust), commit aa39e48, 2026-12-24; then `python3 benches/robust.py --only cp500_rs100k_long.ss_cold,cp500_rs1k_long.ss_cold,cp500_rs1k_long.tt`, commit bae0e5b, 2026-12-24; then `python3 benches/robust.py --only tv_cp500_long.tt`, commit 0c8ff1a, 2026-12-24; schematic (no layout drawn); the cycles of each run and the cases are in tests/cases/robust_cases.csv. ngspice's Total analysis time over all runs: 17607 s over 10850 cycles from power-up (1.62 s a cycle; one thread a run, three runs of this and up to two of other work at once on eight cores).
+
+| case | corner | Rp | Cp | Rs | counter electrode | input (nA) | reading (nA) | error (%FS) | control error (mV) | first valid reading (us) | analysis time (s) | run |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| slow_ce | tt | 100 MOhm | 10 pF | 100 kOhm | 100 kOhm with 10 nF | 1 | 0.9936 | -0.006 | -0.218 | 768 (window from cycle 39) | 741 | completed, 600 cycles |
+| overload | tt | 1 GOhm | 100 pF | 10 kOhm | 100 kOhm with 1 nF | 50, 150 over cycles 150..198 | 50.0486 | +0.049 | -1.581 | after the overload: below | 855 | completed, 550 cycles |
+| cp300_ce50k | tt | 10 GOhm | 300 pF | 10 kOhm | 50 kOhm with 5 nF | 30 | 30.0370 | +0.037 | -1.027 | 1060 (window from cycle 151) | 715 | completed, 500 cycles |
+| spec_10n | ss_cold | 1 GOhm | 100 pF | 10 kOhm | 100 kOhm with 1 nF | 10 | 9.1352 | -0.865 (sets the corner's gain) | -0.427 | 815 (window from cycle 57) | 590 | completed, 450 cycles |
+| cp500_rs1k | ss_cold | 100 MOhm | 500 pF | 1 kOhm | 10 kOhm with 10 nF | 10 | 68.2468 | +58.247 (+59.112 at the corner's gain) | -25.303 | not settled within the run | 638 | completed, 450 cycles |
+| cp500_rs100k | ss_cold | 1 GOhm | 500 pF | 100 kOhm | 100 kOhm with 1 nF | 80 | 116.5780 | +36.578 (+43.497 at the corner's gain) | -108.611 | not settled within the run | 662 | completed, 450 cycles |
+| spec_10n | tt | 1 GOhm | 100 pF | 10 kOhm | 100 kOhm with 1 nF | 10 | 10.0190 | +0.019 | -0.484 | 768 (window from cycle 39) | 597 | completed, 450 cycles |
+| spec_1n | tt | 1 GOhm | 100 pF | 10 kOhm | 100 kOhm with 1 nF | 1 | 0.9970 | -0.003 | -0.237 | 768 (window from cycle 39) | 585 | completed, 450 cycles |
+| spec_100n | tt | 1 GOhm | 100 pF | 10 kOhm | 100 kOhm with 1 nF | 100 | 99.9179 | -0.082 | -2.943 | 784 (window from cycle 45) | 741 | completed, 450 cycles |
+| cp500_rs1k | tt | 100 MOhm | 500 pF | 1 kOhm | 10 kOhm with 10 nF | 10 | 91.7141 | +81.714 | -44.826 | not settled within the run | 702 | completed, 450 cycles |
+| cp500_rs100k | tt | 1 GOhm | 500 pF | 100 kOhm | 100 kOhm with 1 nF | 80 | 116.5786 | +36.579 | -132.292 | not settled within the run | 716 | completed, 450 cycles |
+| tv_cp300 | tt | 1 GOhm | 300 pF | 10 kOhm | 100 kOhm with 1 nF | 10 | 9.9895 | -0.010 | -0.478 | 1026 (window from cycle 138) | 671 | completed, 450 cycles |
+| tv_cp500 | tt | 1 GOhm | 500 pF | 10 kOhm | 100 kOhm with 1 nF | 10 | 93.2009 | +83.201 | -46.392 | not settled within the run | 802 | completed, 450 cycles |
+| tv_cp30 | tt | 1 GOhm | 30 pF | 10 kOhm | 100 kOhm with 1 nF | 10 | 10.0204 | +0.020 | -0.482 | 768 (window from cycle 39) | 639 | completed, 400 cycles |
+| cp10_rs1k | tt | 100 GOhm | 10 pF | 1 kOhm | 10 kOhm with 1 nF | 50 | 50.0650 | +0.065 | -1.598 | 768 (window from cycle 39) | 745 | completed, 400 cycles |
+| cp50_rs50k | tt | 100 GOhm | 50 pF | 50 kOhm | 100 kOhm with 1 nF | 100 | 99.9316 | -0.068 | -3.440 | 768 (window from cycle 39) | 797 | completed, 400 cycles |
+| spec_0p1n | tt | 1 GOhm | 100 pF | 10 kOhm | 100 kOhm with 1 nF | 0.1 | 0.0957 | -0.004 | -0.221 | 768 (window from cycle 39) | 641 | completed, 400 cycles |
+| cp500_rs100k_long | ss_cold | 1 GOhm | 500 pF | 100 kOhm | 100 kOhm with 1 nF | 80 | 72.8661 | -7.134 (-0.215 at the corner's gain) | -5.205 | 2471 (window from cycle 693) | 1961 | completed, 1000 cycles |
+| cp500_rs1k_long | ss_cold | 100 MOhm | 500 pF | 1 kOhm | 10 kOhm with 10 nF | 10 | 9.1339 | -0.866 (-0.001 at the corner's gain) | -0.403 | 1589 (window from cycle 354) | 1224 | completed, 700 cycles |
+| cp500_rs1k_long | tt | 100 MOhm | 500 pF | 1 kOhm | 10 kOhm with 10 nF | 10 | 10.0110 | +0.011 | -0.476 | 1714 (window from cycle 402) | 1267 | completed, 700 cycles |
+| tv_cp500_long | tt | 1 GOhm | 500 pF | 10 kOhm | 100 kOhm with 1 nF | 10 | 9.9768 | -0.023 | -0.479 | 1719 (window from cycle 404) | 1319 | completed, 700 cycles |
+
+Overload (overload, tt): 50 nA, then 150 nA over cycles 150..198, then 50 nA. Over the overload the channel reads 126.685 nA; V(we) - vref averages +11.14 mV (-6.14 to +33.67 mV); V(s) - V(we) - (vre - vref) averages -11.550 mV (-26.686 to -1.354 mV). 8-cycle readings are within 1 %FS of the input from 24 cycles after it on; a 256-cycle window reads within 0.1 %FS of the settled reading when it opens 18 or more cycles after it.
+
+| 8-cycle reading from cycle | 134 | 142 | 150 | 158 | 166 | 174 | 182 | 190 | 198 | 206 | 214 | 222 | 230 | 238 | 246 | 254 | 262 | 270 | 278 | 286 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| reading (nA) | 50.0 | 49.9 | 134.0 | 145.7 | 125.0 | 119.3 | 118.3 | 117.8 | 113.2 | 104.0 | 57.6 | 50.1 | 49.9 | 50.1 | 50.0 | 50.1 | 50.0 | 50.0 | 50.1 | 50.0 |
+
+| 256-cycle window opened k cycles after the overload: k | 0 | 8 | 16 | 32 | 64 | 96 |
+|---|---|---|---|---|---|---|
+| reading (nA) | 53.934 | 51.958 | 50.275 | 50.040 | 50.042 | 50.049 |
+
+Control error with the specified electrode (the last window; V(s) - V(we) - (vre - vref), time mean and extremes over the window, and V(we) - vref):
+
+| input (nA) | corner | control error, mean (mV) | min .. max (mV) | V(we) - vref, mean (mV) |
+|---|---|---|---|---|
+| 10 | ss_cold | -0.427 | -0.515 .. -0.321 | +0.340 |
+| 1 | tt | -0.237 | -0.395 .. -0.120 | -0.089 |
+| 10 | tt | -0.484 | -0.626 .. -0.349 | +0.157 |
+| 100 | tt | -2.943 | -3.168 .. -2.631 | +2.604 |
+
+Time from power-up to the first valid reading (within 0.1 %FS of the settled one), the specified electrode but for Cp, 10 nA, tt; the clock runs from power-up:
+
+| Cp | first valid window opens at cycle | reading ready at (us) |
+|---|---|---|
+| 30 pF (tv_cp30) | 39 | 768 |
+| 100 pF (spec_10n) | 39 | 768 |
+| 300 pF (tv_cp300) | 138 | 1026 |
+| 500 pF (tv_cp500) | not settled within the run | - |
+| 500 pF (tv_cp500_long) | 404 | 1719 |
+
+Problems: cp500_rs1k.ss_cold: last reading 68.2468 nA for 10 nA (+59.112 %FS against the corner gain, resets 0); cp500_rs100k.ss_cold: last reading 116.5780 nA for 80 nA (+43.497 %FS against the corner gain, resets 0); cp500_rs1k.tt: last reading 91.7141 nA for 10 nA (+81.714 %FS, resets 0); cp500_rs100k.tt: last reading 116.5786 nA for 80 nA (+36.579 %FS, resets 0); tv_cp500.tt: last reading 93.2009 nA for 10 nA (+83.201 %FS, resets 0).
+<!-- robust: end -->
+
+## Findings
+- Every run completes, at tt and at ss_cold: no "Timestep too small" in any case of the grid (the stop
+  that the review of the third landing, G3, met with a held-back electrode is not among these cases).
+- Cp 500 pF fails the run's requirement: after power-up the working electrode is left 0.25..0.42 V above
+  vref when the reset hold ends, and the channel reads full scale (116.6 nA) until the DAC has taken
+  Cp's excess charge off X, for ~350 cycles at 10 nA and longer at 80 nA (cause and the saved nodes in
+  docs/failures.md, "Other electrodes: the robustness run"). The _long cases run the same electrodes
+  for 700 and 1000 cycles and show the reading once settled: cp500_rs1k_long reads 10.011 nA at tt and
+  within 0.001 %FS of the corner's gain at ss_cold, its first valid window opening at cycle 402 (tt)
+  and 354 (ss_cold); cp500_rs100k_long (80 nA, ss_cold) reads 72.866 nA, -0.215 %FS at the corner's
+  gain, from a window opening at cycle 693 (2.47 ms after power-up). A later clock start with the hold counted
+  after it (review of the third landing, G2) would remove most of it, if the pre-clock stretch covers
+  Cp x 0.5 V / 2.5 uA (100 us for 500 pF) on top of the cell's own settling; the rig has no clock start
+  yet, so these cases run from power-up with the clock.
+- Cp 300 pF settles within the run but late: the first valid reading opens at cycle 138 (tv_cp300,
+  Rs 10 kOhm) and 151 (cp300_ce50k), against cycle 39 for 30 and 100 pF.
+- The slow counter electrode (100 kOhm with 10 nF, 1 ms) with Cp 10 pF reads right from the first window:
+  its drift reaches X only through Cp (10 pF here). The slow counter electrode with a larger Cp was
+  not run.
+- The control error grows with the input and at ss_cold: -2.94 mV at 100 nA (tt), -5.2 mV at 80 nA
+  (ss_cold, cp500_rs100k_long), V(we) - vref +2.60 and +5.12 mV there. X's time mean stays within
+  0.45 mV of vref (its packet dip pulls the mean down while it sits above vref through most of the
+  cycle), so the rest is the drop across the electrode switch and the cell floating while it is cut off.
+- Away from tt the readings carry the corner's absolute gain (ss_cold: 9.135 nA for 10 nA, -8.6 %),
+  which follows cap_cmim and is calibrated with the electrode; they are judged against that gain.
