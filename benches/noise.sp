@@ -44,13 +44,14 @@ vtsb tstb 0 {vddd}
 vckb ckb1 0 0
 
 * ---- the amplifiers as followers ----
-xbias  vdda 0 pd vref ib_pstat ib_integ ib_comp vovr jb_bias
+xbias  vdda 0 pd vref ib_pstat ib_integ ib_comp ib_ovr vovr jb_bias
 * integrator OTA: output tied to X (C_INT shorted), so v(x) - vref is its input-referred noise
 xint   vdda 0 vref x x x rst ib_integ pd jb_integ
 * potentiostat: output tied to its inverting input
 xpstat vdda 0 vre pf pf ib_pstat pd jb_pstat
 * the bias block's unused outputs, loaded as in the channel
 xld1 ib_comp ib_comp 0 0 sg13_lv_nmos w=2u l=2u
+xld2 ib_ovr  ib_ovr  0 0 sg13_lv_nmos w=2u l=2u
 
 * ---- weighting: noiseless copies of each v_n drive the electrode admittance into a node at vref ----
 * OTA: X's noise across the electrode T-switch (measuring mode), then Rp || (Cp + C_X) into sen1

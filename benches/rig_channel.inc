@@ -47,6 +47,13 @@ vclk clk_s 0 pulse(0 {vddd} {tc+T/2} 5n 5n {T/2-5n} {T})
 * channel in ngspice"). The marks change no node of the channel; they start with the clock.
 vmark mark 0 pulse(0 1 {tc+T/2-2n} 1n 1n {T/2-1n} {T})
 rmark mark 0 1meg
+* Start-up marks: the same corners through the first 40 periods after power-up (104 us), which hold the pd
+* release and the start-up of the bias and the amplifiers (<= 50 us), while the clock is still held low. Without
+* them the simulator's steps grew to 0.1..0.2 us there, and at ss_cold in test mode the comparator's preamp
+* output swung 0.4 V within two steps as the integrator's tail came up, and Newton failed (docs/failures.md,
+* "The whole channel in ngspice", cause 12). Like vmark, they change no node of the channel.
+vmk0 mark0 0 pulse(0 1 {T/2-2n} 1n 1n {T/2-1n} {T} 40)
+rmk0 mark0 0 1meg
 rclk clk_s clk 1k
 cpclk clk 0 100f
 

@@ -37,7 +37,8 @@ QNOM = CDAC_NOM * 0.6
 CINT_NOM = 1.5e-15 * 44.67**2 + 40e-18 * 4 * 44.67        # 3.0 pF
 FULL_SCALE = 100e-9                                         # %FS is of 100 nA (the specification's)
 WINDOW = 256
-HOLD_END = 39           # the first window may open at the end of phase 1 of cycle 39 (hold ends at 38.5 T)
+HOLD_END = 35           # the first window may open at the end of phase 1 of cycle 35 (hold ends at 34.5 T)
+TC_MIN = 500e-6         # the clock's start: five time constants of the slowest cell branch, at least 500 us
 VALID_PCT = 0.1         # a reading is valid within 0.1 %FS of the settled reading
 SETTLED_PCT = 1.0       # each settled reading within 1 %FS of its input
 VDDD = {"tt": 1.2, "ss_cold": 1.08, "ff_hot": 1.32}
@@ -59,10 +60,16 @@ def read_cases(path=CASES):
     return cases
 
 
+def clock_start(case):
+    """The bench clock's start (s): five time constants of the cell's slowest branch (the counter
+    electrode's RC, or Cp behind Rs), at least the 500 us that the benches give the specified cell."""
+    return max(TC_MIN, 5 * max(case["rce"] * case["cce"], case["rs"] * case["cp"]))
+
+
 def sim_args(case):
     """signoff sim's --at settings of a case: the electrode, the input, the overload, the run's length."""
     at = {ELECTRODE[k]: case[k] for k in ELECTRODE}
-    at.update(iin=case["iin"], ncyc=int(case["ncyc"]))
+    at.update(iin=case["iin"], ncyc=int(case["ncyc"]), tc=clock_start(case))
     if case["iov"] is not None:
         at.update(iov=case["iov"], kov0=int(case["kov0"]), kov1=int(case["kov1"]))
     else:
@@ -106,8 +113,10 @@ def load(path):
 class Run:
     """The saved nodes of one run, with the benches' reading over any window of cycles."""
 
-    def __init__(self, data, vddd, vdd=None):
-        self.t = data["time"]
+    def __init__(self, data, vddd, vdd=None, tc=0.0):
+        # time from the clock's start, tc after power-up: cycle k ends at k T
+        self.t = [x - tc for x in data["time"]]
+        self.tc = tc
         self.d = data
         self.vddd = vddd
         self.vdd = vdd if vdd is not None else vddd
@@ -267,7 +276,7 @@ def analyse(case):
     if "analysis_s" not in r:
         r["problems"].append(f"{case['id']}: no Total analysis time in the log")
     try:
-        run = Run(load(folder / "robust.dat"), VDDD[case["corner"]])
+        run = Run(load(folder / "robust.dat"), VDDD[case["corner"]], tc=clock_start(case))
     except (OSError, ValueError) as e:
         r["problems"].append(f"{case['id']}: saved nodes unreadable ({type(e).__name__}: "
                              f"{str(e).replace(str(OUT), 'build/robust')})")
@@ -276,7 +285,8 @@ def analyse(case):
     r["t_end"] = t_end
     if "stop_s" in r or t_end < (ncyc + 0.25) * T * (1 - 1e-6):
         r["stopped"] = True
-        r["problems"].append(f"{case['id']}: stopped at {t_end * 1e6:.2f} us (cycle {t_end / T:.2f})")
+        r["problems"].append(f"{case['id']}: stopped at {(t_end + run.tc) * 1e6:.2f} us after power-up "
+                             f"(cycle {t_end / T:.2f} after the clock's start)")
         return r
     r["stopped"] = False
     if max(run.d["v(bs)"]) < run.vddd / 2:
@@ -301,7 +311,7 @@ def figures(run, case, r):
     r["we"] = run.window(None, last, ncyc, lambda q, i: q.d["v(we)"][i] - q.d["v(vref)"][i])
     k, _ = first_valid(run, ncyc)
     r["valid_k"] = k
-    r["valid_us"] = None if k is None else (k + WINDOW) * T * 1e6
+    r["valid_us"] = None if k is None else (run.tc + (k + WINDOW) * T) * 1e6
     if "i_last_na" in r and abs(r["i_last_na"] - r["reading"] * 1e9) > 1e-3:
         r["problems"].append(f"{case['id']}: the deck's own last reading {r['i_last_na']:.4f} nA differs")
     if case["iov"] is not None:
@@ -353,7 +363,7 @@ def write_table(cases):
     for r in results:
         c = r["case"]
         if r.get("stopped"):
-            outcome = f"stopped at {r['t_end'] * 1e6:.2f} us (cycle {r['t_end'] / T:.1f})"
+            outcome = f"stopped at cycle {r['t_end'] / T:.1f} after the clock's start"
         elif "t_end" in r:
             outcome = f"completed, {int(c['ncyc'])} cycles"
         else:
@@ -375,8 +385,8 @@ def write_table(cases):
             + f" | {fig(r.get('analysis_s'), '.0f')} | {outcome} |")
     text = [f"Run: {runs}; schematic (no layout drawn); the cycles of each run and the "
             f"cases are in tests/cases/robust_cases.csv. ngspice's Total analysis time over all runs: "
-            f"{cpu:.0f} s over {cycles:.0f} cycles from power-up ({cpu / max(cycles, 1):.2f} s a cycle; one thread a run, "
-            f"three runs of this and up to two of other work at once on eight cores).", "", *rows, ""]
+            f"{cpu:.0f} s over {cycles:.0f} cycles after the clocks' starts, the clock-less stretches included "
+            f"({cpu / max(cycles, 1):.2f} s a cycle; one thread a run, three runs at once).", "", *rows, ""]
     for r in results:
         if "ov_reading" not in r:
             continue
@@ -412,7 +422,8 @@ def write_table(cases):
           and all(r["case"][k] == v for k, v in spec.items()) and "valid_k" in r]
     if tv:
         text += [f"Time from power-up to the first valid reading (within {VALID_PCT:g} %FS of the settled one), "
-                 "the specified electrode but for Cp, 10 nA, tt; the clock runs from power-up:", "",
+                 "the specified electrode but for Cp, 10 nA, tt; the clock starts tc after power-up (five time "
+                 "constants of the slowest cell branch, at least 500 us):", "",
                  "| Cp | first valid window opens at cycle | reading ready at (us) |", "|---|---|---|"]
         text += [f"| {si(r['case']['cp'], 'F')} ({r['case']['case']}) | "
                  + ("not settled within the run | - |" if r.get("unsettled") else

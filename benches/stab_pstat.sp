@@ -17,7 +17,6 @@
 .include blocks/jb_rtest.sp
 .include blocks/jb_integ.sp
 .include blocks/jb_comp.sp
-.include blocks/jb_ovr.sp
 .include blocks/jb_cdac.sp
 .include tests/cases/electrode.sp
 
@@ -40,13 +39,13 @@ vckb ckb 0 {vddd}
 vpd  pd 0 0
 
 * ---- the chain ----
-xbias  vdda 0 pd vref ib_pstat ib_integ ib_comp vovr jb_bias
+xbias  vdda 0 pd vref ib_pstat ib_integ ib_comp ib_ovr vovr jb_bias
 xpstat vdda 0 vre inn ce ib_pstat pd jb_pstat
 xsw    vdda 0 we rt x vref tst tstb 0 jb_inswitch
 xrt    vforce rt 0 jb_rtest
 xint   vdda 0 vref x vo vo rst ib_integ pd jb_integ
-xcmp   vdda 0 vref vo ckb bitb ib_comp pd jb_comp
-xovr   vdda 0 vo vovr ckb ovr ovrb pd jb_ovr
+xcmp   vdda 0 vref vo ckb bit bitb ib_comp pd jb_comp
+xovr   vdda 0 vo vovr ckb ovr ovrb ib_ovr pd jb_comp
 xdac   vdda 0 vref x dis con conb con conb jb_cdac
 xel    ce re we jb_electrode ifar=0
 * wire loads as in jb_channel

@@ -22,7 +22,6 @@
 .include blocks/jb_rtest.sp
 .include blocks/jb_integ.sp
 .include blocks/jb_comp.sp
-.include blocks/jb_ovr.sp
 .include blocks/jb_cdac.sp
 .include blocks/jb_clkgen.sp
 .include top/jb_channel.sp

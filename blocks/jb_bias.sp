@@ -4,7 +4,7 @@
 *   A beta multiplier in weak inversion: NMOS M1 (1 unit) and M2 (8 units) share a gate; the
 *   rppd resistor R1 under M2 takes dVgs = n*UT*ln(8) ~ 68 mV, so each core branch carries
 *   I = n*UT*ln(8)/R1 ~ 0.25 uA (PTAT over an rppd).
-*   A PMOS mirror (L = 4 um) copies 2 x the core current to three output pins.
+*   A PMOS mirror (L = 4 um) copies 2 x the core current to four output pins.
 *   Start-up leg: a long PMOS (~20 nA) pulls node nst high while the core is off; MS0 then pulls
 *   vbp low and the core starts. Once the core runs, MSN (a copy of M1, 0.25 uA) holds nst at
 *   vss and MS0 is off: the leg then draws only the long PMOS's ~20 nA. At a pd release a 55 fF
@@ -16,17 +16,16 @@
 *   vdda vss   supply (1.08..1.32 V)
 *   pd         power down, vdda logic: high = every current off (core, start-up, divider, outputs)
 *   vref       channel reference input (0.6 V), low end of the vovr divider
-*   ib_pstat ib_integ ib_comp
+*   ib_pstat ib_integ ib_comp ib_ovr
 *              PMOS mirror outputs, each SOURCES 0.5 uA (tt) into a client's diode-connected NMOS
 *              (pin at ~0.3..0.5 V); zero in pd
 *   vovr       overrange threshold vref + (vdda - vref)/3; goes to vref in pd (switch open)
 *
 * Budget (tt, 1.2 V, 27 C): 1.5 uA of its own (core 2 x 0.25 uA + start-up leg ~20 nA, pdb
-*   inverter 0), excluding the three 0.5 uA outputs (the overrange flag, jb_ovr, draws no
-*   bias) and the divider (0.2 uA).
+*   inverter 0), excluding the four 0.5 uA outputs and the divider (0.2 uA).
 *   Settles within 50 us after a supply ramp or a pd release.
 
-.subckt jb_bias vdda vss pd vref ib_pstat ib_integ ib_comp vovr
+.subckt jb_bias vdda vss pd vref ib_pstat ib_integ ib_comp ib_ovr vovr
 
 * ---- power-down inverter (pdb = not pd); no static current
 XMI1 pdb pd vdda vdda sg13_lv_pmos w=0.3u l=0.5u    ; logic inverter, drives gates only; L = 0.5 um: low leakage in pd
@@ -63,6 +62,7 @@ XMDP vbp pdb vdda vdda sg13_lv_pmos w=0.5u  l=0.13u ; pd: PMOS gates to vdda, ou
 XMO1 ib_pstat vbp vdda vdda sg13_lv_pmos w=4u l=4u ng=2 ; 2 units of MP1
 XMO2 ib_integ vbp vdda vdda sg13_lv_pmos w=4u l=4u ng=2
 XMO3 ib_comp  vbp vdda vdda sg13_lv_pmos w=4u l=4u ng=2
+XMO4 ib_ovr   vbp vdda vdda sg13_lv_pmos w=4u l=4u ng=2
 
 * ---- overrange divider: vdda -[2R]- vovr -[R]- vref, R = 1 MOhm rppd (3850 sq)
 XMSW nsw  pd   vdda vdda sg13_lv_pmos w=1u l=1u     ; series switch, ~20 kOhm << 3 MOhm; L = 1 um: leaks < 1 nA when open (ff hot)

@@ -25,7 +25,7 @@
 *     over ~100 ns (the DAC plate discharges to vss); ckb falls and the comparators decide within
 *     ~0.5 us, inside themselves; bitb and ovrb keep the previous cycle's decisions through phase 1.
 *   clk falling edge (k T): phase 2. bitb and ovrb take the decisions of the phase 1 just ended, a few
-*     ns after the edge (jb_comp, jb_ovr); dis falls at once; the shunt of the DAC's T-switch opens at
+*     ns after the edge (jb_comp); dis falls at once; the shunt of the DAC's T-switch opens at
 *     once (cf, cfb) and, if the bit is 1 and rst = 0, con and conb ramp over ~50 ns and connect the DAC
 *     to X. When the bit goes from 1 to 0, cf is high for the ns between ck's fall and bitb's rise: cf
 *     opens the shunt and con and conb start their ramps, but the series switches stay off, so no charge

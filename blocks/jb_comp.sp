@@ -3,7 +3,7 @@
 * Continuous NMOS-input preamp (gain ~8, isolates the inputs from the latch's kick-back), StrongARM
 * regenerative latch (reset while clk is low, decides on the rising edge), one inverter on each
 * latch output, two transmission gates in master and slave on capacitors that pass the decision to
-* the output at the falling edge and hold it for one cycle, an output inverter. All own MOS, no
+* the output at the falling edge and hold it for one cycle, output inverters. All own MOS, no
 * standard cells. The StrongARM is the only regenerative loop, and it regenerates slowly (below): no
 * flip inside one of the simulator's steps.
 *
@@ -16,11 +16,12 @@
 *   inp inn   inputs, common mode 0.35..0.85 V
 *   clkb      the clock inverted (ckb from jb_clkgen: low in phase 1), full swing at vdda level (from the
 *             digital supply, equal in value); the latch decides at its falling edge (clk rising)
-*   qb        qb = 0 (the bit) when V(inp) > V(inn) + ~12.5 mV at a rising edge of clk; qb takes the
-*             decision at the falling edge of clk that follows it (a few ns after) and holds it to the next
-*             falling edge. The clock generator reads it.
+*   q qb      q = 1 (qb = 0) when V(inp) > V(inn) + ~12.5 mV at a rising edge of clk; qb takes the
+*             decision at the falling edge of clk that follows it (a few ns after), q one inverter later,
+*             and both hold it to the next falling edge. The clock generator reads qb; q is the test point
+*             that the benches read (the overrange flag ovr).
 *   ib        bias current 0.5 uA flowing INTO this pin (from jb_bias); own NMOS diode terminates it
-*   pd        high (vdda level): no static current, latch held in reset (lclk low), qb high
+*   pd        high (vdda level): no static current, latch held in reset (lclk low), q low, qb high
 *
 * Budget (tt): 1.5 uA static from vdda (preamp tail 3 x ib); latch and logic draw only switching charge.
 * Decides within ~0.6 us at 1 mV overdrive (the bit is used 1.3 us after the strobe), hysteresis < 5 mV,
@@ -28,7 +29,8 @@
 * Threshold: the input pair is drawn 3.6 um (inp) against 4.5 um (inn), so a bit (qb = 0) needs inp ~12.5 mV above
 * inn. In the channel the bit is vref > vo + 12.5 mV: the integrator's reset level (vo = vref + the OTA's
 * offset) reads as no bit, so zero input sets no bit after a reset (design review R5; the modes bench).
-* Inside the loop the offset only moves vo's mean.
+* Inside the loop the offset only moves vo's mean; on the overrange instance it raises the threshold by
+* as much (vovr + 12.5 mV).
 * Unit bench (benches/unit/jb_comp_tb.sp, CM 0.35/0.6/0.85 V) at tt, this cut: threshold 12.1, 12.6,
 * 13.1 mV, no hysteresis, 1 mV decides in 415..424 ns (the held node m; the output takes it over at the falling
 * edge, 1.30 us; 544..571 ns with the bench set to ss_cold by hand, kick-back 0.41 mV there), no wrong
@@ -40,7 +42,7 @@
 * either. The unit-bench figures above predate the fourth cut's clock gate and tail (below), which the
 * channel's runs measure.
 *
-.subckt jb_comp vdda vss inp inn clkb qb ib pd
+.subckt jb_comp vdda vss inp inn clkb q qb ib pd
 
 * ---- pd inverters (own, on vdda): pdb for the latch and its clock gate, pdba for the preamp's tail
 *      switch alone, so the clock gate's edges that couple into pdb do not reach the tail (and the inputs)
@@ -146,11 +148,13 @@ xcm   m    vss  cap_cmim w=10u l=10u                        ; 150 fF
 xtn   m    clkb qi   vss  sg13_lv_nmos w=0.3u l=0.13u
 xtp   m    lclk qi   vdda sg13_lv_pmos w=0.3u l=0.13u
 xhd   qi   pd   vss  vss  sg13_lv_nmos w=0.3u l=0.5u     ; pd: qi low, and m with it (the second TG's PMOS is
-*                                                          on), so qb high
+*                                                          on), so q low and qb high
 xcqi  qi   vss  cap_cmim w=4u l=4u                          ; 25 fF
-* ---- output inverter: qb = not qi, to the clock generator (15 fF of wire and two gates); L = 0.5 um:
-*      edges of ~1 ns and little off-leakage at ff 70 C
+* ---- output inverters: qb = not qi, to the clock generator (15 fF of wire and two gates), and q = not qb;
+*      L = 0.5 um: edges of ~1 ns and little off-leakage at ff 70 C
 xqbn  qb   qi   vss  vss  sg13_lv_nmos w=0.5u l=0.5u
 xqbp  qb   qi   vdda vdda sg13_lv_pmos w=1u   l=0.5u
+xoqn  q    qb   vss  vss  sg13_lv_nmos w=0.5u l=0.5u
+xoqp  q    qb   vdda vdda sg13_lv_pmos w=1u   l=0.5u
 
 .ends jb_comp

@@ -21,9 +21,10 @@ U = 384e3 * Q / 256       # one one over 256 cycles: 0.4554 nA
 NAMES = ["time", "v(bs)", "v(xdut.vo)", "v(xdut.rst)", "v(xdut.ovr)", "v(xel.s)", "v(we)", "v(vre)", "v(vref)"]
 
 
-def stand_in(path, ncyc, ones, vo=lambda t: 0.7, rst=(), sw=lambda t: 0.0, vddd=1.2):
+def stand_in(path, ncyc, ones, vo=lambda t: 0.7, rst=(), sw=lambda t: 0.0, vddd=1.2, tc=0.0):
     """A run of ncyc cycles: bs high from k T to (k + 1) T for each cycle k in ones (1 ns edges), vo(t),
-    rst high over each (t0, t1) in rst, V(s) - V(we) = sw(t), vre - vref = 0.25 mV."""
+    rst high over each (t0, t1) in rst, V(s) - V(we) = sw(t), vre - vref = 0.25 mV; every time (t, k T)
+    counts from the clock's start, which the file puts tc after its zero (power-up)."""
     times = sorted({k * T + dt for k in range(ncyc + 1) for dt in (-30e-9, -20e-9, -10e-9, 0, 1e-9, T / 2)
                     if 0 <= k * T + dt <= (ncyc + 0.25) * T} | {(ncyc + 0.25) * T}
                    | {t for a, b in rst for t in (a, a + 1e-9, b, b + 1e-9)})
@@ -39,9 +40,9 @@ def stand_in(path, ncyc, ones, vo=lambda t: 0.7, rst=(), sw=lambda t: 0.0, vddd=
     lines = [" ".join(NAMES)]
     for t in times:
         r = vddd if any(a + 1e-9 <= t <= b for a, b in rst) else 0.0
-        lines.append(" ".join(f"{v:.12e}" for v in (t, bs(t), vo(t), r, 0.0, 0.6 + sw(t), 0.6, 0.60025, 0.6)))
+        lines.append(" ".join(f"{v:.12e}" for v in (t + tc, bs(t), vo(t), r, 0.0, 0.6 + sw(t), 0.6, 0.60025, 0.6)))
     path.write_text("\n".join(lines) + "\n")
-    return robust.Run(robust.load(path), vddd)
+    return robust.Run(robust.load(path), vddd, tc=tc)
 
 
 def test_reading_known_answer(tmp_path):
@@ -54,6 +55,23 @@ def test_reading_known_answer(tmp_path):
     assert run.reading(100, 356) == pytest.approx(64 * U + 384e3 * CINT * 0.05 / 256, rel=1e-3)
     # a short window reads the same current: 2 ones over 8 cycles, vo flat
     assert run.reading(200, 208) == pytest.approx(2 * 384e3 * Q / 8 - 384e3 * CINT * -0.05 / 256, rel=1e-3)
+
+
+def test_clock_start_shifts_the_cycles(tmp_path):
+    # the same run with the clock starting 500 us after power-up reads the same over the same cycles
+    vo = lambda t: 0.7 + 0.05 * (t - 100 * T) / (256 * T)
+    a = stand_in(tmp_path / "a.dat", 400, range(0, 400, 4), vo=vo)
+    b = stand_in(tmp_path / "b.dat", 400, range(0, 400, 4), vo=vo, tc=500e-6)
+    assert b.reading(100, 356) == pytest.approx(a.reading(100, 356), rel=1e-9)
+    # read without the shift, cycle 100 would lie 240 us before the run's first point: refused
+    c = robust.Run(robust.load(tmp_path / "b.dat"), 1.2)
+    with pytest.raises(ValueError):
+        c.reading(100, 356)
+    # the clock's start: five time constants of the slowest branch, at least 500 us
+    spec_cell = {"rce": 100e3, "cce": 1e-9, "rs": 10e3, "cp": 100e-12}
+    assert robust.clock_start(spec_cell) == pytest.approx(500e-6)
+    assert robust.clock_start(dict(spec_cell, cce=10e-9)) == pytest.approx(5e-3)
+    assert robust.clock_start(dict(spec_cell, rs=100e3, cp=2e-9)) == pytest.approx(1e-3)
 
 
 def test_resets_inside_window_only(tmp_path):
@@ -108,11 +126,12 @@ def test_missing_or_garbled_input_fails(tmp_path):
 
 def test_stopped_or_missing_run_is_a_problem(tmp_path, monkeypatch):
     monkeypatch.setattr(robust, "OUT", tmp_path)
-    case = {"case": "c", "corner": "tt", "id": "c.tt", "iin": 10e-9, "iov": None, "ncyc": 300.0}
+    case = {"case": "c", "corner": "tt", "id": "c.tt", "iin": 10e-9, "iov": None, "ncyc": 300.0,
+            "rp": 1e9, "cp": 100e-12, "rs": 10e3, "rce": 100e3, "cce": 1e-9}
     assert robust.analyse(case)["problems"]                  # no run folder
     folder = tmp_path / "c.tt" / "spec" / "robust" / "tt_x"
     folder.mkdir(parents=True)
     (folder / "run.log").write_text("Timestep too small; time = 4.0e-4\nTotal analysis time (seconds) = 100\n")
-    stand_in(folder / "robust.dat", 150, range(0, 150, 4))  # the nodes end at the stop
+    stand_in(folder / "robust.dat", 150, range(0, 150, 4), tc=500e-6)  # the nodes end at the stop
     r = robust.analyse(case)
     assert r["stopped"] and r["problems"] and "reading" not in r

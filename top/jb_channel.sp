@@ -11,7 +11,7 @@
 .subckt jb_channel vdda vddd vss clk vref vre test pd vforce ce re we bs
 
 * ---- bias: self-biased reference, four 0.5 uA outputs, overrange threshold ----
-xbias  vdda vss pd vref ib_pstat ib_integ ib_comp vovr jb_bias
+xbias  vdda vss pd vref ib_pstat ib_integ ib_comp ib_ovr vovr jb_bias
 * ---- potentiostat: re follows vre, driving the counter electrode ----
 xpstat vdda vss vre re ce ib_pstat pd jb_pstat
 * ---- input T-switches and the test resistor ----
@@ -20,8 +20,8 @@ xrt    vforce rt vss jb_rtest
 * ---- integrator: C_INT between X and vo, reset T-switch ----
 xint   vdda vss vref x vo vo rst ib_integ pd jb_integ
 * ---- comparators: the bit (vo below vref) and the overrange flag (vo above vovr) ----
-xcmp   vdda vss vref vo ckb bitb ib_comp pd jb_comp
-xovr   vdda vss vo vovr ckb ovr ovrb pd jb_ovr
+xcmp   vdda vss vref vo ckb bit bitb ib_comp pd jb_comp
+xovr   vdda vss vo vovr ckb ovr ovrb ib_ovr pd jb_comp
 * ---- charge DAC ----
 xdac   vdda vss vref x dis con conb cf cfb jb_cdac
 * ---- clock generator, bit register, reset hold ----
@@ -48,6 +48,10 @@ cw_ckb  ckb vss 25f
 cw_rst  rst vss 20f
 cw_tst  tst vss 20f
 cw_tstb tstb vss 20f
-cw_bit  bitb vss 15f
-cw_ovr  ovrb vss 15f
+* the comparators' qb outputs to the clock generator, 60 um each; their q outputs, test points (the
+* benches read ovr), 40 um each
+cw_bitb bitb vss 15f
+cw_ovrb ovrb vss 15f
+cw_bit  bit  vss 10f
+cw_ovr  ovr  vss 10f
 .ends jb_channel

@@ -30,15 +30,17 @@ rref vrefsrc vref 1k                $ vref through 1 kOhm
 cvo  vovr 0 50f                     $ vovr load: a comparator input and wiring
 
 * ---- device under test; each output loads a client diode (NMOS 2u/2u to vss) through an ammeter
-xb vdda vss pd vref o1 o2 o3 vovr jb_bias
+xb vdda vss pd vref o1 o2 o3 o4 vovr jb_bias
 vm1 o1 d1 0
 vm2 o2 d2 0
 vm3 o3 d3 0
+vm4 o4 d4 0
 xd1 d1 d1 vss vss sg13_lv_nmos w=2u l=2u
 xd2 d2 d2 vss vss sg13_lv_nmos w=2u l=2u
 xd3 d3 d3 vss vss sg13_lv_nmos w=2u l=2u
+xd4 d4 d4 vss vss sg13_lv_nmos w=2u l=2u
 
-.save vdda pd vovr d1 i(vdda) i(vm1) i(vm2) i(vm3) i(vrs)
+.save vdda pd vovr d1 i(vdda) i(vm1) i(vm2) i(vm3) i(vm4) i(vrs)
 
 * ---- measurement: currents at the end of the first settle window and of the pd window, then
 *      start-up time = last time any output is more than 2 % off its final value, from the ramp
@@ -63,6 +65,7 @@ foreach tr 1u 1m
   meas tran ib1 find i(vm1) at=$&tf1
   meas tran ib2 find i(vm2) at=$&tf1
   meas tran ib3 find i(vm3) at=$&tf1
+  meas tran ib4 find i(vm4) at=$&tf1
   meas tran idd find i(vdda) at=$&tf1
   meas tran idiv find i(vrs) at=$&tf1
   meas tran vovr_v find v(vovr) at=$&tf1
@@ -74,27 +77,28 @@ foreach tr 1u 1m
   meas tran ib1e find i(vm1) at=$&tf2
   meas tran ib2e find i(vm2) at=$&tf2
   meas tran ib3e find i(vm3) at=$&tf2
+  meas tran ib4e find i(vm4) at=$&tf2
   * start-up: last time any output is more than 2 % off its final value
-  let bad = (abs(i(vm1)/ib1 - 1) gt 0.02) + (abs(i(vm2)/ib2 - 1) gt 0.02) + (abs(i(vm3)/ib3 - 1) gt 0.02)
+  let bad = (abs(i(vm1)/ib1 - 1) gt 0.02) + (abs(i(vm2)/ib2 - 1) gt 0.02) + (abs(i(vm3)/ib3 - 1) gt 0.02) + (abs(i(vm4)/ib4 - 1) gt 0.02)
   let w1 = (time ge trend) * (time le tpd1)
   let tl1 = vecmax(time * (bad gt 0) * w1)
   let t_ramp = tl1 - trend
   if t_ramp lt 0
     let t_ramp = 0
   end
-  let bad = (abs(i(vm1)/ib1e - 1) gt 0.02) + (abs(i(vm2)/ib2e - 1) gt 0.02) + (abs(i(vm3)/ib3e - 1) gt 0.02)
+  let bad = (abs(i(vm1)/ib1e - 1) gt 0.02) + (abs(i(vm2)/ib2e - 1) gt 0.02) + (abs(i(vm3)/ib3e - 1) gt 0.02) + (abs(i(vm4)/ib4e - 1) gt 0.02)
   let w2 = (time ge tpd2) * (time le tstop)
   let tl2 = vecmax(time * (bad gt 0) * w2)
   let t_pd = tl2 - tpd2
   if t_pd lt 0
     let t_pd = 0
   end
-  let ib_sum = ib1 + ib2 + ib3
+  let ib_sum = ib1 + ib2 + ib3 + ib4
   let idd_tot = -idd
   let i_own = idd_tot - ib_sum - idiv
   let vovr_ideal = 0.6 + (vdd_v - 0.6)/3
   echo "---- vdda ramp $tr"
-  print ib1 ib2 ib3
+  print ib1 ib2 ib3 ib4
   print vd1
   print idd_tot idiv i_own
   print vovr_v vovr_ideal

@@ -3,7 +3,7 @@
 * (a) Packet charge with X held by a source: C_DAC = Q / 0.6 V, and the charge of a bit = 0 cycle (none).
 * (b) Closed loop, two identical chains A and B: jb_bias, jb_pstat holding re at vre through the
 *     electrode model (tests/cases/electrode.sp, Cp 100 pF), jb_inswitch in measuring mode, jb_integ,
-*     jb_cdac, and the two comparators (jb_comp, jb_ovr, in reset) as the load on vo. Phases dis / con / conb
+*     jb_cdac, and the two comparators (jb_comp, in reset) as the load on vo. Phases dis / con / conb
 *     and rst come from pulse sources through 1 kOhm with 5 ns edges; dis and con do not overlap (50 ns).
 *     In A the DAC fires once (con high in one phase 2, bit = 1); in B never (bit = 0). A - B is the
 *     packet's response alone; every drift common to both cancels.
@@ -53,7 +53,6 @@
 .include blocks/jb_inswitch.sp
 .include blocks/jb_integ.sp
 .include blocks/jb_comp.sp
-.include blocks/jb_ovr.sp
 .include blocks/jb_cdac.sp
 .include tests/cases/electrode.sp
 
@@ -92,12 +91,12 @@ rrf    vref_s vref 1k
 cdrf   vref 0 10p
 rre    vre_s vre 1k
 cdre   vre 0 10p
-xbias  vdda 0 lo vref ib_pstat ib_integ ib_comp vovr jb_bias
+xbias  vdda 0 lo vref ib_pstat ib_integ ib_comp ib_ovr vovr jb_bias
 xpstat vdda 0 vre re ce ib_pstat lo jb_pstat
 xsw    vdda 0 we rt x vref tst tstb ckb jb_inswitch
 xint   vdda 0 vref x vo vo rst ib_integ lo jb_integ
-xcmp   vdda 0 vref vo vdda bitb ib_comp lo jb_comp
-xovr   vdda 0 vo vovr vdda ovr ovrb lo jb_ovr
+xcmp   vdda 0 vref vo vdda bit bitb ib_comp lo jb_comp
+xovr   vdda 0 vo vovr vdda ovr ovrb ib_ovr lo jb_comp
 xdac   vdda 0 vref xd dis con conb con conb jb_cdac
 xel    ce re we jb_electrode ifar={iin}
 * test path: rt held at vref through the 2.2 MOhm test resistor's place (jb_rtest left out: open switch)

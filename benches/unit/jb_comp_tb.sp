@@ -43,13 +43,10 @@ rclkb clkbg clkb 1k
 vpd   pdg 0 pwl(0 0 1u 0)
 rpd   pdg pd 1k
 
-xc vdda 0 inp inn clkb qb ib pd jb_comp
-* ---- loads: qb drives the clock generator's gates and wire; q = not qb is the bench's own inverter
-*      (the comparator's second output inverter of the third cut), so the measurements read q as before
-cq2 qb 0 {cq}
-xoqn  q    qb   0    0    sg13_lv_nmos w=0.5u l=0.5u
-xoqp  q    qb   vdda vdda sg13_lv_pmos w=1u   l=0.5u
+xc vdda 0 inp inn clkb q qb ib pd jb_comp
+* ---- loads: qb drives the clock generator's gates and wire, q a test point's wire
 cq1 q  0 {cq}
+cq2 qb 0 {cq}
 
 * ---- measurement
 * Trip runs (3 cycles each, first): edge 0 sets q hard (dv = -+vset), edge 1 sees dv -+ vstp, edge 2

@@ -331,6 +331,17 @@ Second cut (review of the first landing, F3 and F6), unit benches by hand at the
      Looser tolerances let the steps grow and make more runs stop; the zero reading did not move at tt
      (-59.6 pA against -59.2 with reltol 3e-4 and chgtol 1e-13). itl4 at 5 and 25 gave exactly the
      default's iteration count (ngspice-45 appears to hold the transient limit at 100 or more).
+  12. **A stop while the clock is held low** (fourth cut with the benches' clock from tc; the test-mode
+     bench at ss_cold in a whole sign-off run in a worktree, stopped at 12.03 us; the same deck again with
+     every node saved from 10 us). With the clock held low nothing forced short steps, and they grew to
+     0.08..0.14 us through the start-up after pd release (10.5 us): the integrator's tail came up (0.07 to
+     0.26 V in 0.4 us) with X lifted by the test current, vo rose 60 mV, and the comparator's preamp output
+     an swung from 0.68 to 1.01 V within two steps; Newton failed in the next. With the clock running from
+     power-up (third cut) the same start-up fell between clock edges by chance. Fix: the rig's start-up marks
+     (benches/rig_channel.inc), the step marks' corners through the first 40 periods after power-up, so the
+     start-up sees the steps it saw with the clock running; the same deck then passes 500 us. A circuit
+     change that makes the start-up itself gentler (the preamp's tail held off until the integrator's bias
+     has settled) is not made.
 - **Cost of a cycle** (review F2; a 52-cycle run of the channel from its operating point at 50 nA, tt,
   with `.options acct`, by hand): 1.74 CPU-s a cycle, 247 time points a cycle in conversion, 25 % of
   them rejected, 3.9 Newton iterations a point, 91 % of the time in device evaluation (~330 PSP
@@ -358,8 +369,13 @@ Second cut (review of the first landing, F3 and F6), unit benches by hand at the
   switches' gates NOR and NAND of ckb, cf = NOR(ck, bitb, rst) from the comparator's first output
   inverter, bs's gate NOR(bitb, rst)); the fastest nodes (ck, the input switches' A gates, dis's fall,
   bs) slowed from 0.2 to ~0.5..1 ns; the latch's tail a small clocked switch over the long device, always
-  on; the overrange flag its own 27-device latch without preamp or bias (jb_ovr, 47 devices before); the
-  bit comparator's unused output inverter removed. 290 PSP devices became 250. Two runs at once, same
+  on. 290 PSP devices became 272. A leaner overrange flag (the latch alone, 27 devices, no preamp or bias)
+  was tried and not adopted: without the preamp its latch regenerated as slowly as the bit's, both
+  decided together ~200 ns after the rising edge, and the transfer bench stopped twice at tt in its 80 nA
+  window (2.332 and 2.457 ms, 214 and 249 ns after a rising edge; the first again with every node saved:
+  the bit latch's e1 crossing mid-swing inside 17..20 ns steps while the overrange latch's d2 still fell);
+  the figures below are with it, the landed circuit has the overrange flag as a copy of jb_comp again.
+  Two runs at once, same
   load, before (main at 8c3a69a) and after: 248 against 206 accepted points a cycle, 60 % against 54 %
   of them within 26 ns after the edges, 93,177 against 75,313 Newton iterations, 149.6 against 115.1 s
   of ngspice's analysis timer for the 80 cycles (-23 %); the channel bench at tt, ss_cold and ff_hot
