@@ -74,6 +74,12 @@ def run_bench(ngspice_env, tmp_path):
 
     def run(bench, params=None, fake_file="fake_channel.sp"):
         deck = (ROOT / "benches" / f"{bench}.sp").read_text()
+        if bench == "supply_window":
+            # the window deck holds no kit, circuit or supply lines (benches/supply.py puts signoff's header
+            # and cells of the corner before it): the shared include and the typical supplies go after its
+            # title line
+            title, _, rest = deck.partition("\n")
+            deck = title + "\n.param vdd=1.2 vddd=1.2\n" + PARTS_LINE + "\n" + rest
         assert deck.count(PARTS_LINE + "\n") == 1, f"{bench}.sp: no single '{PARTS_LINE}' line"
         deck = deck.replace(PARTS_LINE + "\n", (ROOT / "benches" / "channel_parts.inc").read_text())
         assert deck.count(DUT_LINE + "\n") == 1, f"{bench}.sp: no single '{DUT_LINE}' line"
@@ -154,25 +160,17 @@ def test_testmode_reading(run_bench):
     assert f["resets_in_window"] == 1
 
 
-# ---- 2. supply bench: the worst window is picked wherever it lies ----
+# ---- 2. supply bench: one window's reading, V(X) at the DAC's opening and ce's peak-to-peak (the worst of
+#      the four ripple phases against the clean window is benches/supply.py's, tests/test_supply.py) ----
 
-@pytest.mark.parametrize("shift_pa, x_mv, ce_mv", [
-    ((+300, -120, +50, -200), (+0.10, -0.15, +0.05, -0.40), (3, 10, 4, 6)),    # worst early / late
-    ((-200, +50, -120, -310), (-0.45, +0.05, -0.15, +0.10), (6, 4, 9, 3)),     # worst late / early
-    ((+20, -260, +180, -40), (+0.02, -0.08, +0.30, -0.01), (2, 3, 2, 7)),      # worst in the middle
-], ids=["early", "late", "middle"])
-def test_supply_worst_window(run_bench, shift_pa, x_mv, ce_mv):
+def test_supply_window_reading(run_bench):
     ia = 10.02e-9
-    p = dict(window("a", ia, 22), ax=0.01e-3, ace=2e-3, loop=0)
-    for w, s, x, ce in zip("bcde", shift_pa, x_mv, ce_mv):
-        p.update(window(w, ia + s * 1e-12, 22))
-        p.update({f"{w}x": 0.01e-3 + x * 1e-3, f"{w}ce": ce * 1e-3})
-    log, f = run_bench("supply", fake(**p))
-    assert f["i_clean_na"] == pytest.approx(10.02, rel=1e-4)
-    assert f["shift_10n_pa"] == pytest.approx(max(abs(s) for s in shift_pa), abs=0.05)
-    assert f["x_at_dac_mv"] == pytest.approx(max(abs(x) for x in x_mv), abs=1e-4)
-    assert f["ce_ripple_mv"] == pytest.approx(max(ce_mv) - 2, abs=1e-3)
-    assert f["resets_in_window"] == 0
+    p = dict(window("a", ia, 22), ax=0.37e-3, ace=4e-3, loop=0)
+    log, f = run_bench("supply_window", fake(**p))
+    assert f["i_na"] == pytest.approx(10.02, rel=1e-4)
+    assert f["x_dac_v"] == pytest.approx(0.6 + 0.37e-3, abs=1e-6)   # vref plus the window's level
+    assert f["ce_pp_v"] == pytest.approx(4e-3, abs=1e-6)
+    assert f["resets"] == 0
 
 
 # ---- 3. transfer bench: errors, linearity at 10 nA, charge left on Cp ----
@@ -205,7 +203,7 @@ def test_transfer_linearity(run_bench, off_pct):
     ("zero", ["err_pa", "zero_signed_pa"]),
     ("testmode", ["current_na"]),
     ("transfer", ["err_1n_pct", "err_10n_pct", "err_80n_pct", "lin_10n_pct"]),
-    ("supply", ["shift_10n_pa"]),
+    ("supply_window", ["i_na"]),
 ])
 def test_missing_vo_gives_no_figure(run_bench, bench, names):
     log, f = run_bench(bench, fake_file="fake_channel_novo.sp")
@@ -218,7 +216,7 @@ def test_missing_vo_gives_no_figure(run_bench, bench, names):
 @pytest.mark.parametrize("bench, names", [
     ("channel", ["i_50n_na", "err_50n_pct"]),
     ("transfer", ["err_1n_pct", "err_10n_pct", "err_80n_pct", "lin_10n_pct"]),
-    ("supply", ["i_clean_na", "shift_10n_pa"]),
+    ("supply_window", ["i_na"]),
 ])
 def test_open_bs_gives_no_figure(run_bench, bench, names):
     log, f = run_bench(bench, fake_file="fake_channel_nobs.sp")
