@@ -6,10 +6,14 @@ serotonin sensor, on IHP SG13G2 at 1.2 V (vdda and vddd 1.08 to 1.32 V, 0 to 70 
 sampled at 384 kHz (OSR 128, 1.5 kHz band, 10-bit code after a sinc-squared decimator), and it
 gives a production tester a test mode that forces a known current through an on-chip resistor.
 
-This landing is the third cut: every analog block at transistor level on the kit, the state logic of
+This landing is the fourth cut: every analog block at transistor level on the kit, the state logic of
 the reset hold as synthesisable SystemVerilog run inside the same transient (with its own self-checking
-bench), wired into one channel that converts in ngspice from power-up at every corner, with a bench for
-each transistor row of the specification. The decimator, the real-number model, the drawn core and its
+bench), wired into one channel that converts in ngspice at every corner, with a bench for each transistor
+row of the specification. Since the third cut: every clock-driven gate is one or two stages after one
+clock inverter, so that the edges of one clock edge overlap inside the same few simulator steps (a cycle
+~23 % cheaper); the benches read on a settled cell (their clock starts once the potentiostat has biased
+the cell); the supply bench's five windows run side by side, so that `supply_shift` has its figure in CI;
+and a robustness run over other electrodes (`make robust`). The decimator, the real-number model, the drawn core and its
 extraction are not built yet.
 
 ## Block diagram
@@ -45,12 +49,15 @@ I = fs (N1 C_DAC,nom vref - C_INT,nom dVo) / 256.
 | `blocks/jb_inswitch.sp` | the electrode and test T-switches on X, each with its shunt to vref; the electrode is cut off X for ~0.37 us while a packet lands |
 | `blocks/jb_rtest.sp` | test resistor: rhigh 0.87 MOhm in series with rppd 1.29 MOhm |
 | `blocks/jb_integ.sp` | NMOS-input wide-swing folded-cascode OTA, C_INT 3 pF cap_cmim, T-switch reset, 1 pF on X |
-| `blocks/jb_comp.sp` | preamp, StrongARM latch that regenerates slowly, its decision passed by two transmission gates in master and slave onto capacitors, so the output changes only at the falling edge (used twice: the bit, and overrange) |
+| `blocks/jb_comp.sp` | preamp, StrongARM latch that regenerates slowly (a small clocked switch over an always-on long tail device, its clock one NOR after the clock line), its decision passed by two transmission gates in master and slave onto capacitors, so the output changes only at the falling edge (used twice: the bit, and overrange) |
 | `blocks/jb_cdac.sp` | 4 x 125 fF cap_cmim (9.07 um units, trimmed so that the packet with its switches' charge meets the reading's scale of 506 fF x vref) in a 2 x 2 common centroid inside twelve dummies, T-switch to X through 77 kOhm |
-| `blocks/jb_clkgen.sp` | kit sg13g2 single-stage cells at transistor level: clock buffers, strobe, phase gating with slow turn-on ramps for the DAC and discharge gates, the bitstream on a held node, power-on detector; no flip-flop |
+| `blocks/jb_clkgen.sp` | kit sg13g2 single-stage cells at transistor level: one clock inverter (ckb, the comparators' and input switches' clock) and every phase one gate after it or its complement, slow turn-on ramps for the DAC and discharge gates, the bitstream on a held node, power-on detector; no flip-flop |
 | `rtl/jb_ctrl.sv` | the reset-hold state logic (32 counted cycles after power-up, pd release and TEST change), run in the channel's transient through d_cosim (Icarus); its clock stops once the hold has ended; `rtl/jb_ctrl_tb.sv` is its self-checking Icarus bench (34 checks, run by `tests/test_ctrl.py` with four planted logic bugs) |
 | `top/jb_channel.sp` | the channel: the leaves wired with estimated wire loads |
-| `tests/cases/electrode.sp` | the three-electrode model (Rp 1 GOhm, Cp 100 pF, faradaic source) |
+| `tests/cases/electrode.sp` | the three-electrode model (Rp 1 GOhm, Cp 100 pF, faradaic source), its values parameters (el_*) for the robustness run |
+| `benches/channel_parts.inc`, `benches/rig_channel.inc` | the kit and the circuit, and the bench around the channel, shared by the transient benches |
+| `benches/supply.py`, `benches/supply_window.sp` | the supply bench: five runs side by side (clean, four ripple phases), combined |
+| `benches/robust.py`, `benches/robust.sp`, `tests/cases/robust_cases.csv` | the robustness run (`make robust`, outside CI) |
 
 ## Results
 
@@ -137,11 +144,17 @@ and mosvar OSDI models and the sg13g2_stdcell SPICE netlists), GNU make, GNU pat
 
 Simulator settings, the same for every run and set only in `[spice]` of `signoff/jabot.toml`:
 trapezoidal integration, reltol 1e-4, and a truncation-error tolerance of 15 (`xtrtol`; XSPICE would
-otherwise set trtol to 1). No cshunt, no rshunt. The transient benches share `benches/rig_channel.inc`,
-whose step marks (a source that drives only its own resistor, with corners 2 ns and 1 ns before each
-clock edge) make the simulator reach each edge with a short step; no node of the channel sees them.
-Every transient bench starts from power-up, whose operating point always solves (one with the
-supplies up failed to converge at ss_cold; docs/failures.md, "The whole channel in ngspice", cause 8).
+otherwise set trtol to 1). No cshunt, no rshunt. The transient benches take the kit and the circuit from
+`benches/channel_parts.inc` and share `benches/rig_channel.inc`, whose step marks (a source that drives
+only its own resistor, with corners 2 ns and 1 ns before each clock edge, and the same through the first
+40 periods after power-up) make the simulator reach each edge, and cross the start-up, with short steps;
+no node of the channel sees them. Every transient bench starts from power-up, whose operating point
+always solves (one with the supplies up failed to converge at ss_cold; docs/failures.md, "The whole
+channel in ngspice", cause 8), with pd released at 10.5 us and the clock held low until tc = 500 us,
+five time constants of the cell's slowest branch (100 kOhm with 1 nF): as a system enables the clock
+once the sensor is biased, the readings are taken on a settled cell (review of the third landing, G2),
+and the clock-less stretch costs ~6 cycles' worth of simulator time. The modes bench keeps the clock from
+power-up: it tests the reset hold on an unsettled cell on purpose (design review R5).
 
 ## Commands on a fresh machine
 
@@ -191,11 +204,12 @@ held to 5 minutes. No run comes within 5 minutes of its limit (the longest, 25.9
   architecture allows; every signal it hands to the analog side leaves through a kit inverter.
 - Every transient bench starts from power-up, not from the operating point with pd low as the review
   of the first landing asks (F2): the operating point with the supplies up did not converge at
-  ss_cold (docs/failures.md, cause 8).
+  ss_cold (docs/failures.md, cause 8); the bench's clock then starts once the cell has settled.
+- The comparators' clock is the clock generator's ckb (the clock inverted), and the clock generator
+  reads their qb outputs: one gate fewer at each edge.
 
 ## Open items
 
 Everything not met or not built is in `signoff/pending`, a row each with its reason. The review
-table (`docs/review.md`) names each finding of both reviews with the row or run that shows it;
-`docs/failures.md` keeps each design failure met, with cause and fix; `docs/design_review.md` holds
-the cases of the second review of the plan that held.
+table (`docs/review.md`) names each finding of the reviews with the row or run that shows it;
+`docs/failures.md` keeps each design failure met, with cause and fix.

@@ -342,6 +342,17 @@ Second cut (review of the first landing, F3 and F6), unit benches by hand at the
      start-up sees the steps it saw with the clock running; the same deck then passes 500 us. A circuit
      change that makes the start-up itself gentler (the preamp's tail held off until the integrator's bias
      has settled) is not made.
+  13. **A stop in the start-up after pd release, with another electrode** (fourth cut; the robustness run's
+     case cp50_rs50k at tt: Cp 50 pF behind 50 kOhm, Rp 100 GOhm, 100 nA, stopped at 12.27 us; the same
+     deck again with every node saved from 10 us). The same moment as cause 12, with the start-up marks in
+     place: with pd high the 100 nA had lifted X and vo to 0.84 V, near the overrange threshold; 1.7 us
+     after pd release the integrator's tail came up (0.08 to 0.27 V in ~0.3 us) while the overrange
+     comparator's preamp output swung 0.19 V within three steps of ~0.1 us, and Newton failed. Tried: marks
+     every 50 ns through the first 60 us after power-up: the deck passes, but that stretch then costs ~85 s
+     a run (not adopted: about 40 cycles' worth in every transient run of CI). Not mended yet: the fix
+     belongs in the circuit (the comparators' preamps held off until the integrator is biased, or X held at
+     vref while pd is high); the case stays a listed miss of the robustness run (signoff/pending,
+     robust_startup).
 - **Cost of a cycle** (review F2; a 52-cycle run of the channel from its operating point at 50 nA, tt,
   with `.options acct`, by hand): 1.74 CPU-s a cycle, 247 time points a cycle in conversion, 25 % of
   them rejected, 3.9 Newton iterations a point, 91 % of the time in device evaluation (~330 PSP

@@ -45,62 +45,57 @@ layout is drawn yet.
 ## Results
 
 <!-- robust: begin -->
-Run: `python3 benches/robust.py` (make robust), commit aa39e48, 2026-12-24; then `python3 benches/robust.py --only cp500_rs100k_long.ss_cold,cp500_rs1k_long.ss_cold,cp500_rs1k_long.tt`, commit bae0e5b, 2026-12-24; then `python3 benches/robust.py --only tv_cp500_long.tt`, commit 0c8ff1a, 2026-12-24; schematic (no layout drawn); the cycles of each run and the cases are in tests/cases/robust_cases.csv. ngspice's Total analysis time over all runs: 17607 s over 10850 cycles from power-up (1.62 s a cycle; one thread a run, three runs of this and up to two of other work at once on eight cores).
+Run: `python3 benches/robust.py`, commit 867319d, 2026-12-24; schematic (no layout drawn); the cycles of each run and the cases are in tests/cases/robust_cases.csv. ngspice's Total analysis time over all runs: 8198 s over 5670 cycles after the clocks' starts, the clock-less stretches included (1.45 s a cycle; one thread a run, three runs at once).
 
 | case | corner | Rp | Cp | Rs | counter electrode | input (nA) | reading (nA) | error (%FS) | control error (mV) | first valid reading (us) | analysis time (s) | run |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| slow_ce | tt | 100 MOhm | 10 pF | 100 kOhm | 100 kOhm with 10 nF | 1 | 0.9936 | -0.006 | -0.218 | 768 (window from cycle 39) | 741 | completed, 600 cycles |
-| overload | tt | 1 GOhm | 100 pF | 10 kOhm | 100 kOhm with 1 nF | 50, 150 over cycles 150..198 | 50.0486 | +0.049 | -1.581 | after the overload: below | 855 | completed, 550 cycles |
-| cp300_ce50k | tt | 10 GOhm | 300 pF | 10 kOhm | 50 kOhm with 5 nF | 30 | 30.0370 | +0.037 | -1.027 | 1060 (window from cycle 151) | 715 | completed, 500 cycles |
-| spec_10n | ss_cold | 1 GOhm | 100 pF | 10 kOhm | 100 kOhm with 1 nF | 10 | 9.1352 | -0.865 (sets the corner's gain) | -0.427 | 815 (window from cycle 57) | 590 | completed, 450 cycles |
-| cp500_rs1k | ss_cold | 100 MOhm | 500 pF | 1 kOhm | 10 kOhm with 10 nF | 10 | 68.2468 | +58.247 (+59.112 at the corner's gain) | -25.303 | not settled within the run | 638 | completed, 450 cycles |
-| cp500_rs100k | ss_cold | 1 GOhm | 500 pF | 100 kOhm | 100 kOhm with 1 nF | 80 | 116.5780 | +36.578 (+43.497 at the corner's gain) | -108.611 | not settled within the run | 662 | completed, 450 cycles |
-| spec_10n | tt | 1 GOhm | 100 pF | 10 kOhm | 100 kOhm with 1 nF | 10 | 10.0190 | +0.019 | -0.484 | 768 (window from cycle 39) | 597 | completed, 450 cycles |
-| spec_1n | tt | 1 GOhm | 100 pF | 10 kOhm | 100 kOhm with 1 nF | 1 | 0.9970 | -0.003 | -0.237 | 768 (window from cycle 39) | 585 | completed, 450 cycles |
-| spec_100n | tt | 1 GOhm | 100 pF | 10 kOhm | 100 kOhm with 1 nF | 100 | 99.9179 | -0.082 | -2.943 | 784 (window from cycle 45) | 741 | completed, 450 cycles |
-| cp500_rs1k | tt | 100 MOhm | 500 pF | 1 kOhm | 10 kOhm with 10 nF | 10 | 91.7141 | +81.714 | -44.826 | not settled within the run | 702 | completed, 450 cycles |
-| cp500_rs100k | tt | 1 GOhm | 500 pF | 100 kOhm | 100 kOhm with 1 nF | 80 | 116.5786 | +36.579 | -132.292 | not settled within the run | 716 | completed, 450 cycles |
-| tv_cp300 | tt | 1 GOhm | 300 pF | 10 kOhm | 100 kOhm with 1 nF | 10 | 9.9895 | -0.010 | -0.478 | 1026 (window from cycle 138) | 671 | completed, 450 cycles |
-| tv_cp500 | tt | 1 GOhm | 500 pF | 10 kOhm | 100 kOhm with 1 nF | 10 | 93.2009 | +83.201 | -46.392 | not settled within the run | 802 | completed, 450 cycles |
-| tv_cp30 | tt | 1 GOhm | 30 pF | 10 kOhm | 100 kOhm with 1 nF | 10 | 10.0204 | +0.020 | -0.482 | 768 (window from cycle 39) | 639 | completed, 400 cycles |
-| cp10_rs1k | tt | 100 GOhm | 10 pF | 1 kOhm | 10 kOhm with 1 nF | 50 | 50.0650 | +0.065 | -1.598 | 768 (window from cycle 39) | 745 | completed, 400 cycles |
-| cp50_rs50k | tt | 100 GOhm | 50 pF | 50 kOhm | 100 kOhm with 1 nF | 100 | 99.9316 | -0.068 | -3.440 | 768 (window from cycle 39) | 797 | completed, 400 cycles |
-| spec_0p1n | tt | 1 GOhm | 100 pF | 10 kOhm | 100 kOhm with 1 nF | 0.1 | 0.0957 | -0.004 | -0.221 | 768 (window from cycle 39) | 641 | completed, 400 cycles |
-| cp500_rs100k_long | ss_cold | 1 GOhm | 500 pF | 100 kOhm | 100 kOhm with 1 nF | 80 | 72.8661 | -7.134 (-0.215 at the corner's gain) | -5.205 | 2471 (window from cycle 693) | 1961 | completed, 1000 cycles |
-| cp500_rs1k_long | ss_cold | 100 MOhm | 500 pF | 1 kOhm | 10 kOhm with 10 nF | 10 | 9.1339 | -0.866 (-0.001 at the corner's gain) | -0.403 | 1589 (window from cycle 354) | 1224 | completed, 700 cycles |
-| cp500_rs1k_long | tt | 100 MOhm | 500 pF | 1 kOhm | 10 kOhm with 10 nF | 10 | 10.0110 | +0.011 | -0.476 | 1714 (window from cycle 402) | 1267 | completed, 700 cycles |
-| tv_cp500_long | tt | 1 GOhm | 500 pF | 10 kOhm | 100 kOhm with 1 nF | 10 | 9.9768 | -0.023 | -0.479 | 1719 (window from cycle 404) | 1319 | completed, 700 cycles |
+| slow_ce | tt | 100 MOhm | 10 pF | 100 kOhm | 100 kOhm with 10 nF | 1 | 0.9925 | -0.008 | -0.305 | 5758 (window from cycle 35) | 474 | completed, 320 cycles |
+| overload | tt | 1 GOhm | 100 pF | 10 kOhm | 100 kOhm with 1 nF | 50, 150 over cycles 150..198 | 50.0432 | +0.043 | -1.601 | after the overload: below | 1048 | completed, 550 cycles |
+| cp300_ce50k | tt | 10 GOhm | 300 pF | 10 kOhm | 50 kOhm with 5 nF | 30 | 30.0483 | +0.048 | -1.057 | 2008 (window from cycle 35) | 474 | completed, 320 cycles |
+| spec_10n | ss_cold | 1 GOhm | 100 pF | 10 kOhm | 100 kOhm with 1 nF | 10 | 9.1377 | -0.862 (sets the corner's gain) | -0.440 | 1258 (window from cycle 35) | 559 | completed, 320 cycles |
+| cp500_rs1k | ss_cold | 100 MOhm | 500 pF | 1 kOhm | 10 kOhm with 10 nF | 10 | 9.1297 | -0.870 (-0.008 at the corner's gain) | -0.406 | 1258 (window from cycle 35) | 563 | completed, 320 cycles |
+| cp500_rs100k | ss_cold | 1 GOhm | 500 pF | 100 kOhm | 100 kOhm with 1 nF | 80 | 72.8321 | -7.168 (-0.270 at the corner's gain) | -5.227 | 1276 (window from cycle 42) | 605 | completed, 320 cycles |
+| spec_10n | tt | 1 GOhm | 100 pF | 10 kOhm | 100 kOhm with 1 nF | 10 | 10.0193 | +0.019 | -0.505 | 1258 (window from cycle 35) | 495 | completed, 320 cycles |
+| spec_1n | tt | 1 GOhm | 100 pF | 10 kOhm | 100 kOhm with 1 nF | 1 | 0.9970 | -0.003 | -0.258 | 1258 (window from cycle 35) | 480 | completed, 320 cycles |
+| spec_100n | tt | 1 GOhm | 100 pF | 10 kOhm | 100 kOhm with 1 nF | 100 | 99.9081 | -0.092 | -2.965 | 1258 (window from cycle 35) | 526 | completed, 320 cycles |
+| cp500_rs1k | tt | 100 MOhm | 500 pF | 1 kOhm | 10 kOhm with 10 nF | 10 | 10.0124 | +0.012 | -0.484 | 1258 (window from cycle 35) | 394 | completed, 320 cycles |
+| cp500_rs100k | tt | 1 GOhm | 500 pF | 100 kOhm | 100 kOhm with 1 nF | 80 | 79.9826 | -0.017 | -3.189 | 1258 (window from cycle 35) | 512 | completed, 320 cycles |
+| tv_cp300 | tt | 1 GOhm | 300 pF | 10 kOhm | 100 kOhm with 1 nF | 10 | 10.0154 | +0.015 | -0.505 | 1258 (window from cycle 35) | 402 | completed, 320 cycles |
+| tv_cp500 | tt | 1 GOhm | 500 pF | 10 kOhm | 100 kOhm with 1 nF | 10 | 10.0033 | +0.003 | -0.503 | 1258 (window from cycle 35) | 398 | completed, 320 cycles |
+| tv_cp30 | tt | 1 GOhm | 30 pF | 10 kOhm | 100 kOhm with 1 nF | 10 | 10.0198 | +0.020 | -0.506 | 1258 (window from cycle 35) | 403 | completed, 320 cycles |
+| cp10_rs1k | tt | 100 GOhm | 10 pF | 1 kOhm | 10 kOhm with 1 nF | 50 | 50.0605 | +0.061 | -1.615 | 1258 (window from cycle 35) | 456 | completed, 320 cycles |
+| cp50_rs50k | tt | 100 GOhm | 50 pF | 50 kOhm | 100 kOhm with 1 nF | 100 | missing | missing | missing | missing | 4 | stopped at cycle -187.3 after the clock's start |
+| spec_0p1n | tt | 1 GOhm | 100 pF | 10 kOhm | 100 kOhm with 1 nF | 0.1 | 0.1001 | +0.000 | -0.234 | 1258 (window from cycle 35) | 406 | completed, 320 cycles |
 
-Overload (overload, tt): 50 nA, then 150 nA over cycles 150..198, then 50 nA. Over the overload the channel reads 126.685 nA; V(we) - vref averages +11.14 mV (-6.14 to +33.67 mV); V(s) - V(we) - (vre - vref) averages -11.550 mV (-26.686 to -1.354 mV). 8-cycle readings are within 1 %FS of the input from 24 cycles after it on; a 256-cycle window reads within 0.1 %FS of the settled reading when it opens 18 or more cycles after it.
+Overload (overload, tt): 50 nA, then 150 nA over cycles 150..198, then 50 nA. Over the overload the channel reads 126.821 nA; V(we) - vref averages +11.07 mV (-4.97 to +31.78 mV); V(s) - V(we) - (vre - vref) averages -11.505 mV (-26.582 to -1.423 mV). 8-cycle readings are within 1 %FS of the input from 24 cycles after it on; a 256-cycle window reads within 0.1 %FS of the settled reading when it opens 18 or more cycles after it.
 
 | 8-cycle reading from cycle | 134 | 142 | 150 | 158 | 166 | 174 | 182 | 190 | 198 | 206 | 214 | 222 | 230 | 238 | 246 | 254 | 262 | 270 | 278 | 286 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| reading (nA) | 50.0 | 49.9 | 134.0 | 145.7 | 125.0 | 119.3 | 118.3 | 117.8 | 113.2 | 104.0 | 57.6 | 50.1 | 49.9 | 50.1 | 50.0 | 50.1 | 50.0 | 50.0 | 50.1 | 50.0 |
+| reading (nA) | 50.1 | 50.0 | 134.1 | 146.1 | 125.4 | 119.3 | 118.3 | 117.8 | 113.2 | 103.7 | 57.3 | 50.1 | 49.9 | 50.1 | 50.0 | 50.0 | 50.1 | 50.0 | 50.1 | 50.0 |
 
 | 256-cycle window opened k cycles after the overload: k | 0 | 8 | 16 | 32 | 64 | 96 |
 |---|---|---|---|---|---|---|
-| reading (nA) | 53.934 | 51.958 | 50.275 | 50.040 | 50.042 | 50.049 |
+| reading (nA) | 53.910 | 51.935 | 50.261 | 50.035 | 50.040 | 50.043 |
 
 Control error with the specified electrode (the last window; V(s) - V(we) - (vre - vref), time mean and extremes over the window, and V(we) - vref):
 
 | input (nA) | corner | control error, mean (mV) | min .. max (mV) | V(we) - vref, mean (mV) |
 |---|---|---|---|---|
-| 10 | ss_cold | -0.427 | -0.515 .. -0.321 | +0.340 |
-| 1 | tt | -0.237 | -0.395 .. -0.120 | -0.089 |
-| 10 | tt | -0.484 | -0.626 .. -0.349 | +0.157 |
-| 100 | tt | -2.943 | -3.168 .. -2.631 | +2.604 |
+| 10 | ss_cold | -0.440 | -0.522 .. -0.344 | +0.352 |
+| 1 | tt | -0.258 | -0.419 .. -0.145 | -0.070 |
+| 10 | tt | -0.505 | -0.649 .. -0.385 | +0.177 |
+| 100 | tt | -2.965 | -3.189 .. -2.670 | +2.624 |
 
-Time from power-up to the first valid reading (within 0.1 %FS of the settled one), the specified electrode but for Cp, 10 nA, tt; the clock runs from power-up:
+Time from power-up to the first valid reading (within 0.1 %FS of the settled one), the specified electrode but for Cp, 10 nA, tt; the clock starts tc after power-up (five time constants of the slowest cell branch, at least 500 us):
 
 | Cp | first valid window opens at cycle | reading ready at (us) |
 |---|---|---|
-| 30 pF (tv_cp30) | 39 | 768 |
-| 100 pF (spec_10n) | 39 | 768 |
-| 300 pF (tv_cp300) | 138 | 1026 |
-| 500 pF (tv_cp500) | not settled within the run | - |
-| 500 pF (tv_cp500_long) | 404 | 1719 |
+| 30 pF (tv_cp30) | 35 | 1258 |
+| 100 pF (spec_10n) | 35 | 1258 |
+| 300 pF (tv_cp300) | 35 | 1258 |
+| 500 pF (tv_cp500) | 35 | 1258 |
 
-Problems: cp500_rs1k.ss_cold: last reading 68.2468 nA for 10 nA (+59.112 %FS against the corner gain, resets 0); cp500_rs100k.ss_cold: last reading 116.5780 nA for 80 nA (+43.497 %FS against the corner gain, resets 0); cp500_rs1k.tt: last reading 91.7141 nA for 10 nA (+81.714 %FS, resets 0); cp500_rs100k.tt: last reading 116.5786 nA for 80 nA (+36.579 %FS, resets 0); tv_cp500.tt: last reading 93.2009 nA for 10 nA (+83.201 %FS, resets 0).
+Problems: cp50_rs50k.tt: stopped at 12.27 us after power-up (cycle -187.29 after the clock's start).
 <!-- robust: end -->
 
 ## Findings
