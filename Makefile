@@ -43,7 +43,7 @@ unit: $(UNITINIT)
 
 # The robustness run, outside CI (review of the third landing, G3 and G5): the whole channel over the grid of
 # electrodes and inputs in tests/cases/robust_cases.csv (an overload among them), three runs at once, each in
-# build/robust/CASE.CORNER; about 100 minutes with three runs at once. Writes its tables into docs/robustness.md and fails if a
+# build/robust/CASE.CORNER; about 50 minutes with three runs at once. Writes its tables into docs/robustness.md and fails if a
 # run stopped, a figure is missing or a settled reading is more than 1 %FS from its input.
 robust:
 	$(PYTHON) benches/robust.py

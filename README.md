@@ -105,29 +105,34 @@ gaps 21..38 ns at the three corners.
 
 ## At the edges: other electrodes, control error, first reading, overload
 
-From the robustness run (`make robust`, outside CI; review of the third landing, G3 and G5), whose table,
-run and definitions are in `docs/robustness.md`; schematic, at tt unless said, the clock running from
-power-up as in every bench:
+From the robustness run (`make robust`, outside CI; review of the third landing, G3 and G5) on commit
+867319d (the circuit of this landing), whose table, run and definitions are in `docs/robustness.md`;
+schematic, at tt unless said, each run's clock started tc after power-up (five time constants of the
+cell's slowest branch, at least 500 us), as the benches' is:
 - Control error of the working electrode, V(s) - V(we) - (vre - vref) averaged over a 256-cycle window
-  with the specified electrode: -0.24 mV at 1 nA, -0.48 mV at 10 nA, -2.94 mV at 100 nA (-0.43 mV at
+  with the specified electrode: -0.26 mV at 1 nA, -0.51 mV at 10 nA, -2.97 mV at 100 nA (-0.44 mV at
   10 nA at ss_cold). Most of it at 100 nA is X sitting above vref (I/gm of the integrator's input):
-  V(we) - vref is +2.60 mV there, -0.09 mV at 1 nA.
-- Time from power-up to the first valid reading (within 0.1 %FS of the settled reading, 10 nA): 768 us
-  for Cp 30 and 100 pF (the first 256-cycle window after the reset hold is already valid), 1026 us for
-  300 pF, 1719 us for 500 pF (at ss_cold 815 us for 100 pF, 1589 us for 500 pF behind 1 kOhm). It grows
-  with Cp because the potentiostat's start-up swing parks charge through Cp on the working electrode and
-  X, which the reset follower returns only slowly; with 500 pF the channel then reads full scale after
-  the hold until the DAC has taken that charge off X (docs/failures.md, "Other electrodes").
-- Overload: 150 nA for 48 cycles (above the 116.6 nA full scale) after 50 nA reads 126.7 nA over those
-  cycles (the rest is held back on Cp and X); the working electrode drifts +11 mV from vref on average
-  (up to +34 mV); the charge held back is read in the next ~16 cycles (8-cycle readings of 113 and
-  104 nA), 8-cycle readings are within 1 %FS of 50 nA from 24 cycles after the overload on, and a
-  256-cycle window opened 18 or more cycles after it reads within 0.1 %FS of the settled 50.05 nA.
+  V(we) - vref is +2.62 mV there, -0.07 mV at 1 nA.
+- Time from power-up to the first valid reading (within 0.1 %FS of the settled reading): tc plus the
+  reset hold plus one window, 1258 us with the specified electrode (the first window after the hold is
+  already valid; the benches open theirs 8 cycles later and read it at 1279 us). It grows with the cell's
+  slowest time constant, which sets tc: Cp of 30, 100, 300 and 500 pF behind 10 kOhm all give 1258 us
+  (Rs Cp <= 5 us, the counter electrode's 100 us sets tc); a counter electrode of 100 kOhm with 10 nF
+  (1 ms) gives tc = 5 ms and 5758 us. With the clock running from power-up instead (the third cut's
+  benches; the robustness run on commit bae0e5b, the third cut's circuit) the first valid reading came
+  at 768 us for Cp up to 100 pF, 1026 us for 300 pF and 1719 us for 500 pF: the potentiostat's start-up
+  swing parked charge through Cp on X, which the DAC, removing charge only, then had to work off.
+- Overload: 150 nA for 48 cycles (above the 116.6 nA full scale) after 50 nA reads 126.8 nA over those
+  cycles (the rest is held back on Cp and X and read in the next ~16 cycles); the working electrode
+  drifts +11.1 mV from vref on average (-5.0 to +31.8 mV); 8-cycle readings are within 1 %FS of 50 nA
+  from 24 cycles after the overload on, and a 256-cycle window opened 18 or more cycles after it reads
+  within 0.1 %FS of the settled 50.04 nA.
 - Other electrodes (Cp 10 to 500 pF, Rs 1 to 100 kOhm, Rp 0.1 to 100 GOhm, counter electrode 10 to
-  100 kOhm with 1 to 10 nF, 0.1 to 100 nA): every run completes, at tt and at ss_cold, and every
-  settled reading lies within 0.1 %FS of its input (at ss_cold: of its input times the corner's gain,
-  read at 10 nA; 0.215 %FS at 80 nA there), the 500 pF cases once run long enough; with 500 pF the
-  reading is wrong for the first ~400 cycles after power-up (not met yet: docs/failures.md).
+  100 kOhm with 1 to 10 nF, 0.1 to 100 nA, at tt and ss_cold): 16 of the 17 runs complete and read within
+  0.1 %FS of their input (at ss_cold of their input times the corner's gain, read at 10 nA; 0.27 %FS at
+  80 nA with Cp 500 pF behind 100 kOhm there). One stops (Cp 50 pF behind 50 kOhm at 100 nA, at tt, in the
+  start-up after pd release): not mended yet (docs/failures.md, cause 13; signoff/pending,
+  robust_startup).
 
 ## The sign-off, and what it needs
 
@@ -160,7 +165,7 @@ power-up: it tests the reset hold on an unsettled cell on purpose (design review
 
     make channel    # the main job: the whole channel at typical from power-up, 50 nA in; prints its reading
     make test       # the tests: measurement known-answer tests (pytest), then signoff run signoff/jabot.toml
-    make robust     # outside CI: the channel with other electrodes, inputs and an overload (~100 minutes,
+    make robust     # outside CI: the channel with other electrodes, inputs and an overload (~50 minutes,
                     # three runs at once); tables in docs/robustness.md
 
 `.ci/run` runs `make test` with an empty HOME, prints `signoff/pending`, and fails unless the

@@ -2,7 +2,7 @@
 
 The whole channel (every analog block as transistors, the state logic through d_cosim) with electrodes,
 inputs and an overload other than the benches' own (review of the third landing, G3 and G5). Outside CI,
-like the crossings: `make robust` (about 100 minutes with three runs at once). All figures are schematic: no
+like the crossings: `make robust` (about 50 minutes with three runs at once). All figures are schematic: no
 layout is drawn yet.
 
 ## How it runs
@@ -20,10 +20,11 @@ layout is drawn yet.
   Rs 10 kOhm, 10 kOhm to re, counter electrode 100 kOhm with 1 nF).
 - The grid is `tests/cases/robust_cases.csv`: one case a line, its electrode, input, overload, corner
   and length in cycles. At most three runs at once, one ngspice thread each.
-- Every run starts from power-up as the other benches do (supplies in 1 us, pd released at 10.5 us,
-  the reset hold to 38.5 T) with the clock running from the start: the rig has no later clock start yet,
-  so each case spends cycles on the cell's settling. A case with a slow counter electrode (100 kOhm with
-  10 nF, 1 ms) runs 600 cycles, which is still less than five of its time constants.
+- Every run starts from power-up as the other benches do (supplies in 1 us, pd released at 10.5 us) with
+  the clock held low until tc, then the reset hold to tc + 34.5 T: benches/robust.py sets tc to five time
+  constants of the case's slowest cell branch (the counter electrode's RC, or Cp behind Rs), at least the
+  500 us of the other benches; cycles count from tc. Each case runs 320 cycles (the overload case 550),
+  its last window from cycle 64.
 - The deck writes its saved nodes at every accepted point (ngspice's wrdata) into its run folder, then
   ngspice's resource counts; `benches/robust.py` reads everything from them (its measurements have
   known-answer tests in `tests/test_robust.py`). The deck's own `.meas` lines read the last window
@@ -99,27 +100,24 @@ Problems: cp50_rs50k.tt: stopped at 12.27 us after power-up (cycle -187.29 after
 <!-- robust: end -->
 
 ## Findings
-- Every run completes, at tt and at ss_cold: no "Timestep too small" in any case of the grid (the stop
-  that the review of the third landing, G3, met with a held-back electrode is not among these cases).
-- Cp 500 pF fails the run's requirement: after power-up the working electrode is left 0.25..0.42 V above
-  vref when the reset hold ends, and the channel reads full scale (116.6 nA) until the DAC has taken
-  Cp's excess charge off X, for ~350 cycles at 10 nA and longer at 80 nA (cause and the saved nodes in
-  docs/failures.md, "Other electrodes: the robustness run"). The _long cases run the same electrodes
-  for 700 and 1000 cycles and show the reading once settled: cp500_rs1k_long reads 10.011 nA at tt and
-  within 0.001 %FS of the corner's gain at ss_cold, its first valid window opening at cycle 402 (tt)
-  and 354 (ss_cold); cp500_rs100k_long (80 nA, ss_cold) reads 72.866 nA, -0.215 %FS at the corner's
-  gain, from a window opening at cycle 693 (2.47 ms after power-up). A later clock start with the hold counted
-  after it (review of the third landing, G2) would remove most of it, if the pre-clock stretch covers
-  Cp x 0.5 V / 2.5 uA (100 us for 500 pF) on top of the cell's own settling; the rig has no clock start
-  yet, so these cases run from power-up with the clock.
-- Cp 300 pF settles within the run but late: the first valid reading opens at cycle 138 (tv_cp300,
-  Rs 10 kOhm) and 151 (cp300_ce50k), against cycle 39 for 30 and 100 pF.
-- The slow counter electrode (100 kOhm with 10 nF, 1 ms) with Cp 10 pF reads right from the first window:
-  its drift reaches X only through Cp (10 pF here). The slow counter electrode with a larger Cp was
-  not run.
-- The control error grows with the input and at ss_cold: -2.94 mV at 100 nA (tt), -5.2 mV at 80 nA
-  (ss_cold, cp500_rs100k_long), V(we) - vref +2.60 and +5.12 mV there. X's time mean stays within
-  0.45 mV of vref (its packet dip pulls the mean down while it sits above vref through most of the
-  cycle), so the rest is the drop across the electrode switch and the cell floating while it is cut off.
-- Away from tt the readings carry the corner's absolute gain (ss_cold: 9.135 nA for 10 nA, -8.6 %),
+(The run named in the results above: commit 867319d, the fourth cut.)
+- 16 of the 17 runs complete, at tt and at ss_cold, and every settled reading lies within 0.1 %FS of its
+  input (at ss_cold, of its input times the corner's gain, read at 10 nA: -0.27 %FS at 80 nA with Cp
+  500 pF behind 100 kOhm there). One run stops: cp50_rs50k at tt (Cp 50 pF behind 50 kOhm, Rp 100 GOhm,
+  100 nA) at 12.27 us, in the start-up after pd release; cause from the saved nodes and what was tried in
+  docs/failures.md, "The whole channel in ngspice", cause 13; not mended yet (signoff/pending,
+  robust_startup).
+- With the clock started after the cell has settled, Cp up to 500 pF no longer matters to the first valid
+  reading: the first window after the reset hold is valid for every Cp (1258 us after power-up with the
+  counter electrode's 100 us setting tc). The run before it (the third cut's circuit with the clock from
+  power-up, commit bae0e5b) read full scale for ~350 cycles after the hold with Cp 500 pF, the working
+  electrode left 0.25..0.42 V above vref by the potentiostat's start-up swing through Cp, which the reset
+  follower (sinking ~2.5 uA) had not returned; the clock-less stretch now gives it that time.
+- The slow counter electrode (100 kOhm with 10 nF, 1 ms, tc = 5 ms) with Cp 10 pF reads right from the
+  first window. The slow counter electrode with a larger Cp was not run.
+- The control error grows with the input and at ss_cold: -2.97 mV at 100 nA (tt), -5.2 mV at 80 nA with
+  Cp 500 pF behind 100 kOhm (ss_cold); V(we) - vref is +2.62 mV at 100 nA. X's time mean stays near vref
+  (its packet dip pulls the mean down while it sits above vref through most of the cycle), so the rest is
+  the drop across the electrode switch and the cell floating while it is cut off.
+- Away from tt the readings carry the corner's absolute gain (ss_cold: 9.138 nA for 10 nA, -8.6 %),
   which follows cap_cmim and is calibrated with the electrode; they are judged against that gain.
