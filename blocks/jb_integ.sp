@@ -14,7 +14,8 @@
 *   rst       high (vdda level): reset, X -[S1]- m -[S2]- vo closed, C_INT discharged, OTA a follower
 *             low: integrate, S1/S2 open and m shunted to inp, so S1 sees ~0 V across it
 *   ib        bias current 0.5 uA flowing INTO this pin (from jb_bias); own NMOS diode terminates it
-*   pd        high (vdda level): every current of the block off, out floats
+*   pd        high (vdda level): every current of the block off; X and out held at inp through the reset
+*             switch and a clamp on its middle node
 *
 * Budget (tt, 1.2 V, 27 C): 12 uA from vdda. Tail 5 uA, each folding source 5 uA (2.5 uA pair half
 * plus 2.5 uA cascode branch, so either cascode branch keeps current while the pair fully slews),
@@ -85,5 +86,12 @@ xs2p  m    rstb cfb  vdda sg13_lv_pmos w=1u   l=0.13u
 * shunt m -> inp while integrating
 xshn  m    rstb inp  vss  sg13_lv_nmos w=0.5u l=0.13u
 xshp  m    rst  inp  vdda sg13_lv_pmos w=0.5u l=0.13u
+* pd clamp m -> inp: in pd rst is high (S1, S2 closed) and the OTA is off, so the red-ox current would
+* lift X and vo together (to 0.84 V at 100 nA) and the OTA's start-up after pd release would slew them
+* back while the comparators' preamps come up (a simulator stop: failure notes, cause 13). Clamped here,
+* X and vo wait at vref. On m, not X: no junction of its own on X; a TG, since neither device alone is
+* firmly on at 0.6 V with 1.08 V of gate drive (ss_cold); 100 nA drops a few mV across it and S1
+xpcn  m    pd   inp  vss  sg13_lv_nmos w=0.3u l=0.13u
+xpcp  m    pdb  inp  vdda sg13_lv_pmos w=0.3u l=0.13u
 
 .ends jb_integ
