@@ -56,7 +56,7 @@ xld2 ib_ovr  ib_ovr  0 0 sg13_lv_nmos w=2u l=2u
 * ---- weighting: noiseless copies of each v_n drive the electrode admittance into a node at vref ----
 * OTA: X's noise across the electrode T-switch (measuring mode), then Rp || (Cp + C_X) into sen1
 eota a1 0 x 0 1
-xsw  vdda 0 b1 rtn a1 vref tst tstb ckb1 jb_inswitch
+xsw  vdda 0 b1 rtn a1 vref tst tstb tst tstb ckb1 jb_inswitch
 rtn  rtn vref 1g
 rp1  b1 sen1 1g
 cp1  b1 sen1 '100p+cx'

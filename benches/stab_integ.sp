@@ -49,7 +49,7 @@ vpd  pd 0 0
 * ---- the chain ----
 xbias  vdda 0 pd vref ib_pstat ib_integ ib_comp ib_ovr vovr jb_bias
 xpstat vdda 0 vre re ce ib_pstat pd jb_pstat
-xsw    vdda 0 we rt x vref tst tstb ckb jb_inswitch
+xsw    vdda 0 we rt x vref tst tstb tst tstb ckb jb_inswitch
 xrt    vforce rt 0 jb_rtest
 xint   vdda 0 vref x out cfb rst ib_integ pd jb_integ
 xcmp   vdda 0 vref out ckb bit bitb ib_comp pd jb_comp

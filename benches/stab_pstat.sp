@@ -41,7 +41,7 @@ vpd  pd 0 0
 * ---- the chain ----
 xbias  vdda 0 pd vref ib_pstat ib_integ ib_comp ib_ovr vovr jb_bias
 xpstat vdda 0 vre inn ce ib_pstat pd jb_pstat
-xsw    vdda 0 we rt x vref tst tstb 0 jb_inswitch
+xsw    vdda 0 we rt x vref tst tstb tst tstb 0 jb_inswitch
 xrt    vforce rt 0 jb_rtest
 xint   vdda 0 vref x vo vo rst ib_integ pd jb_integ
 xcmp   vdda 0 vref vo ckb bit bitb ib_comp pd jb_comp

@@ -58,10 +58,11 @@
 *              phase, ~60 fF of gates and 25 fF of wire
 *   rst        out, integrator reset (high = reset)
 *   tst, tstb  out, buffered test and its complement
+*   eo, eob    out, electrode off (test or hold) and its complement, to the input switches' electrode path
 *   bs         out, bitstream
 * Budget: vddd current ~1 uA at 384 kHz; power-on detector < 50 nA once released.
 
-.subckt jb_clkgen vddd vss clk pd test bitb ovrb dis con conb cf cfb ckb rst tst tstb bs
+.subckt jb_clkgen vddd vss clk pd test bitb ovrb dis con conb cf cfb ckb rst tst tstb eo eob bs
 
 * Every kit cell here is a single stage (inverter, NAND, NOR), so that each node it drives is
 * reachable; a node with few gates on it carries a cap_cmim for edges of ~0.5..1 ns: a node that jumps
@@ -103,6 +104,14 @@ xcen  ckgn ck ceng vddd vss sg13g2_nand2_1       $ the logic's clock: ckg = ck a
 xc19  ckgn vss cap_cmim w=3u l=3u
 xckg  ckg ckgn vddd vss sg13g2_inv_1
 xc20  ckg vss cap_cmim w=3u l=3u
+
+* ---- electrode off: eo = test or hold = NAND(tn, holdn), eob = not eo (jb_inswitch's electrode path) ----
+* Through the hold the electrode is cut off X and held at vref by its shunt, as in TEST, while the
+* potentiostat brings the cell up (failure notes, cause 14); not on overrange, where it stays on X.
+xeo   eo tn holdn vddd vss sg13g2_nand2_1        $ eo: two gates of jb_inswitch and its eob inverter
+xc21  eo vss cap_cmim w=3u l=3u
+xeob  eob eo vddd vss sg13g2_inv_1               $ eob: two gates and the shunt of jb_inswitch
+xc22  eob vss cap_cmim w=3u l=3u
 
 * ---- reset: the hold, or the overrange flag's decision: rst = hold or ovr = NAND(holdn, ovrb) ----
 xrst  rst holdn ovrb vddd vss sg13g2_nand2_2     $ rst drives the integrator's reset switch, 20 fF of wire

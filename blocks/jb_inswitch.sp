@@ -9,7 +9,11 @@
 *   the switch opens and closes every cycle whatever the bit, so what it delays is the same each cycle.
 *   Both ends of the switch lie on X's net (X, we, Cp's plate), so its switching charge returns within
 *   the cycle and makes no offset.
-*   In TEST the switch stays open and a shunt holds we at vref, so the open switch sees ~0 V.
+*   In TEST and through the reset hold (eo high) the switch stays open and a shunt holds we at vref, so
+*   the open switch sees ~0 V: while the potentiostat brings the cell up after power-up or pd release,
+*   Cp's charging current flows through the shunt into vref, not through X into the integrator, which
+*   waits in reset with X at vref (a 500 pF Cp dragged X 0.1 V below vref and the OTA, slewing into the
+*   reset switch, came out of its slew within one long step: failure notes, cause 14).
 * Test path (T): rt -[outer]- mt -[inner, X side]- x ; mt -[shunt to vref]- while not in TEST.
 *
 * Leakage into X (gate tunnelling dominates the junctions here): the electrode PMOS sits in an n-well
@@ -19,12 +23,13 @@
 *
 * Ports: vdda vss (gate and body levels), we (working electrode pin), rt (from jb_rtest), x (picoamp
 *        node), vref (0.6 V, shunt level and the electrode PMOS's well), tst/tstb (test level and its
-*        complement), ck (phase 1: the comparators' strobe from jb_clkgen, clk buffered).
+*        complement: the test path), eo/eob (electrode off: high in TEST and through the reset hold, and
+*        its complement: the electrode path), ckb (the clock inverted, from jb_clkgen).
 * Budget: 100 nA moves the working electrode's mean potential by <= 1 mV (R_on and the isolation window
 *        together; jb_cdac_tb's we_shift_mv: 1.2 mV tt, 1.8 mV ss_cold, 0.85 mV ff_hot, not met at
 *        ss_cold); leakage on X's net (this block) <= 10 pA at ff_hot. Supply: ~0.23 uA at tt, mostly
 *        charging C_d and the rhigh's own capacitance each cycle.
-.subckt jb_inswitch vdda vss we rt x vref tst tstb ckb
+.subckt jb_inswitch vdda vss we rt x vref tst tstb eo eob ckb
 
 * ---- the electrode switch's timing: no gate that snaps after a delay ----
 * Two switches in parallel between we and X, each driven so that it turns off at an edge of the clock
@@ -37,22 +42,22 @@
 * The switch is thus open from the end of phase 1 for t_iso, once the packet has landed and the OTA has
 * restored X. Cutting the electrode off for all of phase 2 would let the potentiostat's output (soft at
 * the clock rate) lift the cell by ~10 mV at 100 nA while the faradaic current has nowhere to go (unit
-* bench, ss_cold); the shift grows with t_iso^2. In TEST both stay off.
-*   sa  = not(ck and not tst)  : A's PMOS gate (low = on)      sab = not sa : A's NMOS gate
-*   sr  = ck or tst            : through R_r C_r to r, B's PMOS gate; srb = not sr, through R_r C_r to rb
-* The gates switch only at clock edges and TEST changes; L = 0.5 um keeps their edges at ~ns.
-xsb1  sab  ckb  sbn  vdda sg13_lv_pmos w=1.2u l=0.5u     ; sab = NOR(ckb, tst): A's NMOS gate
-xsb0  sbn  tst  vdda vdda sg13_lv_pmos w=1.2u l=0.5u
+* bench, ss_cold); the shift grows with t_iso^2. With eo high both stay off.
+*   sa  = not(ck and not eo)   : A's PMOS gate (low = on)      sab = not sa : A's NMOS gate
+*   sr  = ck or eo             : through R_r C_r to r, B's PMOS gate; srb = not sr, through R_r C_r to rb
+* The gates switch only at clock edges and eo changes; L = 0.5 um keeps their edges at ~ns.
+xsb1  sab  ckb  sbn  vdda sg13_lv_pmos w=1.2u l=0.5u     ; sab = NOR(ckb, eo): A's NMOS gate
+xsb0  sbn  eo   vdda vdda sg13_lv_pmos w=1.2u l=0.5u
 xsb2  sab  ckb  vss  vss  sg13_lv_nmos w=0.3u l=0.5u
-xsb3  sab  tst  vss  vss  sg13_lv_nmos w=0.3u l=0.5u
+xsb3  sab  eo   vss  vss  sg13_lv_nmos w=0.3u l=0.5u
 xsa1  sa   sab  vdda vdda sg13_lv_pmos w=0.6u l=0.5u     ; sa = not sab: A's PMOS gate
 xsa2  sa   sab  vss  vss  sg13_lv_nmos w=0.3u l=0.5u
 xcsa  sa   vss  cap_cmim w=3u l=3u                      ; 14 fF each: edges of ~0.5 ns, not 0.2
 xcsab sab  vss  cap_cmim w=3u l=3u
-xsr1  sr   ckb  vdda vdda sg13_lv_pmos w=0.6u l=0.5u     ; sr = NAND(ckb, tstb) = ck or tst
-xsr2  sr   tstb vdda vdda sg13_lv_pmos w=0.6u l=0.5u
+xsr1  sr   ckb  vdda vdda sg13_lv_pmos w=0.6u l=0.5u     ; sr = NAND(ckb, eob) = ck or eo
+xsr2  sr   eob  vdda vdda sg13_lv_pmos w=0.6u l=0.5u
 xsr3  sr   ckb  srn  vss  sg13_lv_nmos w=0.6u l=0.5u
-xsr4  srn  tstb vss  vss  sg13_lv_nmos w=0.6u l=0.5u
+xsr4  srn  eob  vss  vss  sg13_lv_nmos w=0.6u l=0.5u
 xsrb1 srb  sr   vdda vdda sg13_lv_pmos w=0.6u l=0.5u     ; srb = not sr
 xsrb2 srb  sr   vss  vss  sg13_lv_nmos w=0.3u l=0.5u
 * R_r 0.5 x 330 um rhigh (~1.1 MOhm tt) into C_r 0.2 pF cap_cmim: tau ~0.22 us, t_iso ~0.35 us;
@@ -72,9 +77,9 @@ xea   x    sa   we   vref sg13_lv_pmos w=4u l=0.13u ng=2
 xean  x    sab  we   vss  sg13_lv_nmos w=4u l=0.13u ng=2
 xeb   x    r    we   vref sg13_lv_pmos w=4u l=0.13u ng=2
 xebn  x    rb   we   vss  sg13_lv_nmos w=4u l=0.13u ng=2
-* ---- electrode shunt: we -> vref in TEST (holds the working electrode) ----
+* ---- electrode shunt: we -> vref in TEST and through the hold (holds the working electrode) ----
 * PMOS with its well at vref too: 37 kOhm at ss_cold; small, its we side is on X's net in measuring mode
-xes  we   tstb vref vref sg13_lv_pmos w=0.5u l=0.13u
+xes  we   eob  vref vref sg13_lv_pmos w=0.5u l=0.13u
 
 * ---- test path: outer switch, on in TEST, in series with jb_rtest's 2.2 MOhm. Its well stays at vdda
 *      (rt follows vforce, which may sit anywhere when not testing); 2 um PMOS: ~24 kOhm at ss_cold.

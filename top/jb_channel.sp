@@ -15,7 +15,7 @@ xbias  vdda vss pd vref ib_pstat ib_integ ib_comp ib_ovr vovr jb_bias
 * ---- potentiostat: re follows vre, driving the counter electrode ----
 xpstat vdda vss vre re ce ib_pstat pd jb_pstat
 * ---- input T-switches and the test resistor ----
-xsw    vdda vss we rt x vref tst tstb ckb jb_inswitch
+xsw    vdda vss we rt x vref tst tstb eo eob ckb jb_inswitch
 xrt    vforce rt vss jb_rtest
 * ---- integrator: C_INT between X and vo, reset T-switch ----
 xint   vdda vss vref x vo vo rst ib_integ pd jb_integ
@@ -25,7 +25,7 @@ xovr   vdda vss vo vovr ckb ovr ovrb ib_ovr pd jb_comp
 * ---- charge DAC ----
 xdac   vdda vss vref x dis con conb cf cfb jb_cdac
 * ---- clock generator, bit register, reset hold ----
-xclk   vddd vss clk pd test bitb ovrb dis con conb cf cfb ckb rst tst tstb bs jb_clkgen
+xclk   vddd vss clk pd test bitb ovrb dis con conb cf cfb ckb rst tst tstb eo eob bs jb_clkgen
 
 * ---- estimated wire loads ----
 * X: short and shielded, 40 um of Metal2 between switch, DAC, integrator
@@ -48,6 +48,8 @@ cw_ckb  ckb vss 25f
 cw_rst  rst vss 20f
 cw_tst  tst vss 20f
 cw_tstb tstb vss 20f
+cw_eo   eo vss 20f
+cw_eob  eob vss 20f
 * the comparators' qb outputs to the clock generator, 60 um each; their q outputs, test points (the
 * benches read ovr), 40 um each
 cw_bitb bitb vss 15f

@@ -93,7 +93,7 @@ rre    vre_s vre 1k
 cdre   vre 0 10p
 xbias  vdda 0 lo vref ib_pstat ib_integ ib_comp ib_ovr vovr jb_bias
 xpstat vdda 0 vre re ce ib_pstat lo jb_pstat
-xsw    vdda 0 we rt x vref tst tstb ckb jb_inswitch
+xsw    vdda 0 we rt x vref tst tstb tst tstb ckb jb_inswitch
 xint   vdda 0 vref x vo vo rst ib_integ lo jb_integ
 xcmp   vdda 0 vref vo vdda bit bitb ib_comp lo jb_comp
 xovr   vdda 0 vo vovr vdda ovr ovrb ib_ovr lo jb_comp

@@ -45,7 +45,7 @@ vpd pds 0 pwl(0 0 {(npdon+0.25)*T} 0 {(npdon+0.25)*T+tedge} {vddd}
 rpd pds pd 1k
 
 * ---- device under test and its loads (gates of the next stage and wire, as in jb_channel) ----
-xdut vddd vss clk pd test bitb ovrb dis con conb cf cfb ckb rst tst tstb bs jb_clkgen
+xdut vddd vss clk pd test bitb ovrb dis con conb cf cfb ckb rst tst tstb eo eob bs jb_clkgen
 cldis dis 0 20f
 clcon con 0 30f
 clcnb conb 0 30f

@@ -35,7 +35,7 @@ vrt1 rt1 0 0.601
 vts1 tst1 0 0
 vtb1 tstb1 0 {vdd}
 vds1 ckb1 0 0
-xr   vdda 0 we1 rt1 x1 vref tst1 tstb1 ckb1 jb_inswitch
+xr   vdda 0 we1 rt1 x1 vref tst1 tstb1 tst1 tstb1 ckb1 jb_inswitch
 
 * ---- (2) and (3): clock running, measuring mode; x, we and rt held at vref ----
 vx2  x2 0 0.6
@@ -46,7 +46,7 @@ vts2 tst2 0 0
 vtb2 tstb2 0 {vdd}
 vdis ds 0 pulse(0 {vdd} {tph} 5n 5n {T-tph-5n} {T})
 rdis ds ckb2 1k
-xl   vdda2 0 we2 rt2 x2 vref tst2 tstb2 ckb2 jb_inswitch
+xl   vdda2 0 we2 rt2 x2 vref tst2 tstb2 tst2 tstb2 ckb2 jb_inswitch
 
 * ---- TEST mode leakage: x, we and rt held at vref ----
 vx3  x3 0 0.6
@@ -54,7 +54,7 @@ vwe3 we3 0 0.6
 vrt3 rt3 0 0.6
 vts3 tst3 0 {vdd}
 vtb3 tstb3 0 0
-xt   vdda 0 we3 rt3 x3 vref tst3 tstb3 tst3 jb_inswitch
+xt   vdda 0 we3 rt3 x3 vref tst3 tstb3 tst3 tstb3 tst3 jb_inswitch
 
 * ---- (4) DAC idle ----
 vxd  xd 0 0.6
