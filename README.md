@@ -96,9 +96,10 @@ items passed, every failure a row of `signoff/pending`, the planted fault caught
 The transfer bench also prints cp_residue_pa: 68.5 pA tt, 119.2 ss_cold, 40.5 ff_hot (no row).
 
 Block figures by hand (each block's own bench in `benches/unit/`, at tt unless said; not sign-off
-runs): comparator threshold 12.1..13.1 mV, no hysteresis, 1 mV decides in 415..424 ns at tt and
-up to 571 ns at ss_cold (the bench's .lib lines, supply and temperature set to ss_cold in a scratch
-copy), kick-back 0.25 mV at tt and 0.41 mV at ss_cold; input switches at ff_hot 1.32 V 70 C: 1.7 pA into X averaged over whole
+runs; the fourth cut's comparator, `make unit B=jb_comp` at tt and, for ss_cold, the bench's .lib
+lines, supply and temperature set to ss_cold in a scratch copy): comparator threshold up to 13.1 mV at
+tt and 12.8 mV at ss_cold, no hysteresis, 1 mV decides within 430 ns at tt and 584 ns at ss_cold,
+kick-back 0.85 mV at tt and 0.66 mV at ss_cold (budget 1 mV); input switches at ff_hot 1.32 V 70 C: 1.7 pA into X averaged over whole
 cycles (2.3 pA with the DAC and the reset switch) against 15 pA, the OTA's gate -4.1 pA; clock
 generator: 32-cycle hold after power-up and after a TEST change, one cycle on overrange, dis/con
 gaps 21..38 ns at the three corners.

@@ -349,10 +349,29 @@ Second cut (review of the first landing, F3 and F6), unit benches by hand at the
      after pd release the integrator's tail came up (0.08 to 0.27 V in ~0.3 us) while the overrange
      comparator's preamp output swung 0.19 V within three steps of ~0.1 us, and Newton failed. Tried: marks
      every 50 ns through the first 60 us after power-up: the deck passes, but that stretch then costs ~85 s
-     a run (not adopted: about 40 cycles' worth in every transient run of CI). Not mended yet: the fix
-     belongs in the circuit (the comparators' preamps held off until the integrator is biased, or X held at
-     vref while pd is high); the case stays a listed miss of the robustness run (signoff/pending,
-     robust_startup).
+     a run (not adopted: about 40 cycles' worth in every transient run of CI). Fix, in the circuit: a
+     clamp (a minimum TG on pd) from the middle node of jb_integ's reset T-switch to vref, so that while pd
+     is high (reset switch closed, OTA off) X and vo wait at vref instead of being lifted by the red-ox
+     current, and the OTA comes up after pd release with nothing to slew. On m, not on X, it adds no
+     junction to X. The same case then completes and reads 99.92 nA for 100 nA (`python3 benches/robust.py
+     --only cp50_rs50k.tt` at 43e338c's circuit, uncommitted worktree); startup at tt 40.6 us and the
+     modes rows at tt unchanged (`signoff sim` of both, tt, same worktree). The whole grid again on that
+     circuit (`make robust`, commit 43e338c) then stopped in another case: cause 14.
+  14. **A stop as the integrator comes out of its slew in the start-up, with a large Cp** (the clamp of
+     cause 13 in place; the robustness run's case cp500_rs1k at ss_cold: Cp 500 pF behind 1 kOhm, counter
+     electrode 10 kOhm with 10 nF, 10 nA, stopped at 21.43 us; the same deck again with every node saved,
+     by hand, stopped at the same time). Through the hold the electrode switch was on (clock held low), so
+     X sat on the working electrode: the potentiostat, bringing ce and re up from 0.35 V, pulled we and X
+     0.1 V below vref through the 500 pF, and the integrator, a follower in reset, slewed into the reset
+     switch against it (vo 0.72 V, X 0.50 to 0.58 V). As X came within ~25 mV of vref the OTA left its
+     slew: its folding node f2 and mirror gate o1 moved 0.11 V within the last three steps (0.12 to
+     0.16 us each), and Newton failed. Fix, in the circuit: through the hold the electrode is cut off X
+     and held at vref by its shunt, as in TEST (jb_clkgen's eo = test or hold drives jb_inswitch's
+     electrode path; the overrange cycle leaves it on X), so Cp's charging current goes to vref and the
+     integrator waits in reset with X at vref. Both stopped cases then complete (`python3 benches/robust.py
+     --only cp500_rs1k.ss_cold,cp50_rs50k.tt`, uncommitted worktree at 43e338c with the change, committed
+     as 13238f3), and at tt channel, zero, testmode and modes hold their figures (`signoff sim`, same
+     worktree: 0.045 %FS, 5.2 pA, 45.78 nA, 0.13 mV).
 - **Cost of a cycle** (review F2; a 52-cycle run of the channel from its operating point at 50 nA, tt,
   with `.options acct`, by hand): 1.74 CPU-s a cycle, 247 time points a cycle in conversion, 25 % of
   them rejected, 3.9 Newton iterations a point, 91 % of the time in device evaluation (~330 PSP
