@@ -5,7 +5,7 @@ export PDK := ihp-sg13g2
 SPICEINIT := build/spiceinit/.spiceinit
 PYTHON ?= python3
 
-.PHONY: channel test pytest signoff spiceinit unit robust clean
+.PHONY: channel test pytest signoff spiceinit unit robust decim flow clean
 # The main job: the whole channel at typical, from power-up, converting 50 nA; prints its reading.
 channel:
 	signoff sim signoff/jabot.toml channel --corner tt
@@ -47,6 +47,11 @@ unit: $(UNITINIT)
 # run stopped, a figure is missing or a settled reading is more than 1 %FS from its input.
 robust:
 	$(PYTHON) benches/robust.py
+
+# The decimator's self-checking bench in Icarus and Verilator (the sign-off's decim bench, by hand):
+# prints failures; logs in build/decim/icarus and build/decim/verilator.
+decim:
+	$(PYTHON) benches/decim.py
 
 clean:
 	rm -rf build
