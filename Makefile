@@ -53,5 +53,10 @@ robust:
 decim:
 	$(PYTHON) benches/decim.py
 
+# The decimator through the kit's stock OpenROAD flow ($(FLOW_HOME), ihp-sg13g2) in build/flow/jb_decim,
+# two cores, ~2 minutes: prints the slacks, route violations, area, cells and run time.
+flow:
+	$(PYTHON) flow/run.py
+
 clean:
 	rm -rf build
