@@ -48,13 +48,13 @@ unit: $(UNITINIT)
 robust:
 	$(PYTHON) benches/robust.py
 
-# The decimator's self-checking bench in Icarus and Verilator (the sign-off's decim bench, by hand):
-# prints failures; logs in build/decim/icarus and build/decim/verilator.
+# The logic's self-checking benches (the sign-off's decim bench, by hand): the decimator in Icarus and
+# Verilator, the clock generator's state logic in Icarus; prints failures; logs in build/decim.
 decim:
 	$(PYTHON) benches/decim.py
 
-# The decimator through the kit's stock OpenROAD flow ($(FLOW_HOME), ihp-sg13g2) in build/flow/jb_decim,
-# two cores, ~2 minutes: prints the slacks, route violations, area, cells and run time.
+# The decimator and the state logic through the kit's stock OpenROAD flow ($(FLOW_HOME), ihp-sg13g2) in
+# build/flow/DESIGN, two cores, ~2.5 minutes: prints the slacks, route violations, area, cells and run time.
 flow:
 	$(PYTHON) flow/run.py
 

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""decim: the sinc-squared decimator's self-checking bench in Icarus and in Verilator (RTL; a command
-bench of signoff/jabot.toml with no corners).
+"""decim: the self-checking benches of the project's logic, the sinc-squared decimator in Icarus and in
+Verilator, and the clock generator's state logic in Icarus (RTL; a command bench of signoff/jabot.toml
+with no corners).
 
 Compiles rtl/jb_decim.sv with tests/decim_src.sv and tests/decim_tb.sv
   - in Icarus: iverilog -g2012 -Wall, run with vvp;
@@ -11,9 +12,13 @@ each in its own folder under $SIGNOFF_DIR (or build/decim when run by hand). The
 "DECIM_TB failures = N". Failures are added up: each simulator's count, each compiler warning (the
 bench and the decimator are lint clean with -Wall; a waiver stands in the source with its reason), and
 one more if the two simulators' signatures of the bitstream and words differ.
+The state logic rtl/jb_ctrl.sv (run in the channel's transient through d_cosim) adds its own bench,
+rtl/jb_ctrl_tb.sv, in Icarus (iverilog -g2012 -Wall; "JB_CTRL_TB PASS" or "JB_CTRL_TB FAIL <n> checks"),
+and Verilator's -Wall lint of the logic itself: the bench marks unsampled edges with X, which a two-state
+simulator cannot hold, so it does not run in Verilator.
 
-Prints, as "name = value": failures_icarus, failures_verilator, lint_warnings, words (checked, per
-simulator, the smaller) and the figure
+Prints, as "name = value": failures_icarus, failures_verilator, failures_ctrl, lint_warnings, words
+(the decimator's words checked, per simulator, the smaller) and the figure
   failures          the sum above
 Exits non-zero, printing no figure, when a tool is missing, a compile fails, or a bench's output has no
 final count (or an unreadable one).
@@ -30,6 +35,8 @@ SOURCES = [ROOT / "rtl" / "jb_decim.sv", ROOT / "tests" / "decim_src.sv", ROOT /
 TOP = "decim_tb"
 SEED = 7  # Verilator's seed for the random start of every variable
 TOOLS = ("iverilog", "vvp", "verilator", "make")
+CTRL = [ROOT / "rtl" / "jb_ctrl.sv", ROOT / "rtl" / "jb_ctrl_tb.sv"]
+CTRL_TOP = "jb_ctrl_tb"
 
 
 class BenchError(Exception):
@@ -50,6 +57,23 @@ def read_bench(text):
             raise BenchError(f"unreadable 'DECIM_TB {name}{found[-1]}'")
         out[name] = m[1].lower() if name == "signature" else int(m[1])
     return out
+
+
+def read_ctrl_bench(text):
+    """(failed checks, checks) from the state logic's bench output: its verdict line "JB_CTRL_TB PASS" or
+    "JB_CTRL_TB FAIL <n> checks" and its "JB_CTRL_TB CHECK name PASS|FAIL" lines. BenchError with no
+    verdict, no check, or a verdict that disagrees with the checks."""
+    checks = re.findall(r"^JB_CTRL_TB CHECK \S+\s+(PASS|FAIL)\b", text, re.M)
+    verdict = re.findall(r"^JB_CTRL_TB (PASS|FAIL (\d+) checks)\s*$", text, re.M)
+    if not verdict:
+        raise BenchError("no 'JB_CTRL_TB PASS' or 'JB_CTRL_TB FAIL <n> checks' line")
+    if not checks:
+        raise BenchError("no 'JB_CTRL_TB CHECK' line")
+    failed = int(verdict[-1][1]) if verdict[-1][1] else 0
+    if failed != checks.count("FAIL"):
+        raise BenchError(f"the verdict counts {failed} failed checks, the check lines "
+                         f"{checks.count('FAIL')}")
+    return failed, len(checks)
 
 
 def count_warnings(text):
@@ -92,6 +116,24 @@ def verilator(folder, sources):
     return warnings, out
 
 
+def ctrl(folder):
+    """The state logic's bench in Icarus and its lint in Verilator: (warnings, failed checks)."""
+    sources = [str(p) for p in CTRL]
+    rc, log = run(["iverilog", "-g2012", "-Wall", "-s", CTRL_TOP, "-o", "ctrl.vvp"] + sources, folder, 120)
+    if rc != 0:
+        raise BenchError(f"iverilog failed on the state logic (exit {rc}):\n{log}")
+    warnings = count_warnings(log)
+    # the bench ends a failing run with $fatal (a non-zero exit): its count is read all the same
+    rc, out = run(["vvp", "-n", "ctrl.vvp"], folder, 120)
+    failed, _ = read_ctrl_bench(out)
+    if rc != 0 and failed == 0:
+        raise BenchError(f"vvp exited {rc} on the state logic's bench with no failed check:\n{out[-2000:]}")
+    rc, log = run(["verilator", "--lint-only", "-Wall", "-Wno-fatal", str(CTRL[0])], folder, 120)
+    if rc != 0:
+        raise BenchError(f"verilator's lint failed on the state logic (exit {rc}):\n{log}")
+    return warnings + count_warnings(log), failed
+
+
 def main():
     missing = [t for t in TOOLS if shutil.which(t) is None]
     if missing:
@@ -114,6 +156,14 @@ def main():
                 results[name] = dict(read_bench(out), warnings=warnings)
             except BenchError as e:
                 raise BenchError(f"{name}: {e} (log in {folder})") from None
+        folder = base / "ctrl"
+        if folder.exists():
+            shutil.rmtree(folder)
+        folder.mkdir(parents=True)
+        try:
+            ctrl_warnings, ctrl_failed = ctrl(folder)
+        except BenchError as e:
+            raise BenchError(f"ctrl: {e} (logs in {folder})") from None
     except (BenchError, subprocess.TimeoutExpired) as e:
         print(f"decim: {e}", file=sys.stderr)
         return 1
@@ -123,15 +173,16 @@ def main():
     if mismatch:
         print(f"decim: the simulators' signatures differ: Icarus {ic['signature']}, "
               f"Verilator {vl['signature']}", file=sys.stderr)
-    lint = ic["warnings"] + vl["warnings"]
+    lint = ic["warnings"] + vl["warnings"] + ctrl_warnings
     if lint:
         print(f"decim: {lint} compiler warning(s), see {base}/*/iverilog.log and verilator.log",
               file=sys.stderr)
     print(f"failures_icarus = {ic['failures']}")
     print(f"failures_verilator = {vl['failures']}")
+    print(f"failures_ctrl = {ctrl_failed}")
     print(f"lint_warnings = {lint}")
     print(f"words = {min(ic['words'], vl['words'])}")
-    print(f"failures = {ic['failures'] + vl['failures'] + lint + mismatch}")
+    print(f"failures = {ic['failures'] + vl['failures'] + ctrl_failed + lint + mismatch}")
     return 0
 
 

@@ -1,21 +1,24 @@
 #!/usr/bin/env python3
-"""flow: the decimator through the kit's stock OpenROAD flow (OpenROAD-flow-scripts in $FLOW_HOME,
+"""flow: the project's logic through the kit's stock OpenROAD flow (OpenROAD-flow-scripts in $FLOW_HOME,
 platform ihp-sg13g2, sg13g2_stdcell), from RTL to a routed and filled layout (`make flow`; a command
-bench of signoff/jabot.toml with no corners).
+bench of signoff/jabot.toml with no corners): the decimator (rtl/jb_decim.sv, flow/jb_decim.mk) and the
+clock generator's state logic (rtl/jb_ctrl.sv, flow/jb_ctrl.mk), one after the other.
 
-Runs `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/jb_decim.mk` in a fresh folder, $SIGNOFF_DIR/jb_decim
-or build/flow/jb_decim by hand (WORK_HOME: nothing is written into the sources or the flow), with two
-cores (NUM_CORES) and TMPDIR=/tmp (Yosys's abc hangs on a long TMPDIR). The flow times and repairs at the
-slow and fast Liberty corners with the SDC's 5 % derate (flow/jb_decim.sdc) and a hold margin.
+Runs `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/DESIGN.mk` for each in a fresh folder,
+$SIGNOFF_DIR/DESIGN or build/flow/DESIGN by hand (WORK_HOME: nothing is written into the sources or the
+flow), with two cores (NUM_CORES) and TMPDIR=/tmp (Yosys's abc hangs on a long TMPDIR). The flow times
+and repairs at the slow and fast Liberty corners with the SDC's 5 % derate (flow/DESIGN.sdc) and a hold
+margin (flow/common.mk).
 
-Reads the flow's own reports of the finished layout (parasitics extracted by the flow):
+Reads the flow's own reports of each finished layout (parasitics extracted by the flow):
   setup_slack_ns    the slack of the worst setup path in 6_finish.rpt ("report_checks -path_delay max",
                     the worst over both corners; the slow one in practice)
   hold_slack_ns     the same for hold ("report_checks -path_delay min"; the fast corner in practice)
   route_violations  the detailed router's violations: the larger of the entries in 5_route_drc.rpt and
                     detailedroute__route__drc_errors in 5_2_route.json
-and prints them as "name = value" with area_um2 and cells (standard cells without fill, 6_report.json)
-and the flow's wall_s and cpu_s. Exits non-zero, printing no figure, when a tool is missing, the flow
+and prints them for each design as "name = value", named decim_... and ctrl_..., with area_um2 and cells
+(standard cells without fill, 6_report.json), and as the rows' figures the worst over both designs
+(setup_slack_ns and hold_slack_ns the least, route_violations the sum), and the flow's wall_s and cpu_s. Exits non-zero, printing no figure, when a tool is missing, the flow
 fails or times out, or a report is missing or unreadable.
 """
 import json
@@ -29,7 +32,9 @@ import sys
 import time
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-DESIGNS = {"jb_decim": ROOT / "flow" / "jb_decim.mk"}
+# design: (its configuration, the prefix of its figures)
+DESIGNS = {"jb_decim": (ROOT / "flow" / "jb_decim.mk", "decim"),
+           "jb_ctrl": (ROOT / "flow" / "jb_ctrl.mk", "ctrl")}
 PLATFORM = "ihp-sg13g2"
 TOOLS = ("make", "openroad", "yosys", "klayout")
 CORES = 2           # other runs share the machine
@@ -133,20 +138,35 @@ def main():
         return 1
     base = pathlib.Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") \
         else ROOT / "build" / "flow"
-    out = []
+    each = {}
+    wall = cpu = 0.0
     try:
-        for design, config in DESIGNS.items():
-            wall, cpu = run_flow(design, config, base / design)
+        for design, (config, prefix) in DESIGNS.items():
+            w, c = run_flow(design, config, base / design)
+            wall, cpu = wall + w, cpu + c
             found, corners = figures(base / design, design)
             print(f"flow: {design}: worst setup path at the {corners['setup']} corner, worst hold path "
-                  f"at the {corners['hold']} corner; reports in {base / design}", file=sys.stderr)
-            out.append(dict(found, wall_s=round(wall, 1), cpu_s=round(cpu, 1)))
+                  f"at the {corners['hold']} corner, {w:.0f} s; reports in {base / design}", file=sys.stderr)
+            each[prefix] = found
     except FlowError as e:
         print(f"flow: {e}", file=sys.stderr)
         return 1
-    for name, value in out[0].items():
-        print(f"{name} = {value:.6g}")
+    for line in report_lines(each, wall, cpu):
+        print(line)
     return 0
+
+
+def report_lines(each, wall, cpu):
+    """The printed figures: each design's under its prefix, then the rows' figures, the worst over the
+    designs (the least slack, the sum of violations), then the run time."""
+    lines = [f"{prefix}_{name} = {value:.6g}" for prefix, found in each.items()
+             for name, value in found.items()]
+    lines.append(f"setup_slack_ns = {min(f['setup_slack_ns'] for f in each.values()):.6g}")
+    lines.append(f"hold_slack_ns = {min(f['hold_slack_ns'] for f in each.values()):.6g}")
+    lines.append(f"route_violations = {sum(f['route_violations'] for f in each.values())}")
+    lines.append(f"wall_s = {wall:.1f}")
+    lines.append(f"cpu_s = {cpu:.1f}")
+    return lines
 
 
 if __name__ == "__main__":

@@ -1,7 +1,8 @@
-"""Known-answer tests of benches/decim.py, the decimator bench's runner (the `decim` command bench).
+"""Known-answer tests of benches/decim.py, the logic benches' runner (the `decim` command bench).
 
-Its reading of a bench's output and of compiler warnings, on typed-in outputs: a count of 0 and of 3, the
-last count taken, a missing or garbled line refused. Its failure paths, on real runs: a tool missing from
+Its reading of the benches' output and of compiler warnings, on typed-in outputs: a count of 0 and of 3, the
+last count taken, the state logic's bench's verdict against its check lines, a missing or garbled line
+refused. Its failure paths, on real runs: a tool missing from
 PATH, a compile that fails and a bench with no final count each exit non-zero with no figure. The
 decimator's own bench runs in the sign-off (logic_bench) and in `make decim`.
 """
@@ -116,3 +117,27 @@ def test_bench_without_count_fails(tmp_path):
     assert done.returncode != 0
     assert "failures" not in done.stdout
     assert "no 'DECIM_TB failures' line" in done.stderr
+
+
+def ctrl_output(verdicts, final):
+    lines = [f"JB_CTRL_TB CHECK check_{k}/hold {'':30} {v}  after edges 1..34 high"
+             for k, v in enumerate(verdicts)]
+    return "\n".join(lines + [final, "rtl/jb_ctrl_tb.sv:263: $finish called at 1083264000 (1ps)"]) + "\n"
+
+
+def test_read_ctrl_bench_pass_and_fail():
+    assert decim.read_ctrl_bench(ctrl_output(["PASS"] * 34, "JB_CTRL_TB PASS")) == (0, 34)
+    text = ctrl_output(["PASS", "FAIL", "PASS", "FAIL", "FAIL"], "JB_CTRL_TB FAIL 3 checks")
+    assert decim.read_ctrl_bench(text) == (3, 5)
+
+
+@pytest.mark.parametrize("broken", [
+    ctrl_output(["PASS"] * 3, "JB_CTRL_TB DONE"),                    # no verdict
+    ctrl_output([], "JB_CTRL_TB PASS"),                              # no check
+    ctrl_output(["PASS", "FAIL"], "JB_CTRL_TB PASS"),                # verdict against the checks
+    ctrl_output(["FAIL", "FAIL"], "JB_CTRL_TB FAIL 1 checks"),
+    "",
+])
+def test_read_ctrl_bench_refuses(broken):
+    with pytest.raises(decim.BenchError):
+        decim.read_ctrl_bench(broken)

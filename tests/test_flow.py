@@ -142,3 +142,18 @@ def test_missing_flow_fails(tmp_path):
     assert done.returncode != 0
     assert done.stdout == ""
     assert "OpenROAD-flow-scripts" in done.stderr
+
+
+def test_report_lines_take_the_worst_design():
+    a = {"setup_slack_ns": 1196.93, "hold_slack_ns": 0.11, "route_violations": 0, "area_um2": 11877.1,
+         "cells": 918}
+    b = {"setup_slack_ns": 99.24, "hold_slack_ns": 0.15, "route_violations": 2, "area_um2": 1072.31,
+         "cells": 62}
+    for each in ({"decim": a, "ctrl": b}, {"ctrl": b, "decim": a}):
+        lines = flow.report_lines(each, 158.4, 201.0)
+        figures = dict(line.split(" = ") for line in lines)
+        assert figures["setup_slack_ns"] == "99.24"
+        assert figures["hold_slack_ns"] == "0.11"
+        assert figures["route_violations"] == "2"
+        assert figures["decim_cells"] == "918" and figures["ctrl_area_um2"] == "1072.31"
+        assert figures["wall_s"] == "158.4"
