@@ -13,8 +13,10 @@ row of the specification. Since the third cut: every clock-driven gate is one or
 clock inverter, so that the edges of one clock edge overlap inside the same few simulator steps (a cycle
 ~23 % cheaper); the benches read on a settled cell (their clock starts once the potentiostat has biased
 the cell); the supply bench's five windows run side by side, so that `supply_shift` has its figure in CI;
-and a robustness run over other electrodes (`make robust`). The decimator, the real-number model, the drawn core and its
-extraction are not built yet.
+and a robustness run over other electrodes (`make robust`). Since the fourth cut: the sinc-squared
+decimator as synthesisable SystemVerilog with its self-checking bench in Icarus and Verilator, and the
+decimator and the state logic through the kit's stock OpenROAD flow (`make decim`, `make flow`). The
+real-number model, the drawn core and its extraction are not built yet.
 
 ## Block diagram
 
@@ -58,6 +60,10 @@ I = fs (N1 C_DAC,nom vref - C_INT,nom dVo) / 256.
 | `benches/channel_parts.inc`, `benches/rig_channel.inc` | the kit and the circuit, and the bench around the channel, shared by the transient benches |
 | `benches/supply.py`, `benches/supply_window.sp` | the supply bench: five runs side by side (clean, four ripple phases), combined |
 | `benches/robust.py`, `benches/robust.sp`, `tests/cases/robust_cases.csv` | the robustness run (`make robust`, outside CI) |
+| `rtl/jb_decim.sv` | the sinc-squared decimator: second-order CIC on the bitstream, R = 128, 15-bit word, code = round(word / 16) saturated at 1023, 384 kHz clock, synchronous reset, a valid strobe at 3 kHz |
+| `tests/decim_tb.sv`, `tests/decim_src.sv` | the decimator's self-checking bench (a reference for every word and code, the reset test, DC levels and a sine) and its bitstream source, an ideal first-order loop that the model will replace |
+| `benches/decim.py` | the `decim` bench: the decimator's bench in Icarus and Verilator, the state logic's in Icarus, -Wall lint in both (`make decim`) |
+| `flow/` | the kit's stock OpenROAD flow on the decimator and the state logic: `common.mk`, `jb_decim.mk`/`.sdc`, `jb_ctrl.mk`/`.sdc`, the clock-tree and track settings, `run.py` (`make flow`, the `flow` bench) |
 
 ## Results
 
@@ -66,6 +72,9 @@ its report, `build/signoff/jabot/report.json`, is not committed), all on the sch
 drawn yet). Every row is printed at every corner it names; the verdict was SIGNOFF OPEN (21 of 29 spec
 items passed, every failure a row of `signoff/pending`, the planted fault caught); `.ci/run` took
 50.5 minutes of wall time and 371 CPU-minutes.
+The logic rows (logic_*) and the planted fault decim_integ_short came later and are not from that run:
+their figures are from `signoff sim` on commit 841c7df (section "Decimator"), with the fault applied by
+hand to a copy.
 
 | row | figure (per corner) | limit | view | stands |
 |---|---|---|---|---|
@@ -90,8 +99,13 @@ items passed, every failure a row of `signoff/pending`, the planted fault caught
 | startup | 32.9 ff_hot, 40.5 tt, 48.5 us ss_cold (supply ramp; pd release 12.3..16.8 us) | <= 50 us | schematic | met |
 | modes_we_held | 0.098..0.295 mV (worst ff_hot, mode 1) | <= 1 mV | schematic | met |
 | modes_no_bits_negative | 0 at tt, ss_cold, ff_hot (mode 0) | 0 | schematic | met |
-| sndr, model_agreement, logic_* | not built | see the limits | model, RTL, flow | pending |
+| sndr, model_agreement | not built | see the limits | model | pending |
+| logic_bench | 0 failures (Icarus and Verilator, 506 words each, and the state logic's 34 checks); see "Decimator" | 0 | RTL | met (signoff sim) |
+| logic_setup_slack | 99.24 ns (state logic, the 200 ns bound on test to clk_en); decimator 1196.93 ns | >= 0 ns | routed layout, slow Liberty, 5 % derate | met (signoff sim) |
+| logic_hold_slack | 0.11 ns (decimator); state logic 0.15 ns | >= 0 ns | routed layout, fast Liberty, 5 % derate | met (signoff sim) |
+| logic_route | 0 (both designs) | 0 | routed layout | met (signoff sim) |
 | planted fault pstat_cc_size | the potentiostat's Miller capacitor drawn 8 um instead of 80 um: stability_potentiostat falls to 22.5 deg (ss_cold, vre 0.9), 6 of 9 values under 45 | fails the row | schematic | caught |
+| planted fault decim_integ_short | the decimator's first integrator one bit short: logic_bench reads 1025 failures (512 in each simulator and one width warning), applied by hand to a copy and run with `signoff sim ... decim`; not yet through a whole `signoff run` | fails the row | RTL | caught by hand |
 
 The transfer bench also prints cp_residue_pa: 68.5 pA tt, 119.2 ss_cold, 40.5 ff_hot (no row).
 
@@ -102,6 +116,36 @@ copy), kick-back 0.25 mV at tt and 0.41 mV at ss_cold; input switches at ff_hot 
 cycles (2.3 pA with the DAC and the reset switch) against 15 pA, the OTA's gate -4.1 pA; clock
 generator: 32-cycle hold after power-up and after a TEST change, one cycle on overrange, dis/con
 gaps 21..38 ns at the three corners.
+
+## Decimator
+
+`rtl/jb_decim.sv` is a second-order CIC (two integrators at 384 kHz, decimation by 128, two combs) on
+the 1-bit bitstream. Its output spans 0 .. R^2 = 16384, 15 bits; every register is 15 bits and wraps, so
+the combs' differences are exact. The word strobed at the edge that takes a frame's 128th bit is that
+frame and the one before it weighted 1..128..1 from the newest bit back; the 10-bit code is
+(word + 8) / 16, saturated at 1023 (all ones, full scale, reads 1023). The bench (`tests/decim_tb.sv`)
+computes each word from that definition on the bits the decimator took, and checks word, code and the
+strobe at every cycle, no X or Z from the first reset edge on (from power-up, after a one-cycle reset in
+mid-frame and after a reset held 300 cycles), and the scale: the mean of 22 settled words per DC level
+within one code of 16384 u. In Verilator every variable starts random, so a register left out of the
+reset shows as a wrong output. The source is an ideal first-order loop (`tests/decim_src.sv`, dither from a
+fixed seed) on the net that the model's bitstream will drive.
+
+From `signoff sim signoff/jabot.toml decim flow --out build/signoff-logic` on commit 841c7df,
+2026-12-24 (8 cores shared with other runs; the flow on two):
+- Bench: 0 failures in Icarus 13 and in Verilator 5.046, 506 words and 65,143 checks each, equal
+  signatures of bits and words in both; 0 compiler warnings with -Wall (one waiver, with its reason, in the
+  decimator); the state logic's bench 34 of 34 checks in Icarus. About 10 s.
+- Flow (OpenROAD-flow-scripts, ihp-sg13g2, sg13g2_stdcell; routed, filled, parasitics extracted by the
+  flow; the worst setup path at the slow corner, 1.08 V 125 C, the worst hold path at the fast one,
+  1.32 V -40 C; 5 % derate early and late, 0.2/0.05 ns clock uncertainty, 0.1 ns hold margin; OR_SEED 1):
+
+| design | cells (no fill) | area | setup slack | hold slack | route violations | wall time |
+|---|---|---|---|---|---|---|
+| jb_decim | 918 (93 flip-flops) | 11,877 um^2 in a 160 um core | 1196.93 ns (bs, which changes after the falling edge; register to register 2598.33 ns) | 0.11 ns | 0 | 97 s |
+| jb_ctrl | 62 | 1,072 um^2 in a 100 um core | 99.24 ns (test to clk_en, against its 200 ns bound) | 0.15 ns | 0 | 54 s |
+
+  The whole flow bench: 150.5 s of wall time, 175 CPU-s.
 
 ## At the edges: other electrodes, control error, first reading, overload
 
@@ -143,7 +187,9 @@ the limits of `signoff/jabot.limits.toml`, an equal copy of the locked limits. O
 reason, in `signoff/pending`, which CI prints.
 
 Also needed: ngspice (45, with OSDI and XSPICE's d_cosim), Icarus Verilog (`iverilog`, for the
-state logic that runs inside the transient), the IHP SG13G2 kit under `PDK_ROOT` (its PSP, r3_cmc
+state logic that runs inside the transient, and the logic benches), Verilator (5.046) with a C++ compiler,
+OpenROAD, Yosys (with read_slang) and KLayout, OpenROAD-flow-scripts with the ihp-sg13g2 platform under
+`FLOW_HOME` (default /opt/orfs/flow), the IHP SG13G2 kit under `PDK_ROOT` (its PSP, r3_cmc
 and mosvar OSDI models and the sg13g2_stdcell SPICE netlists), GNU make, GNU patch (installed by
 `.ci/run` when missing), Python 3 with pytest.
 
@@ -167,6 +213,9 @@ power-up: it tests the reset hold on an unsettled cell on purpose (design review
     make test       # the tests: measurement known-answer tests (pytest), then signoff run signoff/jabot.toml
     make robust     # outside CI: the channel with other electrodes, inputs and an overload (~50 minutes,
                     # three runs at once); tables in docs/robustness.md
+    make decim      # the logic's self-checking benches (Icarus, Verilator); prints failures (~10 s)
+    make flow       # the decimator and the state logic through the stock OpenROAD flow in build/flow
+                    # (two cores, ~2.5 minutes); prints slacks, route violations, area, cells, run time
 
 `.ci/run` runs `make test` with an empty HOME, prints `signoff/pending`, and fails unless the
 sign-off ends in SIGNOFF PASS or SIGNOFF OPEN. `make unit B=jb_comp` runs one block's own bench.
@@ -186,6 +235,8 @@ power-up, 10.5 us with pd high, then the 35-cycle hold):
 | modes | 3 corners x 2 modes | 150 | 248..294 s | |
 | supply | 3 corners | 1359 | held to 5 minutes | needs ~45 minutes |
 | startup, noise, stab_integ, stab_pstat, the planted fault | 36 runs | | seconds to ~1.5 minutes each | |
+| decim | 1 (no corners) | 128 x 506 bit clocks | ~10 s | by `signoff sim`, not yet in a CI run |
+| flow | 1 (no corners) | | 150 s on two cores | by `signoff sim`, not yet in a CI run |
 
 The whole `.ci/run` on a clean clone of commit 0d8bf08: 50.5 minutes of wall time, 371 CPU-minutes
 (the measurement tests 1.1 minutes of it). The review of the first landing asks for at most 1.0 CPU-s
@@ -212,6 +263,10 @@ held to 5 minutes. No run comes within 5 minutes of its limit (the longest, 25.9
   ss_cold (docs/failures.md, cause 8); the bench's clock then starts once the cell has settled.
 - The comparators' clock is the clock generator's ckb (the clock inverted), and the clock generator
   reads their qb outputs: one gate fewer at each edge.
+- The flow's script is `flow/run.py` (the architecture names flow/run.sh): it runs the flow and reads
+  its reports, with known-answer tests of that reading (`tests/test_flow.py`). The state logic's bench
+  runs in Icarus only (its unsampled edges are X; `logic_ctrl_verilator` in signoff/pending); the
+  decimator's runs in both simulators.
 
 ## Open items
 

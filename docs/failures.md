@@ -486,3 +486,31 @@ Second cut (review of the first landing, F3 and F6), unit benches by hand at the
   clock at once after power-up would still meet the slow start above; we held at vref through the
   electrode switch's shunt while the potentiostat charges the cell, as in TEST, would remove it in the
   circuit (not made).
+
+## jb_decim, its bench and the logic's flow
+Met while writing `rtl/jb_decim.sv`, `tests/decim_tb.sv` and `flow/` (`make decim`, `make flow`, and the
+flow run by hand in build/flow):
+- **The reset test failed 61,929 checks on a correct decimator in Icarus** ("X or Z on an output" while
+  word, code and valid printed known bits). Cause: Icarus 13's `$isunknown` on the concatenation of the
+  three outputs read known values as unknown (a three-line deck: `{15'd16, 10'd0, 1'b0}` after
+  `{15'd0, 10'd0, 1'b0}` gave 1, `$isunknown` of the word alone 0). Fix: the bench tests
+  `^{word, code, valid} === 1'bx`, which an X or Z bit of any output makes X; checked by leaving word out
+  of the reset (685 failures in each simulator).
+- **Icarus and Verilator gave different bitstreams** (signatures db558f6c and 17be23ab; the DC means
+  differed in the second decimal). Cause: the clock's first assignment at time 0 counts as a falling
+  edge from X in Icarus and not in Verilator, so the source took one more step in Icarus. Fix: every
+  process that waits for an edge starts 1 ns after time 0; both now give 17be23ab.
+- **Verilator stopped on the bench's header** (BADVLTPRAGMA): a comment line that begins with the word
+  "Verilator" is read as a pragma. Fix: reworded.
+- **37 -Wall warnings from the bench in Verilator** (BLKSEQ, PROCASSINIT, INITIALDLY, DECLFILENAME,
+  UNUSEDSIGNAL). Cause: clocked `always` blocks with blocking assignments, declarations with initial
+  values, non-blocking stimulus in `initial`, the source in the bench's file. Fix: the reference and
+  checks as one `initial` process (each rising edge, then the falling edge after it), stimulus set a
+  quarter period after a falling edge with blocking assignments, the source in `tests/decim_src.sv`;
+  none waived. The decimator has one waiver, with its reason (the four bits below the code's LSB).
+- **The first floorplan stopped at 107.8 % utilization** (GPL-0301; 120 um core). Cause: ABC's speed
+  script mapped the decimator to 933 cells, 12,771 um^2, for a 2.6 us period. Fix: ABC_AREA = 1
+  (10,175 um^2 after synthesis) and a 160 um core; 918 cells and 11,877 um^2 after the flow.
+- **The first constraints of jb_ctrl left its three asynchronous inputs without an input delay** and one
+  endpoint unconstrained (floorplan's check_setup). Fix: an input delay of 0 with the 200 ns bound
+  (`set_max_delay -ignore_clock_latency`) and no hold check on porb, pd and test; check_setup clean.
