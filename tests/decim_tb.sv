@@ -19,7 +19,7 @@
 // words average to the input within ~4 here; design figure from a 21-word run of the same loop).
 // Sequence: power-up reset; ten DC levels, 24 words each, from 0 to all ones (saturation); a sine
 // of 0.25 FS on 0.5 FS at 372 Hz, 256 words; a one-cycle reset mid-frame; a reset held 300 cycles;
-// 4 words after each. The integrators run ~35,000 ones between resets, past their 2^14 and 2^15
+// 4 words after each. The integrators take ~33,000 ones between resets, past their 2^14 and 2^15
 // wraps. Prints "DECIM_TB FAIL ..." for the first 20 failures, then words, checks, a signature of the
 // bitstream and words (equal in both simulators) and "DECIM_TB failures = N" as its last line.
 `timescale 1ns / 1ps
