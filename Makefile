@@ -5,7 +5,7 @@ export PDK := ihp-sg13g2
 SPICEINIT := build/spiceinit/.spiceinit
 PYTHON ?= python3
 
-.PHONY: channel test pytest signoff spiceinit unit robust clean
+.PHONY: channel test pytest signoff spiceinit unit robust decim flow clean
 # The main job: the whole channel at typical, from power-up, converting 50 nA; prints its reading.
 channel:
 	signoff sim signoff/jabot.toml channel --corner tt
@@ -47,6 +47,16 @@ unit: $(UNITINIT)
 # run stopped, a figure is missing or a settled reading is more than 1 %FS from its input.
 robust:
 	$(PYTHON) benches/robust.py
+
+# The logic's self-checking benches (the sign-off's decim bench, by hand): the decimator in Icarus and
+# Verilator, the clock generator's state logic in Icarus; prints failures; logs in build/decim.
+decim:
+	$(PYTHON) benches/decim.py
+
+# The decimator and the state logic through the kit's stock OpenROAD flow ($(FLOW_HOME), ihp-sg13g2) in
+# build/flow/DESIGN, two cores, ~2.5 minutes: prints the slacks, route violations, area, cells and run time.
+flow:
+	$(PYTHON) flow/run.py
 
 clean:
 	rm -rf build
