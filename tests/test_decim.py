@@ -93,13 +93,18 @@ def copy_project(tmp_path):
     return tmp_path
 
 
+def run_copy(project):
+    """The copy's script, run from the copy, outside any signoff run folder."""
+    return subprocess.run([sys.executable, str(project / "benches" / "decim.py")], cwd=project,
+                          capture_output=True, text=True, timeout=300,
+                          env={k: v for k, v in os.environ.items() if k != "SIGNOFF_DIR"})
+
+
 def test_compile_failure_fails(tmp_path):
     project = copy_project(tmp_path)
     rtl = project / "rtl" / "jb_decim.sv"
     rtl.write_text(rtl.read_text().replace("endmodule", "endmodul"))
-    done = subprocess.run([sys.executable, str(project / "benches" / "decim.py")], cwd=project,
-                          capture_output=True, text=True, timeout=300,
-                          env={k: v for k, v in os.environ.items() if k != "SIGNOFF_DIR"})
+    done = run_copy(project)
     assert done.returncode != 0
     assert "failures" not in done.stdout
     assert "iverilog failed" in done.stderr
@@ -111,9 +116,7 @@ def test_bench_without_count_fails(tmp_path):
     text = tb.read_text()
     assert '$display("DECIM_TB failures = %0d", n_fail);' in text
     tb.write_text(text.replace('$display("DECIM_TB failures = %0d", n_fail);', ""))
-    done = subprocess.run([sys.executable, str(project / "benches" / "decim.py")], cwd=project,
-                          capture_output=True, text=True, timeout=300,
-                          env={k: v for k, v in os.environ.items() if k != "SIGNOFF_DIR"})
+    done = run_copy(project)
     assert done.returncode != 0
     assert "failures" not in done.stdout
     assert "no 'DECIM_TB failures' line" in done.stderr

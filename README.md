@@ -13,7 +13,8 @@ row of the specification. Since the third cut: every clock-driven gate is one or
 clock inverter, so that the edges of one clock edge overlap inside the same few simulator steps (a cycle
 ~23 % cheaper); the benches read on a settled cell (their clock starts once the potentiostat has biased
 the cell); the supply bench's five windows run side by side, so that `supply_shift` has its figure in CI;
-and a robustness run over other electrodes (`make robust`). Since the fourth cut: the sinc-squared
+a robustness run over other electrodes (`make robust`), whose two start-up stops were mended in the
+circuit (the electrode held off X through the reset hold, X and vo held at vref in pd). Since the fourth cut: the sinc-squared
 decimator as synthesisable SystemVerilog with its self-checking bench in Icarus and Verilator, and the
 decimator and the state logic through the kit's stock OpenROAD flow (`make decim`, `make flow`). The
 real-number model, the drawn core and its extraction are not built yet.
@@ -48,9 +49,9 @@ I = fs (N1 C_DAC,nom vref - C_INT,nom dVo) / 256.
 |---|---|
 | `blocks/jb_bias.sp` | self-biased reference with its own start-up leg and a kick at pd release; four 0.5 uA outputs, vovr; pd stops every current |
 | `blocks/jb_pstat.sp` | potentiostat: low-noise folded-cascode input, class-AB output, compensation referred to vss |
-| `blocks/jb_inswitch.sp` | the electrode and test T-switches on X, each with its shunt to vref; the electrode is cut off X for ~0.37 us while a packet lands |
+| `blocks/jb_inswitch.sp` | the electrode and test T-switches on X, each with its shunt to vref; the electrode is cut off X for ~0.37 us while a packet lands, and held at vref by its shunt in TEST and through the reset hold |
 | `blocks/jb_rtest.sp` | test resistor: rhigh 0.87 MOhm in series with rppd 1.29 MOhm |
-| `blocks/jb_integ.sp` | NMOS-input wide-swing folded-cascode OTA, C_INT 3 pF cap_cmim, T-switch reset, 1 pF on X |
+| `blocks/jb_integ.sp` | NMOS-input wide-swing folded-cascode OTA, C_INT 3 pF cap_cmim, T-switch reset (its middle node clamped to vref in pd), 1 pF on X |
 | `blocks/jb_comp.sp` | preamp, StrongARM latch that regenerates slowly (a small clocked switch over an always-on long tail device, its clock one NOR after the clock line), its decision passed by two transmission gates in master and slave onto capacitors, so the output changes only at the falling edge (used twice: the bit, and overrange) |
 | `blocks/jb_cdac.sp` | 4 x 125 fF cap_cmim (9.07 um units, trimmed so that the packet with its switches' charge meets the reading's scale of 506 fF x vref) in a 2 x 2 common centroid inside twelve dummies, T-switch to X through 77 kOhm |
 | `blocks/jb_clkgen.sp` | kit sg13g2 single-stage cells at transistor level: one clock inverter (ckb, the comparators' and input switches' clock) and every phase one gate after it or its complement, slow turn-on ramps for the DAC and discharge gates, the bitstream on a held node, power-on detector; no flip-flop |
@@ -264,6 +265,10 @@ held to 5 minutes. No run comes within 5 minutes of its limit (the longest, 25.9
   ss_cold (docs/failures.md, cause 8); the bench's clock then starts once the cell has settled.
 - The comparators' clock is the clock generator's ckb (the clock inverted), and the clock generator
   reads their qb outputs: one gate fewer at each edge.
+- Through the reset hold, not only in TEST, the input switches cut the electrode off X and hold it at
+  vref by its shunt (jb_clkgen's eo = test or hold): the potentiostat then brings the cell up into vref,
+  not into the integrator in reset, which with Cp 500 pF stopped a run (docs/failures.md, cause 14). The
+  overrange reset cycle leaves the electrode on X.
 - The flow's script is `flow/run.py` (the architecture names flow/run.sh): it runs the flow and reads
   its reports, with known-answer tests of that reading (`tests/test_flow.py`). The state logic's bench
   runs in Icarus only (its unsampled edges are X; `logic_ctrl_verilator` in signoff/pending); the
