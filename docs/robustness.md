@@ -46,46 +46,46 @@ layout is drawn yet.
 ## Results
 
 <!-- robust: begin -->
-Run: `python3 benches/robust.py`, commit 867319d, 2026-12-24; schematic (no layout drawn); the cycles of each run and the cases are in tests/cases/robust_cases.csv. ngspice's Total analysis time over all runs: 8198 s over 5670 cycles after the clocks' starts, the clock-less stretches included (1.45 s a cycle; one thread a run, three runs at once).
+Run: `python3 benches/robust.py`, uncommitted worktree at 13238f3, 2026-12-24; schematic (no layout drawn); the cycles of each run and the cases are in tests/cases/robust_cases.csv. ngspice's Total analysis time over all runs: 8440 s over 5670 cycles after the clocks' starts, the clock-less stretches included (1.49 s a cycle; one thread a run, three runs at once).
 
 | case | corner | Rp | Cp | Rs | counter electrode | input (nA) | reading (nA) | error (%FS) | control error (mV) | first valid reading (us) | analysis time (s) | run |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| slow_ce | tt | 100 MOhm | 10 pF | 100 kOhm | 100 kOhm with 10 nF | 1 | 0.9925 | -0.008 | -0.305 | 5758 (window from cycle 35) | 474 | completed, 320 cycles |
-| overload | tt | 1 GOhm | 100 pF | 10 kOhm | 100 kOhm with 1 nF | 50, 150 over cycles 150..198 | 50.0432 | +0.043 | -1.601 | after the overload: below | 1048 | completed, 550 cycles |
-| cp300_ce50k | tt | 10 GOhm | 300 pF | 10 kOhm | 50 kOhm with 5 nF | 30 | 30.0483 | +0.048 | -1.057 | 2008 (window from cycle 35) | 474 | completed, 320 cycles |
-| spec_10n | ss_cold | 1 GOhm | 100 pF | 10 kOhm | 100 kOhm with 1 nF | 10 | 9.1377 | -0.862 (sets the corner's gain) | -0.440 | 1258 (window from cycle 35) | 559 | completed, 320 cycles |
-| cp500_rs1k | ss_cold | 100 MOhm | 500 pF | 1 kOhm | 10 kOhm with 10 nF | 10 | 9.1297 | -0.870 (-0.008 at the corner's gain) | -0.406 | 1258 (window from cycle 35) | 563 | completed, 320 cycles |
-| cp500_rs100k | ss_cold | 1 GOhm | 500 pF | 100 kOhm | 100 kOhm with 1 nF | 80 | 72.8321 | -7.168 (-0.270 at the corner's gain) | -5.227 | 1276 (window from cycle 42) | 605 | completed, 320 cycles |
-| spec_10n | tt | 1 GOhm | 100 pF | 10 kOhm | 100 kOhm with 1 nF | 10 | 10.0193 | +0.019 | -0.505 | 1258 (window from cycle 35) | 495 | completed, 320 cycles |
-| spec_1n | tt | 1 GOhm | 100 pF | 10 kOhm | 100 kOhm with 1 nF | 1 | 0.9970 | -0.003 | -0.258 | 1258 (window from cycle 35) | 480 | completed, 320 cycles |
-| spec_100n | tt | 1 GOhm | 100 pF | 10 kOhm | 100 kOhm with 1 nF | 100 | 99.9081 | -0.092 | -2.965 | 1258 (window from cycle 35) | 526 | completed, 320 cycles |
-| cp500_rs1k | tt | 100 MOhm | 500 pF | 1 kOhm | 10 kOhm with 10 nF | 10 | 10.0124 | +0.012 | -0.484 | 1258 (window from cycle 35) | 394 | completed, 320 cycles |
-| cp500_rs100k | tt | 1 GOhm | 500 pF | 100 kOhm | 100 kOhm with 1 nF | 80 | 79.9826 | -0.017 | -3.189 | 1258 (window from cycle 35) | 512 | completed, 320 cycles |
-| tv_cp300 | tt | 1 GOhm | 300 pF | 10 kOhm | 100 kOhm with 1 nF | 10 | 10.0154 | +0.015 | -0.505 | 1258 (window from cycle 35) | 402 | completed, 320 cycles |
-| tv_cp500 | tt | 1 GOhm | 500 pF | 10 kOhm | 100 kOhm with 1 nF | 10 | 10.0033 | +0.003 | -0.503 | 1258 (window from cycle 35) | 398 | completed, 320 cycles |
-| tv_cp30 | tt | 1 GOhm | 30 pF | 10 kOhm | 100 kOhm with 1 nF | 10 | 10.0198 | +0.020 | -0.506 | 1258 (window from cycle 35) | 403 | completed, 320 cycles |
-| cp10_rs1k | tt | 100 GOhm | 10 pF | 1 kOhm | 10 kOhm with 1 nF | 50 | 50.0605 | +0.061 | -1.615 | 1258 (window from cycle 35) | 456 | completed, 320 cycles |
-| cp50_rs50k | tt | 100 GOhm | 50 pF | 50 kOhm | 100 kOhm with 1 nF | 100 | missing | missing | missing | missing | 4 | stopped at cycle -187.3 after the clock's start |
-| spec_0p1n | tt | 1 GOhm | 100 pF | 10 kOhm | 100 kOhm with 1 nF | 0.1 | 0.1001 | +0.000 | -0.234 | 1258 (window from cycle 35) | 406 | completed, 320 cycles |
+| slow_ce | tt | 100 MOhm | 10 pF | 100 kOhm | 100 kOhm with 10 nF | 1 | 0.9925 | -0.007 | -0.305 | 5758 (window from cycle 35) | 528 | completed, 320 cycles |
+| overload | tt | 1 GOhm | 100 pF | 10 kOhm | 100 kOhm with 1 nF | 50, 150 over cycles 150..198 | 50.0434 | +0.043 | -1.601 | after the overload: below | 875 | completed, 550 cycles |
+| cp300_ce50k | tt | 10 GOhm | 300 pF | 10 kOhm | 50 kOhm with 5 nF | 30 | 30.0482 | +0.048 | -1.057 | 2008 (window from cycle 35) | 502 | completed, 320 cycles |
+| spec_10n | ss_cold | 1 GOhm | 100 pF | 10 kOhm | 100 kOhm with 1 nF | 10 | 9.1371 | -0.863 (sets the corner's gain) | -0.440 | 1258 (window from cycle 35) | 392 | completed, 320 cycles |
+| cp500_rs1k | ss_cold | 100 MOhm | 500 pF | 1 kOhm | 10 kOhm with 10 nF | 10 | 9.1328 | -0.867 (-0.004 at the corner's gain) | -0.406 | 1258 (window from cycle 35) | 409 | completed, 320 cycles |
+| cp500_rs100k | ss_cold | 1 GOhm | 500 pF | 100 kOhm | 100 kOhm with 1 nF | 80 | 72.7583 | -7.242 (-0.338 at the corner's gain) | -5.226 | 1315 (window from cycle 57) | 571 | completed, 320 cycles |
+| spec_10n | tt | 1 GOhm | 100 pF | 10 kOhm | 100 kOhm with 1 nF | 10 | 10.0193 | +0.019 | -0.505 | 1258 (window from cycle 35) | 434 | completed, 320 cycles |
+| spec_1n | tt | 1 GOhm | 100 pF | 10 kOhm | 100 kOhm with 1 nF | 1 | 0.9970 | -0.003 | -0.258 | 1258 (window from cycle 35) | 433 | completed, 320 cycles |
+| spec_100n | tt | 1 GOhm | 100 pF | 10 kOhm | 100 kOhm with 1 nF | 100 | 99.9053 | -0.095 | -2.964 | 1258 (window from cycle 35) | 552 | completed, 320 cycles |
+| cp500_rs1k | tt | 100 MOhm | 500 pF | 1 kOhm | 10 kOhm with 10 nF | 10 | 10.0128 | +0.013 | -0.484 | 1258 (window from cycle 35) | 443 | completed, 320 cycles |
+| cp500_rs100k | tt | 1 GOhm | 500 pF | 100 kOhm | 100 kOhm with 1 nF | 80 | 79.9905 | -0.009 | -3.191 | 1297 (window from cycle 50) | 534 | completed, 320 cycles |
+| tv_cp300 | tt | 1 GOhm | 300 pF | 10 kOhm | 100 kOhm with 1 nF | 10 | 10.0162 | +0.016 | -0.505 | 1258 (window from cycle 35) | 430 | completed, 320 cycles |
+| tv_cp500 | tt | 1 GOhm | 500 pF | 10 kOhm | 100 kOhm with 1 nF | 10 | 10.0055 | +0.006 | -0.504 | 1258 (window from cycle 35) | 432 | completed, 320 cycles |
+| tv_cp30 | tt | 1 GOhm | 30 pF | 10 kOhm | 100 kOhm with 1 nF | 10 | 10.0198 | +0.020 | -0.506 | 1258 (window from cycle 35) | 425 | completed, 320 cycles |
+| cp10_rs1k | tt | 100 GOhm | 10 pF | 1 kOhm | 10 kOhm with 1 nF | 50 | 50.0606 | +0.061 | -1.615 | 1258 (window from cycle 35) | 512 | completed, 320 cycles |
+| cp50_rs50k | tt | 100 GOhm | 50 pF | 50 kOhm | 100 kOhm with 1 nF | 100 | 99.9217 | -0.078 | -3.487 | 1258 (window from cycle 35) | 546 | completed, 320 cycles |
+| spec_0p1n | tt | 1 GOhm | 100 pF | 10 kOhm | 100 kOhm with 1 nF | 0.1 | 0.1001 | +0.000 | -0.230 | 1258 (window from cycle 35) | 423 | completed, 320 cycles |
 
-Overload (overload, tt): 50 nA, then 150 nA over cycles 150..198, then 50 nA. Over the overload the channel reads 126.821 nA; V(we) - vref averages +11.07 mV (-4.97 to +31.78 mV); V(s) - V(we) - (vre - vref) averages -11.505 mV (-26.582 to -1.423 mV). 8-cycle readings are within 1 %FS of the input from 24 cycles after it on; a 256-cycle window reads within 0.1 %FS of the settled reading when it opens 18 or more cycles after it.
+Overload (overload, tt): 50 nA, then 150 nA over cycles 150..198, then 50 nA. Over the overload the channel reads 127.101 nA; V(we) - vref averages +10.88 mV (-4.98 to +31.48 mV); V(s) - V(we) - (vre - vref) averages -11.315 mV (-26.291 to -1.419 mV). 8-cycle readings are within 1 %FS of the input from 24 cycles after it on; a 256-cycle window reads within 0.1 %FS of the settled reading when it opens 18 or more cycles after it.
 
 | 8-cycle reading from cycle | 134 | 142 | 150 | 158 | 166 | 174 | 182 | 190 | 198 | 206 | 214 | 222 | 230 | 238 | 246 | 254 | 262 | 270 | 278 | 286 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| reading (nA) | 50.1 | 50.0 | 134.1 | 146.1 | 125.4 | 119.3 | 118.3 | 117.8 | 113.2 | 103.7 | 57.3 | 50.1 | 49.9 | 50.1 | 50.0 | 50.0 | 50.1 | 50.0 | 50.1 | 50.0 |
+| reading (nA) | 50.1 | 50.0 | 134.1 | 146.7 | 126.3 | 119.4 | 118.3 | 117.8 | 113.2 | 103.0 | 56.7 | 50.1 | 49.9 | 50.1 | 50.0 | 49.9 | 50.1 | 50.0 | 50.1 | 50.0 |
 
 | 256-cycle window opened k cycles after the overload: k | 0 | 8 | 16 | 32 | 64 | 96 |
 |---|---|---|---|---|---|---|
-| reading (nA) | 53.910 | 51.935 | 50.261 | 50.035 | 50.040 | 50.043 |
+| reading (nA) | 53.869 | 51.895 | 50.242 | 50.035 | 50.040 | 50.043 |
 
 Control error with the specified electrode (the last window; V(s) - V(we) - (vre - vref), time mean and extremes over the window, and V(we) - vref):
 
 | input (nA) | corner | control error, mean (mV) | min .. max (mV) | V(we) - vref, mean (mV) |
 |---|---|---|---|---|
-| 10 | ss_cold | -0.440 | -0.522 .. -0.344 | +0.352 |
-| 1 | tt | -0.258 | -0.419 .. -0.145 | -0.070 |
+| 10 | ss_cold | -0.440 | -0.523 .. -0.344 | +0.352 |
+| 1 | tt | -0.258 | -0.419 .. -0.144 | -0.069 |
 | 10 | tt | -0.505 | -0.649 .. -0.385 | +0.177 |
-| 100 | tt | -2.965 | -3.189 .. -2.670 | +2.624 |
+| 100 | tt | -2.964 | -3.191 .. -2.668 | +2.624 |
 
 Time from power-up to the first valid reading (within 0.1 %FS of the settled one), the specified electrode but for Cp, 10 nA, tt; the clock starts tc after power-up (five time constants of the slowest cell branch, at least 500 us):
 
@@ -96,7 +96,7 @@ Time from power-up to the first valid reading (within 0.1 %FS of the settled one
 | 300 pF (tv_cp300) | 35 | 1258 |
 | 500 pF (tv_cp500) | 35 | 1258 |
 
-Problems: cp50_rs50k.tt: stopped at 12.27 us after power-up (cycle -187.29 after the clock's start).
+Problems: none.
 <!-- robust: end -->
 
 ## Findings
