@@ -151,12 +151,13 @@ From `signoff sim signoff/jabot.toml decim flow --out build/signoff-logic` on co
 
 ## At the edges: other electrodes, control error, first reading, overload
 
-From the robustness run (`make robust`, outside CI; review of the third landing, G3 and G5) on commit
-867319d (the circuit of this landing), whose table, run and definitions are in `docs/robustness.md`;
+From the robustness run (`make robust`, outside CI; review of the third landing, G3 and G5) on the
+circuit of commit 13238f3 (the circuit of this landing), whose table, run and definitions are in
+`docs/robustness.md`;
 schematic, at tt unless said, each run's clock started tc after power-up (five time constants of the
 cell's slowest branch, at least 500 us), as the benches' is:
 - Control error of the working electrode, V(s) - V(we) - (vre - vref) averaged over a 256-cycle window
-  with the specified electrode: -0.26 mV at 1 nA, -0.51 mV at 10 nA, -2.97 mV at 100 nA (-0.44 mV at
+  with the specified electrode: -0.26 mV at 1 nA, -0.51 mV at 10 nA, -2.96 mV at 100 nA (-0.44 mV at
   10 nA at ss_cold). Most of it at 100 nA is X sitting above vref (I/gm of the integrator's input):
   V(we) - vref is +2.62 mV there, -0.07 mV at 1 nA.
 - Time from power-up to the first valid reading (within 0.1 %FS of the settled reading): tc plus the
@@ -168,17 +169,18 @@ cell's slowest branch, at least 500 us), as the benches' is:
   benches; the robustness run on commit bae0e5b, the third cut's circuit) the first valid reading came
   at 768 us for Cp up to 100 pF, 1026 us for 300 pF and 1719 us for 500 pF: the potentiostat's start-up
   swing parked charge through Cp on X, which the DAC, removing charge only, then had to work off.
-- Overload: 150 nA for 48 cycles (above the 116.6 nA full scale) after 50 nA reads 126.8 nA over those
+- Overload: 150 nA for 48 cycles (above the 116.6 nA full scale) after 50 nA reads 127.1 nA over those
   cycles (the rest is held back on Cp and X and read in the next ~16 cycles); the working electrode
-  drifts +11.1 mV from vref on average (-5.0 to +31.8 mV); 8-cycle readings are within 1 %FS of 50 nA
+  drifts +10.9 mV from vref on average (-5.0 to +31.5 mV); 8-cycle readings are within 1 %FS of 50 nA
   from 24 cycles after the overload on, and a 256-cycle window opened 18 or more cycles after it reads
   within 0.1 %FS of the settled 50.04 nA.
 - Other electrodes (Cp 10 to 500 pF, Rs 1 to 100 kOhm, Rp 0.1 to 100 GOhm, counter electrode 10 to
-  100 kOhm with 1 to 10 nF, 0.1 to 100 nA, at tt and ss_cold): 16 of the 17 runs complete and read within
-  0.1 %FS of their input (at ss_cold of their input times the corner's gain, read at 10 nA; 0.27 %FS at
-  80 nA with Cp 500 pF behind 100 kOhm there). One stops (Cp 50 pF behind 50 kOhm at 100 nA, at tt, in the
-  start-up after pd release): not mended yet (docs/failures.md, cause 13; signoff/pending,
-  robust_startup).
+  100 kOhm with 1 to 10 nF, 0.1 to 100 nA, at tt and ss_cold): all 17 runs complete and read within
+  0.1 %FS of their input (at ss_cold of their input times the corner's gain, read at 10 nA; 0.34 %FS at
+  80 nA with Cp 500 pF behind 100 kOhm there). The two start-up stops that the grid found on the way
+  (Cp 50 pF behind 50 kOhm at 100 nA at tt; Cp 500 pF behind 1 kOhm at ss_cold) were mended in the
+  circuit: X and vo held at vref in pd, the electrode held off X at vref through the reset hold
+  (docs/failures.md, causes 13 and 14).
 
 ## The sign-off, and what it needs
 

@@ -100,24 +100,28 @@ Problems: none.
 <!-- robust: end -->
 
 ## Findings
-(The run named in the results above: commit 867319d, the fourth cut.)
-- 16 of the 17 runs complete, at tt and at ss_cold, and every settled reading lies within 0.1 %FS of its
-  input (at ss_cold, of its input times the corner's gain, read at 10 nA: -0.27 %FS at 80 nA with Cp
-  500 pF behind 100 kOhm there). One run stops: cp50_rs50k at tt (Cp 50 pF behind 50 kOhm, Rp 100 GOhm,
-  100 nA) at 12.27 us, in the start-up after pd release; cause from the saved nodes and what was tried in
-  docs/failures.md, "The whole channel in ngspice", cause 13; not mended yet (signoff/pending,
-  robust_startup).
-- With the clock started after the cell has settled, Cp up to 500 pF no longer matters to the first valid
-  reading: the first window after the reset hold is valid for every Cp (1258 us after power-up with the
-  counter electrode's 100 us setting tc). The run before it (the third cut's circuit with the clock from
-  power-up, commit bae0e5b) read full scale for ~350 cycles after the hold with Cp 500 pF, the working
-  electrode left 0.25..0.42 V above vref by the potentiostat's start-up swing through Cp, which the reset
-  follower (sinking ~2.5 uA) had not returned; the clock-less stretch now gives it that time.
+(The run named in the results above: the circuit of commit 13238f3, with the pd clamp on jb_integ's
+reset switch and the electrode held off X through the reset hold; the worktree's uncommitted changes
+were docs.)
+- All 17 runs complete, at tt and at ss_cold, and every settled reading lies within 0.1 %FS of its input
+  (at ss_cold, of its input times the corner's gain, read at 10 nA), but for one: -0.338 %FS at 80 nA with
+  Cp 500 pF behind 100 kOhm at ss_cold, within the run's 1 %FS.
+- The run before it on the fourth cut (commit 867319d) stopped in one case, cp50_rs50k at tt, in the
+  start-up after pd release (docs/failures.md, "The whole channel in ngspice", cause 13); with the pd
+  clamp that case completed, and the grid on that circuit (commit 43e338c) stopped in another,
+  cp500_rs1k at ss_cold, as the integrator left its slew against Cp's charging current (cause 14). Both
+  were mended in the circuit, not in the simulator's settings.
+- With the clock started after the cell has settled and the electrode held at vref through the hold, Cp
+  up to 500 pF does not matter to the first valid reading: the first window after the reset hold is valid
+  for every Cp (1258 us after power-up with the counter electrode's 100 us setting tc). The run on the
+  third cut's circuit with the clock from power-up (commit bae0e5b) read full scale for ~350 cycles after
+  the hold with Cp 500 pF, the working electrode left 0.25..0.42 V above vref by the potentiostat's
+  start-up swing through Cp, which the reset follower (sinking ~2.5 uA) had not returned.
 - The slow counter electrode (100 kOhm with 10 nF, 1 ms, tc = 5 ms) with Cp 10 pF reads right from the
   first window. The slow counter electrode with a larger Cp was not run.
-- The control error grows with the input and at ss_cold: -2.97 mV at 100 nA (tt), -5.2 mV at 80 nA with
+- The control error grows with the input and at ss_cold: -2.96 mV at 100 nA (tt), -5.2 mV at 80 nA with
   Cp 500 pF behind 100 kOhm (ss_cold); V(we) - vref is +2.62 mV at 100 nA. X's time mean stays near vref
   (its packet dip pulls the mean down while it sits above vref through most of the cycle), so the rest is
   the drop across the electrode switch and the cell floating while it is cut off.
-- Away from tt the readings carry the corner's absolute gain (ss_cold: 9.138 nA for 10 nA, -8.6 %),
+- Away from tt the readings carry the corner's absolute gain (ss_cold: 9.137 nA for 10 nA, -8.6 %),
   which follows cap_cmim and is calibrated with the electrode; they are judged against that gain.
