@@ -68,47 +68,46 @@ I = fs (N1 C_DAC,nom vref - C_INT,nom dVo) / 256.
 
 ## Results
 
-Figures from the sign-off run inside `.ci/run` on a clean clone of commit 0d8bf08, 2026-12-24 (8 cores;
+Figures from the sign-off run inside `.ci/run` on a clean clone of commit f84d5ff, 2026-12-24 (8 cores;
 its report, `build/signoff/jabot/report.json`, is not committed), all on the schematic (no layout is
-drawn yet). Every row is printed at every corner it names; the verdict was SIGNOFF OPEN (21 of 29 spec
-items passed, every failure a row of `signoff/pending`, the planted fault caught); `.ci/run` took
-50.5 minutes of wall time and 371 CPU-minutes.
-The logic rows (logic_*) and the planted fault decim_integ_short came later and are not from that run:
-their figures are from `signoff sim` on commit 841c7df (section "Decimator"), with the fault applied by
-hand to a copy.
+drawn yet). Every row is printed at every corner it names; the verdict was SIGNOFF OPEN (29 of 31 spec
+items passed; the two open, sndr and model_agreement, are rows of `signoff/pending`: the model is not
+built), both planted faults caught; `.ci/run` exited 0 after 55.0 minutes of wall time. The commits
+after it change docs only.
 
 | row | figure (per corner) | limit | view | stands |
 |---|---|---|---|---|
-| function_tt | 0.037 %FS at tt (49.96 nA read for 50 nA) | <= 1 %FS | schematic | met |
-| function_corners | 0.037 tt, 4.53 ss_cold (45.47 nA), 5.33 ff_hot (55.33 nA) %FS | <= 7 %FS | schematic | met |
+| function_tt | 0.045 %FS at tt (50.04 nA read for 50 nA) | <= 1 %FS | schematic | met |
+| function_corners | 0.045 tt, 4.40 ss_cold (45.60 nA), 5.39 ff_hot (55.39 nA) %FS | <= 7 %FS | schematic | met |
 | power | 24.4 uW at tt | <= 30 uW | schematic | met |
 | window_clean_channel | 0 at tt, ss_cold, ff_hot | 0 | schematic | met |
-| zero_error | 58.6 pA tt, 56.9 ss_cold, 45.7 ff_hot (from power-up: see zero_bench_start in signoff/pending) | <= 100 pA | schematic | met |
-| zero_error_mismatch | 56.5..60.4 pA over 8 samples at tt | <= 100 pA | schematic | met |
-| zero_error_stretch | 58.6 pA worst (tt) | <= 30 pA (stretch) | schematic | missed, gates nothing |
+| zero_error | 5.22 pA tt, 0.59 ss_cold, 0.71 ff_hot | <= 100 pA | schematic | met |
+| zero_error_mismatch | 4.99..6.36 pA over 8 samples at tt | <= 100 pA | schematic | met |
+| zero_error_stretch | 5.22 pA worst (tt) | <= 30 pA (stretch) | schematic | met |
 | window_clean_zero | 0 at tt, ss_cold, ff_hot | 0 | schematic | met |
+| cp_residue_zero | 0.36 tt, 0.51 ss_cold, 0.33 ff_hot pA | <= 30 pA (design review R3) | schematic | met |
 | test_current | 45.8 nA tt, 34.6 nA ss_cold, 62.4 nA ff_hot | 30..70 nA | schematic | met |
 | window_clean_testmode | 0 at tt, ss_cold, ff_hot | 0 | schematic | met |
-| gain_1n, gain_10n, gain_80n | 0.071, 0.023, 0.010 %FS at tt | <= 1 %FS | schematic | met |
-| linearity_10n | 0.085 %FS tt, 0.126 ss_cold, 0.065 ff_hot | <= 0.3 %FS | schematic | met |
-| linearity_10n_mismatch | 0.083..0.086 %FS over 4 samples at tt | <= 0.3 %FS | schematic | met |
+| gain_1n, gain_10n, gain_80n | 0.003, 0.022, 0.002 %FS at tt | <= 1 %FS | schematic | met |
+| linearity_10n | 0.019 %FS tt, 0.027 ss_cold, 0.027 ff_hot | <= 0.3 %FS | schematic | met |
+| linearity_10n_mismatch | 0.018..0.025 %FS over 4 samples at tt | <= 0.3 %FS | schematic | met |
 | window_clean_transfer | 0 at tt, ss_cold, ff_hot and in the 4 samples | 0 | schematic | met |
-| supply_shift, window_clean_supply | none: the 1359-cycle run is held to 5 minutes in CI | <= 100 pA; 0 | schematic | pending |
+| cp_residue_transfer | 14.5 tt, 25.9 ss_cold, 14.4 ff_hot pA (worst of the three windows) | <= 30 pA (design review R3) | schematic | met |
+| supply_shift | 1.9 pA tt, 2.66 ss_cold, 2.2 ff_hot (ce ripple 0.66, 0.90, 0.72 mV; X at the DAC 0.12, 0.18, 0.13 mV) | <= 100 pA | schematic | met |
+| window_clean_supply | 0 at tt, ss_cold, ff_hot (five windows each) | 0 | schematic | met |
 | noise (estimate) | 5.05 pA tt, 5.07 ss_cold, 5.21 ff_hot (potentiostat 3.55, OTA 2.86, DAC 2.18 at tt) | <= 10 pA rms | schematic | met |
 | stability_integrator | 67.5 deg worst (ff_hot, TEST 1); six values 67.5..150.7 | >= 45 deg | schematic | met |
 | stability_potentiostat | 72.1 deg worst (ff_hot, vre 0.3); nine values 72.1..77.7 | >= 45 deg | schematic | met |
-| startup | 32.9 ff_hot, 40.5 tt, 48.5 us ss_cold (supply ramp; pd release 12.3..16.8 us) | <= 50 us | schematic | met |
-| modes_we_held | 0.098..0.295 mV (worst ff_hot, mode 1) | <= 1 mV | schematic | met |
+| startup | 31.1 tt, 39.1 ss_cold, 27.7 ff_hot us (supply ramp; pd release 14.8, 16.3, 12.9 us) | <= 50 us | schematic | met |
+| modes_we_held | 0.074..0.275 mV (worst ff_hot, mode 1) | <= 1 mV | schematic | met |
 | modes_no_bits_negative | 0 at tt, ss_cold, ff_hot (mode 0) | 0 | schematic | met |
+| logic_bench | 0 failures (the decimator's bench in Icarus and Verilator, 506 words each; the state logic's in Icarus; lint clean) | 0 | RTL | met |
+| logic_setup_slack | 99.24 ns (the state logic, its 200 ns bound on test to clk_en; the decimator 1196.93 ns) | >= 0 ns | routed layout, slow Liberty, 5 % derate | met |
+| logic_hold_slack | 0.11 ns (the decimator; the state logic 0.15 ns) | >= 0 ns | routed layout, fast Liberty, 5 % derate | met |
+| logic_route | 0 (both designs) | 0 | routed layout | met |
 | sndr, model_agreement | not built | see the limits | model | pending |
-| logic_bench | 0 failures (Icarus and Verilator, 506 words each, and the state logic's 34 checks); see "Decimator" | 0 | RTL | met (signoff sim) |
-| logic_setup_slack | 99.24 ns (state logic, the 200 ns bound on test to clk_en); decimator 1196.93 ns | >= 0 ns | routed layout, slow Liberty, 5 % derate | met (signoff sim) |
-| logic_hold_slack | 0.11 ns (decimator); state logic 0.15 ns | >= 0 ns | routed layout, fast Liberty, 5 % derate | met (signoff sim) |
-| logic_route | 0 (both designs) | 0 | routed layout | met (signoff sim) |
 | planted fault pstat_cc_size | the potentiostat's Miller capacitor drawn 8 um instead of 80 um: stability_potentiostat falls to 22.5 deg (ss_cold, vre 0.9), 6 of 9 values under 45 | fails the row | schematic | caught |
-| planted fault decim_integ_short | the decimator's first integrator one bit short: logic_bench reads 1025 failures (512 in each simulator and one width warning), applied by hand to a copy and run with `signoff sim ... decim`; not yet through a whole `signoff run` | fails the row | RTL | caught by hand |
-
-The transfer bench also prints cp_residue_pa: 68.5 pA tt, 119.2 ss_cold, 40.5 ff_hot (no row).
+| planted fault decim_integ_short | the decimator's first integrator one bit short: logic_bench reads 1025 failures | fails the row | RTL | caught |
 
 Block figures by hand (each block's own bench in `benches/unit/`, at tt unless said; not sign-off
 runs; the fourth cut's comparator, `make unit B=jb_comp` at tt and, for ss_cold, the bench's .lib
@@ -148,6 +147,9 @@ From `signoff sim signoff/jabot.toml decim flow --out build/signoff-logic` on co
 | jb_ctrl | 62 | 1,072 um^2 in a 100 um core | 99.24 ns (test to clk_en, against its 200 ns bound) | 0.15 ns | 0 | 54 s |
 
   The whole flow bench: 150.5 s of wall time, 175 CPU-s.
+
+The CI run named in "Results" (commit f84d5ff) gave the same slacks, violations, areas and cell
+counts; there the flow bench took 209 s of wall time and 220 CPU-s, beside the transient runs.
 
 ## At the edges: other electrodes, control error, first reading, overload
 
@@ -224,30 +226,32 @@ power-up: it tests the reset hold on an unsettled cell on purpose (design review
 `.ci/run` runs `make test` with an empty HOME, prints `signoff/pending`, and fails unless the
 sign-off ends in SIGNOFF PASS or SIGNOFF OPEN. `make unit B=jb_comp` runs one block's own bench.
 
-## Run times (design review R7; review of the first landing, F2)
+## Run times (design review R7; review of the first landing, F2; review of the third landing, G1)
 
-Wall time of each run in the CI run above (ngspice's analysis timer; eight runs at once on eight
-cores, so about the CPU time of each), with the cycles each simulates (every transient bench from
-power-up, 10.5 us with pd high, then the 35-cycle hold):
+Time of each run in the CI run named in "Results" (ngspice's analysis timer, which here follows the
+wall clock: eight runs at once on eight cores, and up to 23 while the supply bench's fifteen runs overlap
+the zero and test-mode runs, so the later runs read up to twice their CPU time), with the cycles each
+simulates (every transient bench from power-up: 10.5 us with pd high, the clock held low until 500 us,
+then the 35-cycle hold):
 
 | bench | runs | cycles a run | time a run | note |
 |---|---|---|---|---|
-| channel | 3 corners | 303 | 595..606 s | 1.96..2.00 s a cycle |
-| transfer | 3 corners + 4 samples | 831 | 1474..1552 s | limit 40 minutes |
-| zero | 3 corners + 8 samples | 303 | 482..536 s | |
-| testmode | 3 corners | 303 | 585..600 s | |
-| modes | 3 corners x 2 modes | 150 | 248..294 s | |
-| supply | 3 corners | 1359 | held to 5 minutes | needs ~45 minutes |
-| startup, noise, stab_integ, stab_pstat, the planted fault | 36 runs | | seconds to ~1.5 minutes each | |
-| decim | 1 (no corners) | 128 x 506 bit clocks | ~10 s | by `signoff sim`, not yet in a CI run |
-| flow | 1 (no corners) | | 150 s on two cores | by `signoff sim`, not yet in a CI run |
+| channel | 3 corners | 299 after the clock's start | 482..494 s | 1.6 s a cycle, the clock-less 500 us included |
+| transfer | 3 corners + 4 samples | 831 | 1130..1396 s | limit 40 minutes |
+| zero | 3 corners + 8 samples | 299 | 370..400 s (the last four samples, beside the supply runs, 659..874 s) | |
+| supply | 3 corners x 5 windows side by side | 299 each | 927..1088 s | limit 30 minutes |
+| testmode | 3 corners | 299 | 725..1037 s | beside the supply runs |
+| modes | 3 corners x 2 modes | 150 from power-up | 213..253 s | |
+| decim, flow | 1 each (no corners) | | 10 s; 209 s on two cores | beside the transient runs |
+| startup, noise, stab_integ, stab_pstat, the planted faults | 29 runs | | seconds to ~1.5 minutes each | |
 
-The whole `.ci/run` on a clean clone of commit 0d8bf08: 50.5 minutes of wall time, 371 CPU-minutes
-(the measurement tests 1.1 minutes of it). The review of the first landing asks for at most 1.0 CPU-s
-a cycle (aim 0.5) and CI within 60 minutes (aim 30): the first is not met (`cycle_cost` in
-signoff/pending; a 60-cycle run of the channel by hand: 1.90 s a cycle, ~310 time points a cycle with a
-quarter of them rejected, 3.7 Newton iterations a point), the second is met only with the supply bench
-held to 5 minutes. No run comes within 5 minutes of its limit (the longest, 25.9 minutes, against 40).
+The whole `.ci/run` on a clean clone of commit f84d5ff: 55.0 minutes of wall time (the measurement
+tests 3.0 minutes of it; the sign-off's spec check 51.8 minutes); the sum of the 45 transient runs'
+timers is 585 minutes (CPU time was not counted separately in this run). The review of the first
+landing asks for at most 1.0 CPU-s a cycle (aim 0.5) and CI within 60 minutes (aim 30): the first is
+not met (`cycle_cost` in signoff/pending; attempt 3 in docs/failures.md), the second is met with every
+row inside CI, the supply bench's included. No run comes within 5 minutes of its limit (the longest,
+23.3 minutes, against 40).
 
 ## Where the circuit departs from the architecture
 
