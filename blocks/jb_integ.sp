@@ -86,9 +86,10 @@ xs2p  m    rstb cfb  vdda sg13_lv_pmos w=1u   l=0.13u
 * shunt m -> inp while integrating
 xshn  m    rstb inp  vss  sg13_lv_nmos w=0.5u l=0.13u
 xshp  m    rst  inp  vdda sg13_lv_pmos w=0.5u l=0.13u
-* pd clamp m -> inp: in pd rst is high (S1, S2 closed) and the OTA is off, so the red-ox current would
-* lift X and vo together (to 0.84 V at 100 nA) and the OTA's start-up after pd release would slew them
-* back while the comparators' preamps come up (a simulator stop: failure notes, cause 13). Clamped here,
+* pd clamp m -> inp: in pd rst is high (S1, S2 closed) and the OTA is off, so any current into X lifts
+* X and vo together (the red-ox current, 0.84 V at 100 nA, before the electrode was held off X through
+* the hold; in TEST the test current still) and the OTA's start-up after pd release slewed them back
+* while the comparators' preamps came up (a simulator stop: failure notes, cause 13). Clamped here,
 * X and vo wait at vref. On m, not X: no junction of its own on X; a TG, since neither device alone is
 * firmly on at 0.6 V with 1.08 V of gate drive (ss_cold); 100 nA drops a few mV across it and S1
 xpcn  m    pd   inp  vss  sg13_lv_nmos w=0.3u l=0.13u
