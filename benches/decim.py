@@ -83,6 +83,14 @@ def count_warnings(text):
                if line.startswith("%Warning") or re.search(r":\s*warning:", line, re.I))
 
 
+def fresh(folder):
+    """folder, emptied: each simulator's run starts with nothing of an earlier one."""
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    return folder
+
+
 def run(cmd, folder, timeout):
     """Runs cmd in folder; (exit code, stdout and stderr together). Keeps the output as a log."""
     done = subprocess.run(cmd, cwd=folder, capture_output=True, text=True, timeout=timeout)
@@ -144,10 +152,7 @@ def main():
     results = {}
     try:
         for name, runner in (("icarus", icarus), ("verilator", verilator)):
-            folder = base / name
-            if folder.exists():
-                shutil.rmtree(folder)
-            folder.mkdir(parents=True)
+            folder = fresh(base / name)
             warnings, out = runner(folder, sources)
             for line in out.splitlines():
                 if line.startswith("DECIM_TB FAIL"):
@@ -156,10 +161,7 @@ def main():
                 results[name] = dict(read_bench(out), warnings=warnings)
             except BenchError as e:
                 raise BenchError(f"{name}: {e} (log in {folder})") from None
-        folder = base / "ctrl"
-        if folder.exists():
-            shutil.rmtree(folder)
-        folder.mkdir(parents=True)
+        folder = fresh(base / "ctrl")
         try:
             ctrl_warnings, ctrl_failed = ctrl(folder)
         except BenchError as e:

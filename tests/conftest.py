@@ -1,5 +1,6 @@
 """Shared by the tests: the environment in which ngspice runs a bench (the kit's OSDI models, one
 thread, the project's root on the source path), written by `make spiceinit`."""
+import importlib.util
 import os
 import pathlib
 import re
@@ -18,6 +19,22 @@ def require_tool(name):
     if path is None:
         pytest.fail(f"{name} is not on PATH")
     return path
+
+
+def load_script(path, name):
+    """The project's script at path, loaded as the module name, so that a test calls its functions."""
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def path_with_only(folder, tools):
+    """A folder for PATH holding links to just these programs (a test of a script's missing-tool exit)."""
+    folder.mkdir()
+    for tool in tools:
+        os.symlink(require_tool(tool), folder / tool)
+    return str(folder)
 
 
 @pytest.fixture(scope="session")

@@ -6,7 +6,6 @@ refused. Its failure paths, on real runs: a tool missing from
 PATH, a compile that fails and a bench with no final count each exit non-zero with no figure. The
 decimator's own bench runs in the sign-off (logic_bench) and in `make decim`.
 """
-import importlib.util
 import os
 import pathlib
 import shutil
@@ -15,12 +14,10 @@ import sys
 
 import pytest
 
-from conftest import ROOT, require_tool
+from conftest import ROOT, load_script, path_with_only
 
 SCRIPT = ROOT / "benches" / "decim.py"
-spec = importlib.util.spec_from_file_location("decim_bench", SCRIPT)
-decim = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(decim)
+decim = load_script(SCRIPT, "decim_bench")
 
 
 def bench_output(failures, words=506, checks=65143, signature="17be23ab"):
@@ -75,11 +72,8 @@ def run_script(env=None, cwd=ROOT):
 
 def test_missing_tool_fails(tmp_path):
     # a PATH that has everything the script needs but Verilator
-    bin_dir = tmp_path / "bin"
-    bin_dir.mkdir()
-    for tool in ("iverilog", "vvp", "make"):
-        os.symlink(require_tool(tool), bin_dir / tool)
-    done = run_script(env=dict(os.environ, PATH=str(bin_dir), SIGNOFF_DIR=str(tmp_path / "run")))
+    bin_dir = path_with_only(tmp_path / "bin", ("iverilog", "vvp", "make"))
+    done = run_script(env=dict(os.environ, PATH=bin_dir, SIGNOFF_DIR=str(tmp_path / "run")))
     assert done.returncode != 0
     assert "failures" not in done.stdout
     assert "verilator" in done.stderr

@@ -7,7 +7,6 @@ failure paths on real runs: a tool missing from PATH and a flow folder that is n
 with no figure. The flow itself runs in the sign-off (logic_setup_slack, logic_hold_slack, logic_route)
 and in `make flow`.
 """
-import importlib.util
 import json
 import os
 import subprocess
@@ -15,12 +14,10 @@ import sys
 
 import pytest
 
-from conftest import ROOT, require_tool
+from conftest import ROOT, load_script, path_with_only
 
 SCRIPT = ROOT / "flow" / "run.py"
-spec = importlib.util.spec_from_file_location("flow_run", SCRIPT)
-flow = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(flow)
+flow = load_script(SCRIPT, "flow_run")
 
 
 def section(title, slack, corner, verdict=None):
@@ -127,11 +124,8 @@ def run_script(env):
 
 
 def test_missing_tool_fails(tmp_path):
-    bin_dir = tmp_path / "bin"
-    bin_dir.mkdir()
-    for tool in ("make", "yosys", "klayout"):
-        os.symlink(require_tool(tool), bin_dir / tool)
-    done = run_script(dict(os.environ, PATH=str(bin_dir), SIGNOFF_DIR=str(tmp_path / "run")))
+    bin_dir = path_with_only(tmp_path / "bin", ("make", "yosys", "klayout"))
+    done = run_script(dict(os.environ, PATH=bin_dir, SIGNOFF_DIR=str(tmp_path / "run")))
     assert done.returncode != 0
     assert "slack" not in done.stdout and "violations" not in done.stdout
     assert "openroad" in done.stderr

@@ -4,15 +4,12 @@ overload, the log's figures, and inputs that are missing or garbled, which must 
 The stand-in runs are written here as ngspice's wrdata would write them (one time column, names on the
 first line); their figures are worked out by hand from the typed-in constants below, not from the script's.
 """
-import importlib.util
-import pathlib
 
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
-spec = importlib.util.spec_from_file_location("robust", ROOT / "benches" / "robust.py")
-robust = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(robust)
+from conftest import ROOT, load_script
+
+robust = load_script(ROOT / "benches" / "robust.py", "robust")
 
 T = 1 / 384e3
 Q = 506.0e-15 * 0.6      # the reading's packet: 506.0 fF x vref (benches/rig_channel.inc)

@@ -2,15 +2,12 @@
 the clean one, the worst picked wherever it lies, and a stopped, missing or garbled window, which must fail.
 The window logs are written here as ngspice prints its measurements; every expected figure is worked out by
 hand from the typed-in readings."""
-import importlib.util
-import pathlib
 
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
-spec = importlib.util.spec_from_file_location("supply", ROOT / "benches" / "supply.py")
-supply = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(supply)
+from conftest import ROOT, load_script
+
+supply = load_script(ROOT / "benches" / "supply.py", "supply")
 
 RIPPLED = ["ph0", "ph90", "ph180", "ph270"]
 
