@@ -110,8 +110,9 @@ after it change docs only.
 | planted fault decim_integ_short | the decimator's first integrator one bit short: logic_bench reads 1025 failures | fails the row | RTL | caught |
 
 Block figures by hand (each block's own bench in `benches/unit/`, at tt unless said; not sign-off
-runs; the fourth cut's comparator, `make unit B=jb_comp` at tt and, for ss_cold, the bench's .lib
-lines, supply and temperature set to ss_cold in a scratch copy): comparator threshold up to 13.1 mV at
+runs; the fourth cut's comparator, `make unit B=jb_comp` at tt in the previous stop's worktree, its
+commit not recorded, and for ss_cold the bench's .lib lines, supply and temperature set to ss_cold in a
+scratch copy, run in the worktree at 43e338c; schematic): comparator threshold up to 13.1 mV at
 tt and 12.8 mV at ss_cold, no hysteresis, 1 mV decides within 430 ns at tt and 584 ns at ss_cold,
 kick-back 0.85 mV at tt and 0.66 mV at ss_cold (budget 1 mV); input switches at ff_hot 1.32 V 70 C: 1.7 pA into X averaged over whole
 cycles (2.3 pA with the DAC and the reset switch) against 15 pA, the OTA's gate -4.1 pA; clock
