@@ -5,7 +5,7 @@ export PDK := ihp-sg13g2
 SPICEINIT := build/spiceinit/.spiceinit
 PYTHON ?= python3
 
-.PHONY: channel test pytest signoff spiceinit unit robust decim flow clean
+.PHONY: channel test pytest signoff spiceinit unit robust decim flow layout clean
 # The main job: the whole channel at typical, from power-up, converting 50 nA; prints its reading.
 channel:
 	signoff sim signoff/jabot.toml channel --corner tt
@@ -18,6 +18,13 @@ pytest: $(SPICEINIT)
 
 signoff:
 	signoff run signoff/jabot.toml
+
+# The drawn core: layout/core.py draws jb_integ, jb_comp, jb_cdac and jb_inswitch from the kit's KLayout
+# PCells into build/gds/CELL.gds (never committed); make layout CELLS=jb_cdac draws one.
+KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
+CELLS ?= jb_integ,jb_comp,jb_cdac,jb_inswitch
+layout:
+	KLAYOUT_PATH=$(KLAYOUT_PATH) PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache klayout -zz -r layout/core.py -rd out=build/gds -rd cells=$(CELLS)
 
 # ngspice's start-up files, written at run time outside the sources: the kit's device models (OSDI), one
 # thread and the project's root on the source path. build/spiceinit serves the measurement tests, whose
