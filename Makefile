@@ -5,7 +5,7 @@ export PDK := ihp-sg13g2
 SPICEINIT := build/spiceinit/.spiceinit
 PYTHON ?= python3
 
-.PHONY: channel test pytest signoff spiceinit unit robust decim flow layout clean
+.PHONY: channel test pytest signoff spiceinit unit robust decim flow layout crossings clean
 # The main job: the whole channel at typical, from power-up, converting 50 nA; prints its reading.
 channel:
 	signoff sim signoff/jabot.toml channel --corner tt
@@ -54,6 +54,11 @@ unit: $(UNITINIT)
 # run stopped, a figure is missing or a settled reading is more than 1 %FS from its input.
 robust:
 	$(PYTHON) benches/robust.py
+
+# The crossings, outside CI: the sign-off's shorter benches at four corners beyond the specification's three
+# (benches/crossings.toml), JOBS runs at once (default 4); writes docs/crossings.md. About 40 minutes.
+crossings:
+	$(PYTHON) benches/crossings.py
 
 # The logic's self-checking benches (the sign-off's decim bench, by hand): the decimator in Icarus and
 # Verilator, the clock generator's state logic in Icarus; prints failures; logs in build/decim.
