@@ -72,7 +72,7 @@ def main():
     else:
         t0 = time.time()
         r = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
-        minutes, returncode = (time.time() - t0) / 60, returncode
+        minutes, returncode = (time.time() - t0) / 60, r.returncode
         text = r.stdout + r.stderr
         (ROOT / OUT).mkdir(parents=True, exist_ok=True)
         log.write_text(text)
