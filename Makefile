@@ -5,7 +5,7 @@ export PDK := ihp-sg13g2
 SPICEINIT := build/spiceinit/.spiceinit
 PYTHON ?= python3
 
-.PHONY: channel test pytest signoff spiceinit unit robust decim flow layout crossings clean
+.PHONY: channel test pytest signoff spiceinit unit robust decim flow layout plots crossings clean
 # The main job: the whole channel at typical, from power-up, converting 50 nA; prints its reading.
 channel:
 	signoff sim signoff/jabot.toml channel --corner tt
@@ -54,6 +54,10 @@ unit: $(UNITINIT)
 # run stopped, a figure is missing or a settled reading is more than 1 %FS from its input.
 robust:
 	$(PYTHON) benches/robust.py
+
+# A PNG of each drawn block's layout (docs/plots/layout_CELL.png), from the GDS that make layout writes
+plots: layout
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/plot.py -rd gds=build/gds -rd png=docs/plots -rd lyp=$(KLAYOUT_PATH)/tech/sg13g2.lyp
 
 # The crossings, outside CI: the sign-off's shorter benches at four corners beyond the specification's three
 # (benches/crossings.toml), JOBS runs at once (default 4); writes docs/crossings.md. About 40 minutes.
