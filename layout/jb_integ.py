@@ -23,8 +23,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import pya  # noqa: E402
-from kit import Block, um  # noqa: E402
+from kit import Block  # noqa: E402
 
 P = 0.7            # routing grid pitch (um)
 GAP = 0.5          # Activ gap between the fingers of a group
@@ -177,7 +176,8 @@ def groups():
           n("xs2n", 1, 0.13, 1, "m", "rst", "cfb"), n("xs1n", 0.3, 0.13, 1, "inn", "rst", "m")]
     n1 = [n("xm2", 8, 3, 1, "f2", "inp", "tail"), n("xm1", 8, 3, 1, "f1", "inn", "tail"),
           n("xm1", 8, 3, 1, "f1", "inn", "tail"), n("xm2", 8, 3, 1, "f2", "inp", "tail")]
-    top = [Group("pmos", p1), Group("pmos", p2), Group("pmos", p6),
+    # P1: the fold nodes' straps three rows apart (adjacent, 70 um of parallel Metal2 coupled f1 to f2 by 11 fF)
+    top = [Group("pmos", p1, sd_order=["f1", "sbp", "vbnc", "f2"]), Group("pmos", p2), Group("pmos", p6),
            Group("pmos", p5, sd_order=["m", "cfb", "inp", "inn"])]
     bot = [Group("nmos", n3), Group("nmos", n5), Group("nmos", n2),
            Group("nmos", n4, sd_order=["m", "cfb", "inp", "inn"], flip=True), Group("nmos", n1)]
@@ -279,9 +279,6 @@ class Router:
             for nd in nodes:
                 tree.add(nd)
                 access.setdefault(nd, kind)
-        if not real:
-            # a lone terminal: nothing to route
-            pass
         return True
 
 
@@ -292,11 +289,6 @@ def draw(path):
     # ---- placement: N band groups with their top edges aligned, P band above a 4.2 um channel
     xgap = 2.8
     x = 4.2
-    nb_top = 0.0
-    ys = []
-    for g in bot:
-        lo, hi = g.extent()
-        ys.append(hi)
     ntop = 30.0
     for g in bot:
         lo, hi = g.extent()
@@ -305,8 +297,6 @@ def draw(path):
         x = gr(x) + g.width + xgap
     xn_end = x
     ptop_base = ntop + 4.2
-    x = 4.2
-    xs_top = []
     # P band: right-align P5 (the switch halves) with N4 below it
     widths = [g.width for g in top]
     total = sum(widths) + xgap * (len(top) - 1)
@@ -359,9 +349,9 @@ def draw(path):
     terms = {}
     for (net, y, x1, x2) in straps:
         j = round(y / P)
-        ns = [(0, i, j) for i in range(int((x1 + 0.2) / P - 1e-6) + 1 if (x1 + 0.2) / P % 1 > 1e-6 else round((x1 + 0.2) / P),
-                                       int((x2 - 0.2) / P + 1e-6) + 1)]
-        ns = [nd for nd in ns if x1 + 0.2 - 1e-6 <= nd[1] * P <= x2 - 0.2 + 1e-6]
+        # Metal3 nodes over the strap, 0.2 um in from its ends (via2 enclosure)
+        ns = [(0, i, j) for i in range(int(x1 / P), int(x2 / P) + 2)
+              if x1 + 0.2 - 1e-6 <= i * P <= x2 - 0.2 + 1e-6]
         assert ns, (net, y, x1, x2)
         terms.setdefault(net, []).append(("strap", ns))
     for net, ps in pins.items():
@@ -417,15 +407,12 @@ def draw(path):
             vias.add(("Via2", pth[0][1], pth[0][2]))
         if v1:
             vias.add(("Via2", pth[-1][1], pth[-1][2]))
-        if len(pth) == 1 and pth[0][0] == 1:
-            pass
     for v, i, j in vias:
         x, y = i * P, j * P
         b.box(v, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
         b.box("Metal3", x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
         if v == "Via3":
             b.box("Metal4", x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
-    # a path's lone end on Metal4 at a pin gets its pad from the pin; wire ends on Metal3/4 have square caps
     # ---- port labels on Metal2 straps
     done = set()
     for (net, y, x1, x2) in straps:

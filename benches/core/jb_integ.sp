@@ -7,8 +7,9 @@
 * source is on vref (inp), and the loop gain follows from X: T = v(x) / (v(vref) - v(x)), the open-loop
 * gain A = v(out) / (v(vref) - v(x)).
 * Conditions: rst low, pd low, 0.5 uA into ib from vdda (jb_bias's mirror output gives it so), out loaded as
-* in the channel: the two comparator inputs, 25 fF at 0.6 V (an ngspice AC run of two jb_comp schematics,
-* xcmp's inn and xovr's inp on one node, tt, 100 kHz..1 MHz: 25.5..24.1 fF) and cw_vo's 12 fF of wire, each
+* in the channel: the two comparator inputs, 25 fF at 0.6 V (an ngspice AC run, tt, 1.2 V, 27 C, of two
+* jb_comp schematics of commit fe24f6e, xcmp's inn and xovr's inp on one node, clkb high: 25.5 fF at 100 kHz,
+* 24.1 fF at 1 MHz) and cw_vo's 12 fF of wire, each
 * as a kit cap_cmim of that size (1.5 fF/um^2 plus 40 aF/um of perimeter).
 * Figures: a0_db (1 Hz), fu_hz (loop crossover), pm_deg.
 .param vdd=1.2

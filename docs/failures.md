@@ -533,3 +533,17 @@ flow run by hand in build/flow):
 - **The first constraints of jb_ctrl left its three asynchronous inputs without an input delay** and one
   endpoint unconstrained (floorplan's check_setup). Fix: an input delay of 0 with the 200 ns bound
   (`set_max_delay -ignore_clock_latency`) and no hold check on porb, pd and test; check_setup clean.
+
+## Drawn core: jb_integ
+Met while drawing `layout/jb_integ.py` (worktree layout-integ):
+- **LVS: one cap_cmim top plate of the layout on a net of its own** ("port inn lacks 1 cap_cmim top
+  plate", `signoff extract signoff/core.toml jb_integ`). Cause: the TopMetal1 tabs that join the two
+  capacitors' top plates to X ended 0.15 um inside the MIM edge, where the 25.5 um cap_cmim PCell
+  (C_X) begins its TopMetal1; the 44.67 um one (C_INT) insets its TopMetal1 by 0.285 um, so C_INT's tab
+  touched nothing. Fix: both tabs run 2 um into the plates; LVS matches (same command, commit after
+  fe725dc).
+- **The fold nodes coupled by 11 fF** (extracted netlist: Cw f1 f2 1.13e-14; row integ_pm 57.4 deg at
+  tt against 59.1 deg on the schematic, `signoff sim signoff/core.toml integ --corner tt` with and
+  without --schematic). Cause: the folding sources' f1 and f2 Metal2 straps ran side by side, 0.7 um
+  apart, along the 80 um row of xmp1/xmp2. Fix: three strap rows between them (sbp and vbnc, short, in
+  between); 4.5 fF, 58.1 deg at tt (same commands).
