@@ -540,8 +540,8 @@ Met while drawing `layout/jb_integ.py` (worktree layout-integ):
   plate", `signoff extract signoff/core.toml jb_integ`). Cause: the TopMetal1 tabs that join the two
   capacitors' top plates to X ended 0.15 um inside the MIM edge, where the 25.5 um cap_cmim PCell
   (C_X) begins its TopMetal1; the 44.67 um one (C_INT) insets its TopMetal1 by 0.285 um, so C_INT's tab
-  touched nothing. Fix: both tabs run 2 um into the plates; LVS matches (same command, commit after
-  fe725dc).
+  touched nothing. Fix: both tabs run 2 um into the plates; LVS matches (same command, commit
+  8f8b43f).
 - **The fold nodes coupled by 11 fF** (extracted netlist: Cw f1 f2 1.13e-14; row integ_pm 57.4 deg at
   tt against 59.1 deg on the schematic, `signoff sim signoff/core.toml integ --corner tt` with and
   without --schematic). Cause: the folding sources' f1 and f2 Metal2 straps ran side by side, 0.7 um
