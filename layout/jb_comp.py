@@ -37,6 +37,8 @@ PROW = ["N", "xmd1", "xmc1", "xmc2*", "xmd2*", "N", "xiap", "xipp", "N",
 # capacitors: (name, x offset from the previous one's plate edge); row B below the NMOS, A above the PMOS
 CAPS_B = ["xcan", "xcap", "xce1", "xce2", "xcm", "xcqi"]
 CAPS_A = ["xcd1", "xcx1", "xcdd", "xcx2", "xcd2"]
+# matched pairs: equal tracks side by side, shielded by vss rows from the other nets
+PAIRS = [("an", "ap"), ("d1", "d2"), ("x1", "x2"), ("e1", "e2")]
 
 # geometry (um)
 COL = 0.55          # pitch of columns on one layer
@@ -223,48 +225,66 @@ class Comp:
 
     # ---- the channel
     def route(self, ych):
-        """Tracks from ych upwards: left-edge packing of the nets' spans. Returns the top track's y."""
+        """Tracks from ych upwards. At the bottom the matched pairs, each pair on two rows of its own
+        with equal spans, between rows of vss (a shield row under, between and over the pairs); above
+        them the other nets, packed by the left-edge rule. Returns the top track's y."""
         span = {}
         for net, x, y, k in self.pins:
             lo, hi = span.get(net, (x, x))
             span[net] = (min(lo, x), max(hi, x))
         for net, (lo, hi) in span.items():   # Metal3 area: a track at least 0.8 um long
             span[net] = (lo, max(hi, lo + 0.4))
-        rows = []         # per track row: end x of its last span
+        for a, c in PAIRS:                   # a pair's tracks equally long
+            lo = min(span[a][0], span[c][0])
+            hi = max(span[a][1], span[c][1])
+            span[a] = span[c] = (lo, hi)
+        fixed = ["vss"]
+        for a, c in PAIRS:
+            fixed += [a, c, "vss"]
+        span["vss"] = (min(v[0] for v in span.values()), max(v[1] for v in span.values()))
         track = {}
-        for net in sorted(span, key=lambda n: span[n][0]):
+        for i, net in enumerate(fixed):
+            track.setdefault(net, []).append(i)
+        rows = []         # per packed row: end x of its last span
+        for net in sorted((n for n in span if n not in track), key=lambda n: span[n][0]):
             lo, hi = span[net]
             for i, end in enumerate(rows):
                 if lo - 0.2 > end + 0.35:
                     rows[i] = hi + 0.2
-                    track[net] = i
+                    track[net] = [len(fixed) + i]
                     break
             else:
                 rows.append(hi + 0.2)
-                track[net] = len(rows) - 1
-        self.track_y = {n: ych + i * TRACK for n, i in track.items()}
+                track[net] = [len(fixed) + len(rows) - 1]
+        self.track_y = {n: [ych + i * TRACK for i in t] for n, t in track.items()}
         for net, (lo, hi) in span.items():
-            self.b.hwire("Metal3", lo - 0.2, hi + 0.2, self.track_y[net], WT)
-        return ych + (len(rows) - 1) * TRACK
+            for yt in self.track_y[net]:
+                self.b.hwire("Metal3", lo - 0.2, hi + 0.2, yt, WT)
+        return ych + (len(fixed) + len(rows) - 1) * TRACK
 
     def wire(self):
+        """Each terminal's column from its pin to its net's farthest track, a via on each of them."""
         b = self.b
         for net, x, y, k in self.pins:
-            yt = self.track_y[net]
+            yts = self.track_y[net]
+            y0, y1 = min([y] + yts), max([y] + yts)
             if k == "n":
                 b.via(x, y, "Metal1", "Metal2")
-                b.vwire("Metal2", x, min(y, yt) - 0.1, max(y, yt) + 0.1, WT)
-                b.via(x, yt, "Metal2", "Metal3")
+                b.vwire("Metal2", x, y0 - 0.1, y1 + 0.1, WT)
+                for yt in yts:
+                    b.via(x, yt, "Metal2", "Metal3")
             elif k == "p":
                 b.via(x, y, "Metal1", "Metal4")
                 for m in ("Metal2", "Metal3"):
                     b.box(m, x - 0.145, y - 0.28, x + 0.145, y + 0.28)
-                b.vwire("Metal4", x, min(y, yt) - 0.1, max(y, yt) + 0.1, WT)
-                b.via(x, yt, "Metal3", "Metal4")
+                b.vwire("Metal4", x, y0 - 0.1, y1 + 0.1, WT)
+                for yt in yts:
+                    b.via(x, yt, "Metal3", "Metal4")
             else:
-                b.vwire("Metal5", x, min(y, yt) - 0.1, max(y, yt) + 0.1, WT)
-                b.via(x, yt, "Metal3", "Metal5")
-                b.box("Metal4", x - 0.145, yt - 0.28, x + 0.145, yt + 0.28)
+                b.vwire("Metal5", x, y0 - 0.1, y1 + 0.1, WT)
+                for yt in yts:
+                    b.via(x, yt, "Metal3", "Metal5")
+                    b.box("Metal4", x - 0.145, yt - 0.28, x + 0.145, yt + 0.28)
 
     def draw(self, path):
         b = self.b
@@ -302,7 +322,7 @@ class Comp:
         # ports: labels on their Metal3 tracks, at the span's left end
         for p in PORTS:
             lo = min(x for net, x, y, k in self.pins if net == p)
-            b.label("Metal3", p, lo, self.track_y[p])
+            b.label("Metal3", p, lo, self.track_y[p][0])
         b.write(path)
 
 
