@@ -533,3 +533,25 @@ flow run by hand in build/flow):
 - **The first constraints of jb_ctrl left its three asynchronous inputs without an input delay** and one
   endpoint unconstrained (floorplan's check_setup). Fix: an input delay of 0 with the 200 ns bound
   (`set_max_delay -ignore_clock_latency`) and no hold check on porb, pd and test; check_setup clean.
+
+## Drawn core: jb_comp
+Met while drawing `layout/jb_comp.py` (worktree wt-comp, branch layout-comp; `make layout CELLS=jb_comp`,
+then `signoff run signoff/core.toml --only drc,lvs`):
+- **A MIM's strap left the layout script without a column** ("xce2: no free column"). Cause: the MIMs'
+  plates come down to the channel on Metal5 and drop onto their tracks through a Metal4 pad, which must
+  keep 0.55 um from every PMOS column on Metal4; with 0.45 um between PMOS devices the free spots came
+  every 3 to 6 um across the latch, and a 3 um MIM needs two of them 0.9 um apart. Fix: 0.9 um between
+  PMOS devices (GAP_P), and a MIM moves right until its two columns are free.
+- **TM1.a, 2 errors at the 6 um MIM xcx2** (TopMetal1 under 1.64 um). Cause: the top plate's
+  TopMetal1 strap (1.64 um) was placed anywhere over the MIM and jutted 0.42 um out of the plate's own
+  TopMetal1 (0.48 um inside the MIM's edge); the step it left read as a narrow TopMetal1. Fix: the
+  strap's column kept 1.3 um inside the MIM's edges, so the strap lies within the plate's TopMetal1.
+  DRC then clean, LVS matched at the first run (27 nets).
+- **The extracted threshold moved by 0.7 mV** (11.92 mV against the schematic's 12.60 mV, `signoff sim
+  signoff/core.toml comp --corner tt`, commit 2beb18a). Cause: the channel packed its tracks by the
+  left-edge rule alone, so an and ap had different neighbours: d1 beside an (6.2 fF an-d1, 5.0 fF ap-d1),
+  an 25.0 fF of wiring against ap 21.4 fF. Fix: each matched pair (an/ap, d1/d2, x1/x2, e1/e2) on two
+  tracks of equal span side by side, between vss shield rows: an 25.9 / ap 27.1 fF, x1 21.4 / x2 21.9 fF,
+  threshold 12.53 mV (commit 9ba014c). Left: d2 carries ~5 fF more than d1 (44.8 against 40.4 fF),
+  mostly the 26 um MIM's bottom plate (d2) to the substrate; against 150 fF + 1 pF on each it moved
+  the threshold by less than 0.1 mV.
