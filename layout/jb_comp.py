@@ -17,11 +17,16 @@ channel's left end; the diode and cross-coupled loads xmd1 xmc1 | xmc2 xmd2 mirr
 (xe1n xln1 xl1 | tail | xl2 xln2 xe2n, and xr/xlp/xe1p on the PMOS side) mirrored about its tail; the
 equal capacitors on an/ap, d1/d2, x1/x2 and e1/e2 drawn as mirrored pairs. The clock gate
 (xgn*/xgp*) sits at the far right end, the inputs at the far left; lclk and clkb reach no column left
-of the latch."""
+of the latch. docs/jb_comp_layout.png shows the drawing.
+
+Figures (`signoff run signoff/core.toml`, worktree wt-comp at commit 9ba014c): DRC clean, LVS match
+(27 nets), 6307.8 um^2, 313.2 fF of wiring; comp_decide_1mv 443.0 / 595.5 / 411.7 ns extracted at
+tt / ss_cold / ff_hot (`signoff sim signoff/core.toml comp --schematic`: 424.4 / 553.0 / 397.3 ns),
+threshold 12.53 mV at tt (schematic 12.60 mV)."""
 import os
 import re
 
-from kit import Block, um  # noqa: F401  (um kept for callers)
+from kit import Block
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 SCHEMATIC = os.path.join(HERE, "..", "blocks", "jb_comp.sp")
