@@ -10,28 +10,26 @@ Floorplan (x to the right, y up; um):
                   switch's NMOS halves (S1n on X at its right end, source/drain straps facing the channel); N1 the
                   input pair in common centroid (xm2 xm1 xm1 xm2), its X gate strap facing the channel
   right           C_INT (3 pF) above C_X (1 pF), their TopMetal1 top plates (X) joined at their left edge and
-                  taken down to Metal4 right beside N1/N4/P5, so X's wiring stays a few um long
+                  taken down to Metal4 right beside N1/N4/P5, so X's wiring stays short (37 um)
 Every transistor is drawn finger by finger (one PCell a finger, or a multi-finger PCell where no interleaving is
 asked); the schematic is unchanged: LVS merges the parallel fingers. Each group takes its fingers' source and
 drain columns down on Metal1 to Metal2 straps (one a net) below it, its gates up through poly contacts to Metal2
-straps above it, and its body through a ptap1 (vss) or ntap1 (vdda) strip under the straps. A small maze router
-joins the straps on Metal3 (vertical) and Metal4 (horizontal) on a 0.7 um grid; X is routed first, and rst,
-rstb, pd, pdb keep two grid steps (1.4 um) away from it.
+straps above it, and its body through a ptap1 (vss) or ntap1 (vdda) strip under the straps. The straps are
+joined by the wires written out in WIRES, net by net: Metal3 runs vertical from a strap to its net's Metal4
+track, which runs horizontal under the N band, in the channel or over the P band. X is first and short, in the
+channel beside N1/N4/P5; rst, rstb, pd and pdb run over the P band and come no nearer to it than 2.1 um.
 """
-import heapq
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from kit import Block  # noqa: E402
 
-P = 0.7            # routing grid pitch (um)
+P = 0.7            # strap row pitch (um); the straps end on its grid
 GAP = 0.5          # Activ gap between the fingers of a group
-WIRE = 0.2         # router wire width (Metal3, Metal4)
-PAD = 0.4          # router via pad (Metal3, Metal4); 0.16 um2, above the 0.144 um2 minimum area
+WIRE = 0.2         # wire width (Metal3, Metal4)
+PAD = 0.4          # via pad (Metal3, Metal4); 0.16 um2, above the 0.144 um2 minimum area
 STRAP = 0.38       # Metal2 strap width (under 0.39: no wide-metal spacing)
-SWITCHING = ("rst", "rstb", "pd", "pdb")
-X = "inn"
 
 
 def gr(y):
@@ -186,100 +184,73 @@ def groups():
     return top, bot
 
 
-class Router:
-    """Grid maze router on Metal3 (layer 0, vertical preferred) and Metal4 (layer 1, horizontal preferred)."""
-
-    def __init__(self, nx, ny):
-        self.nx, self.ny = nx, ny
-        self.owner = {}          # (l, i, j) -> net
-        self.blocked = set()
-        self.halo = set()        # nodes near X: barred to switching nets
-        self.paths = []          # (net, [nodes], via2 at start, via2 at end)
-
-    def free(self, node, net):
-        if node in self.blocked:
-            return False
-        o = self.owner.get(node)
-        if o is not None and o != net:
-            return False
-        if net in SWITCHING and node[1:] in self.halo:
-            return False
-        return True
-
-    def search(self, net, sources, targets):
-        tset = set(targets)
-        dist = {}
-        prev = {}
-        pq = []
-        tx = sum(t[1] for t in targets) / len(targets)
-        ty = sum(t[2] for t in targets) / len(targets)
-
-        def h(nd):
-            return abs(nd[1] - tx) + abs(nd[2] - ty)
-        for s in sources:
-            if self.free(s, net):
-                dist[s] = 0
-                heapq.heappush(pq, (h(s), 0, s))
-        while pq:
-            f, d, nd = heapq.heappop(pq)
-            if d > dist.get(nd, 1e18):
-                continue
-            if nd in tset:
-                path = [nd]
-                while path[-1] in prev:
-                    path.append(prev[path[-1]])
-                return path[::-1]
-            l, i, j = nd
-            steps = []
-            for di, dj in ((1, 0), (-1, 0), (0, 1), (0, -1)):
-                ni, nj = i + di, j + dj
-                if 0 <= ni < self.nx and 0 <= nj < self.ny:
-                    pref = (l == 0 and di == 0) or (l == 1 and dj == 0)
-                    steps.append(((l, ni, nj), 1.0 if pref else 3.0))
-            steps.append(((1 - l, i, j), 4.0))
-            for nn, c in steps:
-                if not self.free(nn, net):
-                    continue
-                if self.owner.get(nn) is None:
-                    c += 0.2      # prefer reusing the net's own wiring
-                nd2 = d + c
-                if nd2 < dist.get(nn, 1e18):
-                    dist[nn] = nd2
-                    prev[nn] = nd
-                    heapq.heappush(pq, (nd2 + h(nn), nd2, nn))
-        return None
-
-    def route(self, net, terms):
-        """terms: list of (kind, [nodes]); kind 'strap' (Metal3 nodes over a Metal2 strap, via2 where used)
-        or 'pin' (a fixed Metal4 node). Returns False when a terminal can't be reached."""
-        # start from the terminal nearest the others' centre
-        cx = sum(nd[1] for _, ns in terms for nd in ns) / sum(len(ns) for _, ns in terms)
-        cy = sum(nd[2] for _, ns in terms for nd in ns) / sum(len(ns) for _, ns in terms)
-        order = sorted(range(len(terms)), key=lambda k: min(abs(nd[1] - cx) + abs(nd[2] - cy) for nd in terms[k][1]))
-        first = terms[order[0]]
-        tree = set(first[1])
-        access = {nd: first[0] for nd in first[1]}   # virtual nodes: reaching one needs a via2 (strap)
-        real = set()
-        rest = [terms[k] for k in order[1:]]
-        while rest:
-            # nearest remaining terminal
-            rest.sort(key=lambda t: min(abs(a[1] - b[1]) + abs(a[2] - b[2]) for a in t[1] for b in list(tree)[:400]))
-            kind, nodes = rest.pop(0)
-            path = self.search(net, list(tree), nodes)
-            if path is None:
-                return False
-            s, e = path[0], path[-1]
-            v_start = s not in real and access.get(s) == "strap"
-            v_end = kind == "strap"
-            self.paths.append((net, path, v_start, v_end))
-            for nd in path:
-                self.owner[nd] = net
-                real.add(nd)
-                tree.add(nd)
-            for nd in nodes:
-                tree.add(nd)
-                access.setdefault(nd, kind)
-        return True
+# The wiring, net by net, as polylines of (x, y) in um: a vertical run is Metal3, a horizontal one Metal4.
+# A point on a Metal2 strap of the run's net takes a Via2; a turn, the end of a vertical run off a strap and
+# the end of a horizontal run (on its net's Metal3, a stack or a capacitor's pin) take a Via3; a lone point
+# is a Via2-Via3 stack from a strap to the Metal4 above it. Metal4 tracks (y): under the N band vss 4.9,
+# f1 11.2, f2 13.3, tail 14.7; in the channel ib and inp 30.1, f2 and m 30.8, vbnc 31.5, X 32.2, f1 and
+# cfb 33.6, vdda 35.0; over the P band vbp 50.4, vbpc 51.1, sbp 51.8, pd 52.5, pdb 53.2, rst 53.9, rstb 54.6.
+# Columns through N5 (x 85..91) and N4 (118..124) are one net each, 0.7 um apart.
+WIRES = [
+    # X first: N4's S1 diffusion, the pair's gate strap and P5's S1 diffusion to the capacitors' pin,
+    # 37 um in all; no switching net comes within 2.1 um of it (rst's column at x 121.1 is the nearest)
+    ("inn", [(123.2, 28.0), (123.2, 32.2), (149.1, 32.2)]),
+    ("inn", [(134.0, 29.4), (134.0, 32.2)]),
+    ("inn", [(142.45, 36.4), (142.45, 32.2)]),
+    # fold nodes apart: f1 under the N band 2.1 um below f2 (side by side only for 12 um), in the channel
+    # 2.8 um above it; f1 down the gap between N3 and N5, f2 down the gap between N2 and N4
+    ("f1", [(84.0, 38.5), (84.0, 11.2), (135.8, 11.2), (135.8, 17.5)]),
+    ("f1", [(97.3, 40.6), (97.3, 33.6), (84.0, 33.6)]),
+    ("f2", [(117.5, 39.2), (117.5, 13.3), (130.0, 13.3), (130.0, 18.2)]),
+    ("f2", [(89.6, 36.4), (89.6, 30.8), (117.5, 30.8)]),
+    ("tail", [(69.3, 25.9), (69.3, 14.7), (126.0, 14.7), (126.0, 18.9)]),
+    # the output branch straight across the channel: out and o1 from N2 to P2
+    ("out", [(99.4, 21.0), (99.4, 39.9)]),
+    ("o1", [(110.0, 19.6), (110.0, 38.5)]),
+    ("o1", [(107.1, 19.6), (107.1, 29.4)]),
+    # the reset switch's other nodes, in the channel under (inp, m) and over (cfb) X's track
+    ("inp", [(118.3, 27.3), (118.3, 30.1), (138.6, 30.1), (138.6, 37.1)]),
+    ("inp", [(128.0, 28.7), (128.0, 30.1)]),
+    ("m", [(122.5, 25.9), (122.5, 30.8), (141.4, 30.8), (141.4, 38.5)]),
+    ("cfb", [(120.4, 26.6), (120.4, 33.6), (147.0, 33.6), (147.0, 72.1)]),
+    ("cfb", [(140.0, 37.8), (140.0, 33.6)]),
+    # bias: ib's diode drain to its gate strap, the gate strap to N5's clamp; vbnc in the channel
+    ("ib", [(41.0, 24.5), (41.0, 28.7)]),
+    ("ib", [(71.4, 28.7), (71.4, 30.1), (88.5, 30.1), (88.5, 25.2)]),
+    ("vbnc", [(78.0, 29.4), (78.0, 31.5), (94.4, 31.5)]),
+    ("vbnc", [(94.4, 28.7), (94.4, 37.1)]),
+    ("vbnc", [(82.6, 23.1), (82.6, 31.5)]),
+    ("vbnc", [(90.3, 24.5), (90.3, 31.5)]),
+    # the PMOS bias nets over the P band: vbp from xmb1 straight up to P1's gate strap
+    ("vbp", [(36.0, 25.2), (36.0, 49.7)]),
+    ("vbp", [(92.4, 49.7), (92.4, 50.4), (133.0, 50.4), (133.0, 37.1)]),
+    ("vbp", [(120.4, 37.1), (120.4, 50.4)]),
+    ("vbpc", [(45.9, 23.8), (45.9, 51.1), (135.1, 51.1), (135.1, 36.4)]),
+    ("vbpc", [(127.4, 36.4), (127.4, 51.1)]),
+    ("vbpc", [(112.0, 48.3), (112.0, 51.1)]),
+    ("sbp", [(16.5, 37.8), (16.5, 51.8), (122.5, 51.8), (122.5, 37.8)]),
+    # supplies: vss under the N band to C_X's bottom plate, vdda over the four ntap straps
+    ("vss", [(75.0, 21.7), (75.0, 4.9), (147.0, 4.9)]),
+    ("vss", [(89.6, 23.1), (89.6, 4.9)]),
+    ("vss", [(104.0, 18.2), (104.0, 4.9)]),
+    ("vss", [(121.8, 29.4), (121.8, 4.9)]),
+    ("vss", [(127.0, 16.1), (127.0, 4.9)]),
+    ("vdda", [(60.0, 35.0), (139.3, 35.0)]),
+    ("vdda", [(104.0, 35.0)]),
+    ("vdda", [(132.6, 35.0)]),
+    # switching nets over the P band, down to N5 and to N4 left of X, up from P6 and P5's gates
+    ("pd", [(87.5, 29.4), (87.5, 52.5), (131.6, 52.5), (131.6, 42.0)]),
+    ("pd", [(119.0, 23.1), (119.0, 52.5)]),
+    ("pdb", [(86.8, 25.9), (86.8, 53.2), (137.9, 53.2), (137.9, 41.3)]),
+    ("pdb", [(132.3, 37.8), (132.3, 53.2)]),
+    ("pdb", [(134.4, 42.7), (134.4, 53.2)]),
+    ("rst", [(85.4, 28.7), (85.4, 53.9), (139.3, 53.9), (139.3, 42.0)]),
+    ("rst", [(121.1, 21.7), (121.1, 53.9)]),
+    ("rst", [(130.2, 41.3), (130.2, 53.9)]),
+    ("rstb", [(86.1, 26.6), (86.1, 54.6), (140.7, 54.6), (140.7, 42.7)]),
+    ("rstb", [(119.7, 22.4), (119.7, 54.6)]),
+    ("rstb", [(130.9, 38.5), (130.9, 54.6)]),
+]
 
 
 def draw(path):
@@ -321,13 +292,13 @@ def draw(path):
     b.box("TopMetal1", cx0 + 5.0, cxb + 2.0, cx0 - 0.9, cxb + 4.0)
     b.box("TopMetal1", cx0 + 5.0, cint_y + 2.0, cx0 - 0.9, cint_y + 4.0)
     b.box("TopMetal1", bar_x1, cxb + 2.0, bar_x2, cint_y + 4.0)
-    # X down to Metal4 at the grid node nearest the N/P channel
+    # X down to Metal4 in the N/P channel (its pin, 32.2)
     xy = gr(ntop + 2.1)
     xv = b.pcell("via_stack", b_layer="Metal4", t_layer="TopMetal1", vn_columns=1, vn_rows=1)
     b.place(xv, cx0, xy)
     b.box("TopMetal1", bar_x1, xy - 0.9, bar_x2, xy + 0.9)
     b.box("Metal4", cx0 - PAD / 2, xy - PAD / 2, cx0 + PAD / 2, xy + PAD / 2)
-    pins = {X: [(cx0, xy)]}
+    pins = {"inn": [(cx0, xy)]}
     # bottom plates: Metal5 tabs out of the left edge (under the TopMetal1 bar), Metal4 at their ends
     for net, ty in (("cfb", gr(cint_y + cint_l - 3.0)), ("vss", gr(cxb + 3.0))):
         tx = gr(cx0 - 2.1)
@@ -336,83 +307,30 @@ def draw(path):
         b.place(vs, tx, ty)
         b.box("Metal4", tx - PAD / 2, ty - PAD / 2, tx + PAD / 2, ty + PAD / 2)
         pins.setdefault(net, []).append((tx, ty))
-    # ---- router
-    W = cx0 + 3.0 + cint_l + 4.0
-    H = max(cint_y + cint_l + 4.0, ptop_base + max(g.extent()[1] - g.extent()[0] for g in top) + 6.0)
-    r = Router(int(W / P) + 1, int(H / P) + 1)
-    # the capacitors' area is barred to the router (Metal3, Metal4 stay out from under the plates)
-    for i in range(round((cx0 + 1.4) / P), r.nx):
-        for j in range(r.ny):
-            if (i, j) not in [(round(px / P), round(py / P)) for ps in pins.values() for px, py in ps]:
-                r.blocked.add((0, i, j))
-                r.blocked.add((1, i, j))
-    terms = {}
-    for (net, y, x1, x2) in straps:
-        j = round(y / P)
-        # Metal3 nodes over the strap, 0.2 um in from its ends (via2 enclosure)
-        ns = [(0, i, j) for i in range(int(x1 / P), int(x2 / P) + 2)
-              if x1 + 0.2 - 1e-6 <= i * P <= x2 - 0.2 + 1e-6]
-        assert ns, (net, y, x1, x2)
-        terms.setdefault(net, []).append(("strap", ns))
-    for net, ps in pins.items():
-        for px, py in ps:
-            nd = (1, round(px / P), round(py / P))
-            terms.setdefault(net, []).append(("pin", [nd]))
-    # each terminal keeps its middle access node for its own net
-    for net, ts in terms.items():
-        for kind, ns in ts:
-            nd = ns[len(ns) // 2]
-            r.owner.setdefault(nd, net)
-            if kind == "pin":
-                r.blocked.discard(nd)
-    order = [X, "tail", "f1", "f2", "out", "o1", "n1", "n2", "m", "cfb", "inp", "vbp", "vbpc", "vbnc", "sbp",
-             "ib", "vss", "vdda", "rst", "rstb", "pd", "pdb"]
-    assert set(order) == set(terms), set(terms) ^ set(order)
-    saved = dict(r.owner)
-    for attempt in range(6):
-        r.owner = dict(saved)
-        r.paths = []
-        r.halo = set()
-        failed = None
-        for net in order:
-            ok = r.route(net, terms[net])
-            if not ok:
-                failed = net
-                break
-            if net == X:
-                for (l, i, j), o in list(r.owner.items()):
-                    if o == X:
-                        for di in range(-2, 3):
-                            for dj in range(-2, 3):
-                                r.halo.add((i + di, j + dj))
-        if failed is None:
-            break
-        print(f"jb_integ: net {failed} unrouted, moved to the front")
-        order.remove(failed)
-        order.insert(1, failed)
-    else:
-        raise SystemExit("jb_integ: routing failed")
-    # ---- draw the routes
-    lay = ("Metal3", "Metal4")
-    vias = set()
-    for net, pth, v0, v1 in r.paths:
-        for a, c in zip(pth, pth[1:]):
-            if a[0] == c[0]:
-                x1, y1, x2, y2 = a[1] * P, a[2] * P, c[1] * P, c[2] * P
-                b.box(lay[a[0]], min(x1, x2) - WIRE / 2, min(y1, y2) - WIRE / 2,
-                      max(x1, x2) + WIRE / 2, max(y1, y2) + WIRE / 2)
-            else:
-                vias.add(("Via3", a[1], a[2]))
-        if v0:
-            vias.add(("Via2", pth[0][1], pth[0][2]))
-        if v1:
-            vias.add(("Via2", pth[-1][1], pth[-1][2]))
-    for v, i, j in vias:
-        x, y = i * P, j * P
+    # ---- the wiring of WIRES
+    def on_strap(net, x, y):
+        return any(s[0] == net and abs(s[1] - y) < 0.01 and s[2] + 0.2 - 1e-6 <= x <= s[3] - 0.2 + 1e-6
+                   for s in straps)
+
+    def via(v, x, y):
         b.box(v, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-        b.box("Metal3", x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
-        if v == "Via3":
-            b.box("Metal4", x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
+        for m in ("Metal3", "Metal4") if v == "Via3" else ("Metal3",):
+            b.box(m, x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
+
+    for net, pts in WIRES:
+        for (x1, y1), (x2, y2) in zip(pts, pts[1:]):
+            assert x1 == x2 or y1 == y2, (net, pts)
+            b.box("Metal3" if x1 == x2 else "Metal4", min(x1, x2) - WIRE / 2, min(y1, y2) - WIRE / 2,
+                  max(x1, x2) + WIRE / 2, max(y1, y2) + WIRE / 2)
+        for k, (x, y) in enumerate(pts):
+            on, end = on_strap(net, x, y), k in (0, len(pts) - 1)
+            hend = end and len(pts) > 1 and pts[1 if k == 0 else -2][1] == y
+            pin = any(abs(px - x) < 0.01 and abs(py - y) < 0.01 for px, py in pins.get(net, []))
+            if on:
+                via("Via2", x, y)
+            if not end or len(pts) == 1 or (hend and not pin) or (not hend and not on):
+                via("Via3", x, y)
+            assert on or len(pts) > 1, (net, x, y)
     # ---- port labels on Metal2 straps
     done = set()
     for (net, y, x1, x2) in straps:
@@ -420,4 +338,5 @@ def draw(path):
             b.label("Metal2", net, (x1 + x2) / 2, y)
             done.add(net)
     b.write(path)
-    print(f"jb_integ: {len(r.paths)} routes, area {W:.1f} x {H:.1f} um")
+    bb = b.top.dbbox()
+    print(f"jb_integ: {len(WIRES)} wires, {bb.width():.1f} x {bb.height():.1f} um")
