@@ -547,3 +547,13 @@ Met while drawing `layout/jb_integ.py` (worktree layout-integ):
   without --schematic). Cause: the folding sources' f1 and f2 Metal2 straps ran side by side, 0.7 um
   apart, along the 80 um row of xmp1/xmp2. Fix: three strap rows between them (sbp and vbnc, short, in
   between); 4.5 fF, 58.1 deg at tt (same commands).
+- **Wired by a maze router** (layout/jb_integ.py up to e46a507: class Router, A* on a 0.7 um grid over
+  Metal3 and Metal4), which the drawn core's issue rules out ("no general router"). Cause: the straps were
+  joined by a search, not drawn. Fix: the wires written out net by net in WIRES (Metal4 tracks at stated
+  y under the N band, in the channel and over the P band; Metal3 columns at stated x from each strap),
+  placement, straps and capacitors unchanged (commit 36db9e2). `signoff run signoff/core.toml` at
+  36db9e2: DRC clean, LVS match, integ_pm 58.3 / 59.3 / 56.3 deg extracted at tt / ss_cold / ff_hot
+  (59.1 / 60.3 / 56.9 on the schematic; `signoff sim signoff/core.toml integ --corner C`, with and
+  without --schematic), against 58.1 / 59.1 / 56.2 routed; f1-f2 coupling 3.2 fF (4.5 routed), X's
+  wiring 28.6 fF (28.1), the switching nets' coupling to X 0.05 fF. jb_integ.wiring_fF 379.5 against
+  339.5 routed: the switching and PMOS bias nets run longer, over the P band.
