@@ -58,8 +58,10 @@ xdis t dis vss vss sg13_lv_nmos w=0.5u l=0.13u
 xxp  x    conb m    vref sg13_lv_pmos w=1u l=0.13u
 * series resistor between the two switches: with the T open, both its ends sit at vref (shunt on m),
 * so its capacitance to the substrate carries no charge from cycle to cycle.
-* 0.5 x 150 um: 77 kOhm tt (255 Ohm/sq), ~9 fF to the substrate
-xrs  m    m2   vss  rppd w=0.5u l=150u
+* 0.5 x 150 um: 77 kOhm tt (255 Ohm/sq), ~9 fF to the substrate. Written as its PCell draws it
+* (layout/jb_cdac.py): six stripes of l = 24.39 um joined by five bends (b = 5); the kit's model reads
+* leff = 6 x 24.39 + 5 x (2/1.85 x 0.506 + 0.18) = 149.98 um, the straight 150 um of the first cut.
+xrs  m    m2   vss  rppd w=0.5u l=24.39u b=5
 * plate-side gate: TG, it sees the whole 0..0.6 V swing of t; ~10 kOhm at ss_cold beside the 77 kOhm,
 * and half the first cut's size: its t-side drains join the packet (a 1 % larger packet at 2u/1u)
 xtp  m2   conb t    vdda sg13_lv_pmos w=1u l=0.13u
