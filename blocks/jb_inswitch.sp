@@ -61,10 +61,13 @@ xsr4  srn  eob  vss  vss  sg13_lv_nmos w=0.6u l=0.5u
 xsrb1 srb  sr   vdda vdda sg13_lv_pmos w=0.6u l=0.5u     ; srb = not sr
 xsrb2 srb  sr   vss  vss  sg13_lv_nmos w=0.3u l=0.5u
 * R_r 0.5 x 330 um rhigh (~1.1 MOhm tt) into C_r 0.2 pF cap_cmim: tau ~0.22 us, t_iso ~0.35 us;
-* rhigh's spread (1.3:1 cold, 0.7:1 hot) moves t_iso the way the OTA's settling moves
-xrr   sr   r    vss  rhigh w=0.5u l=330u
+* rhigh's spread (1.3:1 cold, 0.7:1 hot) moves t_iso the way the OTA's settling moves.
+* Each R_r written as its PCell draws it (layout/jb_inswitch.py): ten stripes of l = 32.39 um joined by
+* nine bends (b = 9); the kit's model reads leff = 10 x 32.39 + 9 x (2/1.85 x 0.46 + 0.18) = 330.0 um,
+* the straight 330 um of the first cut.
+xrr   sr   r    vss  rhigh w=0.5u l=32.39u b=9
 xcr   r    vss  cap_cmim w=11.5u l=11.5u
-xrrb  srb  rb   vss  rhigh w=0.5u l=330u
+xrrb  srb  rb   vss  rhigh w=0.5u l=32.39u b=9
 xcrb  rb   vss  cap_cmim w=11.5u l=11.5u
 
 * ---- electrode path: PMOS (n-well at vref) and NMOS pairs in parallel ----
