@@ -15,8 +15,10 @@
 * here (as in benches/unit/jb_inswitch_tb.sp). The average of edge currents of nA, read to a pA, also needs
 * tighter tolerances than the sign-off's reltol = 1e-4: at ff_hot on the extracted block it read 13.5 pA
 * with reltol 1e-4 and 10 ns steps, 9.20 with reltol 1e-6 and 2 ns (as here), 8.94 with reltol 1e-7 and
-* 1 ns (hand runs of this deck as signoff writes it, worktree wt-cdac, the commit that adds it; vntol
-* 1e-9 changed nothing). The static leakage (op, either phase, no isolation window) reads -10.0 pA there.
+* 1 ns; trapezoidal integration read 8.89 and 8.88 at those two settings, and 8.90 and 8.89 over cycles
+* 8..12 and 12..16 (hand runs of this deck as signoff writes it, worktree wt-cdac, the commit that adds
+* it; vntol 1e-9 changed nothing). The phase interiors carry displacement currents of 0.06..4 nA (the
+* R_r C_r ramps through the switches' gates) that must cancel over the cycle to a pA.
 .option method=gear reltol=1e-6 abstol=1e-15
 
 xsw  vdda vss we rt x vref tst tstb eo eob ckb jb_inswitch

@@ -533,3 +533,38 @@ flow run by hand in build/flow):
 - **The first constraints of jb_ctrl left its three asynchronous inputs without an input delay** and one
   endpoint unconstrained (floorplan's check_setup). Fix: an input delay of 0 with the 200 ns bound
   (`set_max_delay -ignore_clock_latency`) and no hold check on porb, pd and test; check_setup clean.
+
+## Drawn core: jb_cdac
+Met while drawing `layout/jb_cdac.py` (runs: `signoff run signoff/core.toml --only drc,lvs,pex` and the whole
+`signoff run signoff/core.toml`, worktree wt-cdac, branch layout-cdac):
+- **LVS: xrs is rppd L=150 in the schematic and L=152.24 in the layout.** Cause: the resistor is bent by its
+  PCell (b = 5: six stripes of 24.39 um and five bends), and the bent body reads longer than the straight
+  150 um. Fix: the schematic writes xrs as the PCell draws it, `rppd w=0.5u l=24.39u b=5`; the kit's model
+  reads leff = 6 x 24.39 + 5 x (2/1.85 x 0.506 + 0.18) = 149.98 um, as before. LVS matches.
+- **DRC M4.d** (2 of them): the kit's via stack from Metal3 to TopMetal2, one via wide, has a 0.058 um2
+  Metal4 pad (0.144 at least). Fix: a 0.4 x 0.4 um Metal4 box at each such stack.
+- **DRC NBL.c and NBL.d**: the ntap1 of the vref well and that of the vdda well were 2.1 um apart, and
+  their buried n-layers need 3.2 um between two nets (NBL.c) and 2.2 um from the other net's well (NBL.d).
+  Fix: the vdda well and the NMOS moved 1.4 um right.
+- **cdac_packet missed at ss_cold: 339.97 fC against at most 330** (schematic 331.57; tt 310.59 drawn,
+  302.21 schematic; ff_hot 281.42 and 273.10; `signoff sim signoff/core.toml cdac --corner C [--schematic]`
+  at d10e173). Cause: the cap corner wcs puts 10 % on the MIM's area term, and the row's max is the 300 fC
+  nominal + 10 %, so the schematic already misses; the drawn plate net t adds 14.2 fF to vss in the
+  extraction (+2.5 % on the packet), of which ~9.3 fF would be the fringe of the four units' TopMetal1
+  plates to their own bottom plates' 0.6 um margin (35.3 um of edge a unit at 65.9 aF/um, Magic's
+  defaultsideoverlap of TopMetal1 to Metal5 in ihp-sg13g2-extract.tech), which the cap_cmim model's
+  perimeter term may already hold. Not fixed: the limits and the units' size are the lead's to set.
+
+## Drawn core: jb_inswitch
+Met while drawing `layout/jb_inswitch.py` and its row (worktree wt-cdac, branch layout-cdac):
+- The two rhigh were written as their PCell draws them from the start (jb_cdac's LVS failure above):
+  `rhigh w=0.5u l=32.39u b=9`, leff = 10 x 32.39 + 9 x (2/1.85 x 0.46 + 0.18) = 330.0 um. DRC, LVS and
+  extraction passed at the first run.
+- **The leakage row read what the simulator's tolerances gave.** X's net (x and we held at vref, the clock
+  running) averaged over whole cycles read 13.5 pA at ff_hot on the extracted block with the sign-off's
+  reltol 1e-4 and 10 ns steps, -2.4 pA on the schematic; the phase interiors carry 0.06..4 nA of
+  displacement current (the R_r C_r ramps through the switches' gates) that must cancel to a pA. Fix: the
+  bench's own tolerances, gear with reltol 1e-6, abstol 1e-15 and 2 ns steps: 9.20 pA drawn, 7.22
+  schematic; gear at reltol 1e-7 and 1 ns read 8.94, trapezoidal 8.89 and 8.88, and cycles 8..12 and 12..16
+  8.90 and 8.89 (hand runs of the deck as signoff writes it). benches/unit/jb_inswitch_tb.sp reads the same
+  average at reltol 1e-4 and is open to the same error (not changed).
