@@ -1,13 +1,14 @@
 """jb_cdac drawn from the kit's PCells (blocks/jb_cdac.sp): the one-bit charge DAC.
 
 Floorplan (um, origin at the X-side PMOS's diffusion):
-  y 13 .. 57   the 4 x 4 cap_cmim array (9.07 um units, pitch 11.07): the 2 x 2 core (t) in the middle,
+  y 13 .. 55   the 4 x 4 cap_cmim array (9.07 um units, pitch 11.07): the 2 x 2 core (t) in the middle,
                a ring of twelve dummies around it. The MIM's top plate is TopMetal1 (PLUS), its bottom
                plate Metal5 (MINUS). Every bottom plate is joined on Metal5 (vss); every top plate is
                reached from TopMetal2 through one TopVia2: the core's four at their inner corners from one
                TopMetal2 square on the array's centre (the same length and one via each), the dummies' at
                their centres from a TopMetal2 ring on vss, open at the bottom where t's trunk leaves.
-  y  6 .. 11   the rppd series resistor (m to m2), bent by its PCell (b), lying under the array.
+  y  6 .. 11   the rppd series resistor (m to m2), bent by its PCell (b), lying between the array and the
+               tracks, its pins at its left end.
   y  1.6 .. 6  Metal3 tracks: m, m2, t, vref, vdda, vss (drains and sources come up on Metal2 stubs).
   y  0 .. 1    one row of devices: X-side PMOS (n-well on vref) at the left edge, where the port x is
                labelled on its drain's stub; the vdda well (shunt PMOS, plate-side PMOS); the NMOS
@@ -33,7 +34,7 @@ TRK = {"m": 2.0, "m2": 2.7, "t": 3.4, "vref": 4.1, "vdda": 4.8, "vss": 5.5,
 TW = {"vref": 0.4, "vdda": 0.4, "vss": 0.4}   # supplies a little wider; signals 0.3
 GATE_Y = -0.55            # gate contacts, below the diffusions
 
-# the series resistor: 0.5 um wide, b = 5 bends (six stripes), lying under the array (rotated 270)
+# the series resistor: 0.5 um wide, b = 5 bends (six stripes), lying below the array (rotated 270)
 RS_W, RS_B, RS_L = "0.5u", 5, "24.39u"
 RS_X0, RS_Y0 = 23.0, 11.0
 
