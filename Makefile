@@ -5,18 +5,21 @@ export PDK := ihp-sg13g2
 SPICEINIT := build/spiceinit/.spiceinit
 PYTHON ?= python3
 
-.PHONY: channel test pytest signoff spiceinit unit robust decim flow layout plots crossings clean
+.PHONY: channel test pytest signoff spiceinit unit robust decim flow layout extract plots crossings clean
 # The main job: the whole channel at typical, from power-up, converting 50 nA; prints its reading.
 channel:
 	signoff sim signoff/jabot.toml channel --corner tt
 
-# The tests: the measurement tests, then the whole sign-off (its last line is the verdict).
+# The tests: the measurement tests, then the whole sign-off: the drawn core alone (signoff/core.toml: DRC,
+# LVS, extraction, a row a block), then the channel with the core extracted (signoff/jabot.toml, the
+# specification's rows; its last line is the verdict CI reads).
 test: pytest signoff
 
 pytest: $(SPICEINIT)
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: extract
+	signoff run signoff/core.toml
 	signoff run signoff/jabot.toml
 
 # The drawn core: layout/core.py draws jb_integ, jb_comp, jb_cdac and jb_inswitch from the kit's KLayout
@@ -25,6 +28,14 @@ KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
 CELLS ?= jb_integ,jb_comp,jb_cdac,jb_inswitch
 layout:
 	KLAYOUT_PATH=$(KLAYOUT_PATH) PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache klayout -zz -r layout/core.py -rd out=build/gds -rd cells=$(CELLS)
+
+# The netlists the channel's benches simulate for the drawn blocks: Magic's extraction (signoff extract, into
+# build/extracted) with each device's parallel fingers merged back into one multi-finger device
+# (layout/merge_fingers.py, into build/extracted/merged; signoff/jabot.toml's extracted keys)
+DRAWN := jb_integ jb_comp jb_cdac jb_inswitch
+extract: layout
+	signoff extract signoff/core.toml $(DRAWN)
+	$(PYTHON) layout/merge_fingers.py build/extracted build/extracted/merged $(DRAWN)
 
 # ngspice's start-up files, written at run time outside the sources: the kit's device models (OSDI), one
 # thread and the project's root on the source path. build/spiceinit serves the measurement tests, whose

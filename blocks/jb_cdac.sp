@@ -13,29 +13,32 @@
 *        series switches start to conduct; all from jb_clkgen).
 .subckt jb_cdac vdda vss vref x dis con conb cf cfb
 
-* ---- capacitor array: 4 x 125 fF, top plate (PLUS, Metal3) switched, bottom plate on vss ----
-* unit 9.07 um x 9.07 um: 1.5 fF/um^2 x 82.3 um^2 + 40 aF/um x 36.3 um = 124.8 fF at typical (499.4 fF
-* drawn). Trimmed from 9.13 um (506.0 fF): the switches' drains on t and their channel charge added ~1.3 %
-* to each packet, so the channel read ~1.2 % of its input low at every current (CI at 1587b83: 78.98 nA
-* for 80 nA, 49.32 for 50, tt); the packet with its switches now aims at the reading's scale, 506.0 fF x
-* vref (benches/rig_channel.inc). The dummies keep the units' size.
-xcu1 t vss cap_cmim w=9.07u l=9.07u
-xcu2 t vss cap_cmim w=9.07u l=9.07u
-xcu3 t vss cap_cmim w=9.07u l=9.07u
-xcu4 t vss cap_cmim w=9.07u l=9.07u
+* ---- capacitor array: 4 x 121 fF, top plate (PLUS, TopMetal1) switched, bottom plate on vss ----
+* unit 8.94 um x 8.94 um: 1.5 fF/um^2 x 79.9 um^2 + 40 aF/um x 35.8 um = 121.3 fF at typical (485.3 fF
+* drawn). Trimmed twice, so that the packet the channel moves aims at the reading's scale, 506.0 fF x vref
+* (benches/rig_channel.inc): from 9.13 um (506.0 fF) to 9.07 um, since the switches' drains on t and their
+* channel charge added ~1.3 % to each packet (CI at 1587b83: 78.98 nA for 80 nA, tt); then to 8.94 um for
+* the drawn array (layout/jb_cdac.py), whose extracted plate net t carries 14.2 fF more to vss (the TopMetal2
+* square, the vias and, by Magic's rule, ~9 fF of the top plates' fringe to their bottom plates, which the
+* cap_cmim model's perimeter term may already hold): the packet read 310.6 fC drawn against 302.2 fC on
+* the schematic (bench cdac at tt, 9.07 um). The dummies keep the units' size.
+xcu1 t vss cap_cmim w=8.94u l=8.94u
+xcu2 t vss cap_cmim w=8.94u l=8.94u
+xcu3 t vss cap_cmim w=8.94u l=8.94u
+xcu4 t vss cap_cmim w=8.94u l=8.94u
 * dummy ring: twelve units around the 2 x 2 core, both plates on vss (edge effects fall on them)
-xcd1  vss vss cap_cmim w=9.07u l=9.07u
-xcd2  vss vss cap_cmim w=9.07u l=9.07u
-xcd3  vss vss cap_cmim w=9.07u l=9.07u
-xcd4  vss vss cap_cmim w=9.07u l=9.07u
-xcd5  vss vss cap_cmim w=9.07u l=9.07u
-xcd6  vss vss cap_cmim w=9.07u l=9.07u
-xcd7  vss vss cap_cmim w=9.07u l=9.07u
-xcd8  vss vss cap_cmim w=9.07u l=9.07u
-xcd9  vss vss cap_cmim w=9.07u l=9.07u
-xcd10 vss vss cap_cmim w=9.07u l=9.07u
-xcd11 vss vss cap_cmim w=9.07u l=9.07u
-xcd12 vss vss cap_cmim w=9.07u l=9.07u
+xcd1  vss vss cap_cmim w=8.94u l=8.94u
+xcd2  vss vss cap_cmim w=8.94u l=8.94u
+xcd3  vss vss cap_cmim w=8.94u l=8.94u
+xcd4  vss vss cap_cmim w=8.94u l=8.94u
+xcd5  vss vss cap_cmim w=8.94u l=8.94u
+xcd6  vss vss cap_cmim w=8.94u l=8.94u
+xcd7  vss vss cap_cmim w=8.94u l=8.94u
+xcd8  vss vss cap_cmim w=8.94u l=8.94u
+xcd9  vss vss cap_cmim w=8.94u l=8.94u
+xcd10 vss vss cap_cmim w=8.94u l=8.94u
+xcd11 vss vss cap_cmim w=8.94u l=8.94u
+xcd12 vss vss cap_cmim w=8.94u l=8.94u
 
 * ---- phase-1 discharge of the top plate to vss ----
 * NMOS 0.5 um at full gate drive: ~4 kOhm, 500 fF discharges in ~10 ns of a 1.3 us phase. Small, since

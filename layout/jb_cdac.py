@@ -1,7 +1,7 @@
 """jb_cdac drawn from the kit's PCells (blocks/jb_cdac.sp): the one-bit charge DAC.
 
 Floorplan (um, origin at the X-side PMOS's diffusion):
-  y 13 .. 55   the 4 x 4 cap_cmim array (9.07 um units, pitch 11.07): the 2 x 2 core (t) in the middle,
+  y 13 .. 55   the 4 x 4 cap_cmim array (8.94 um units, pitch 10.94): the 2 x 2 core (t) in the middle,
                a ring of twelve dummies around it. The MIM's top plate is TopMetal1 (PLUS), its bottom
                plate Metal5 (MINUS). Every bottom plate is joined on Metal5 (vss); every top plate is
                reached from TopMetal2 through one TopVia2: the core's four at their inner corners from one
@@ -18,12 +18,9 @@ Floorplan (um, origin at the X-side PMOS's diffusion):
 """
 import kit
 
-# the two top layers, which kit.LAYER does not list (the kit's sg13g2.map: TopVia2 133/0, TopMetal2 134/0)
-kit.LAYER.setdefault("TopVia2", (133, 0))
-kit.LAYER.setdefault("TopMetal2", (134, 0))
 
-P = 11.07                 # unit pitch: 9.07 um MIM + 2.0 um (MIM.b 0.6; TopMetal1 plates 2.25 apart, TM1.b 1.64)
-U = 9.07                  # unit MIM side (blocks/jb_cdac.sp)
+P = 10.94                 # unit pitch: 8.94 um MIM + 2.0 um (MIM.b 0.6; TopMetal1 plates 2.25 apart, TM1.b 1.64)
+U = 8.94                  # unit MIM side (blocks/jb_cdac.sp)
 AX, AY = 0.0, 13.0        # lower-left MIM corner of unit (0, 0)
 CX = AX + 2 * P - (P - U) / 2   # array centre: the core's common centroid
 CY = AY + 2 * P - (P - U) / 2

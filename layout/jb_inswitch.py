@@ -16,8 +16,6 @@ Drains and sources come up on Metal2 stubs, gates go down on Metal2 stubs from a
 import pya
 import kit
 
-kit.LAYER.setdefault("TopVia2", (133, 0))      # the kit's sg13g2.map; kit.LAYER does not list them
-kit.LAYER.setdefault("TopMetal2", (134, 0))
 
 GATE_Y = -0.55          # poly contacts, below the diffusions
 UP0, DN0, PITCH = 3.0, -1.5, 0.7   # first upper / lower Metal3 track, track pitch

@@ -9,7 +9,8 @@ LAYER = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0), "pSD": (14, 0), "NWell": (31, 0),
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
     "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
-    "TopVia1": (125, 0), "TopMetal1": (126, 0), "MIM": (36, 0), "Vmim": (129, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
+    "MIM": (36, 0), "Vmim": (129, 0),
 }
 # a port's label goes on the text datatype of its metal (25), as the kit's LVS reads it
 TEXT = {m: (LAYER[m][0], 25) for m in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")}

@@ -66,8 +66,8 @@ let t1 = 1.5*$tc + 1.25e-6
 set tread = $&t1
 let t1 = 1.5*$tc + 1.3e-6
 set tstop = $&t1
-* reltol 1e-5 for the trip runs (the unit bench's: 1e-4 leaves +-0.3 mV of scatter on a trip point)
-option reltol=1e-5
+* the trip runs need tight tolerances (the unit bench's reltol 1e-4 leaves +-0.3 mV of scatter on a trip
+* point): signoff/core.toml's [spice] sets reltol 1e-6 for every bench of the drawn core
 foreach dir 1 0
   set lo = $dvlo
   set hi = $dvhi
@@ -99,7 +99,6 @@ foreach dir 1 0
     set trip0 = $&x
   end
 end
-option reltol=1e-4
 let x = ($trip1 + $trip0)/2
 set vcen = $&x
 let thr = -x*1e3

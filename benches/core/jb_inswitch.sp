@@ -19,7 +19,7 @@
 * 8..12 and 12..16 (hand runs of this deck as signoff writes it, worktree wt-cdac, the commit that adds
 * it; vntol 1e-9 changed nothing). The phase interiors carry displacement currents of 0.06..4 nA (the
 * R_r C_r ramps through the switches' gates) that must cancel over the cycle to a pA.
-.option method=gear reltol=1e-6 abstol=1e-15
+* (those settings are signoff/core.toml's [spice] options, for every bench of the drawn core)
 
 xsw  vdda vss we rt x vref tst tstb eo eob ckb jb_inswitch
 
