@@ -599,7 +599,15 @@ Met while drawing `layout/jb_cdac.py` (runs: `signoff run signoff/core.toml --on
   extraction (+2.5 % on the packet), of which ~9.3 fF would be the fringe of the four units' TopMetal1
   plates to their own bottom plates' 0.6 um margin (35.3 um of edge a unit at 65.9 aF/um, Magic's
   defaultsideoverlap of TopMetal1 to Metal5 in ihp-sg13g2-extract.tech), which the cap_cmim model's
-  perimeter term may already hold. Not fixed: the limits and the units' size are the lead's to set.
+  perimeter term may already hold. Fixed in two parts (worktree of the merge, commit 5861887): the row's
+  first bound left out the cap corners, so it was restated before it landed, from the reading's scale
+  506 fF x vref = 303.6 fC with the cap_cmim corners (+-10 %) and a few % for the switches and wiring: at
+  least 273 fC (I_FS >= 105 nA at every corner), at most 343 fC; and the units were trimmed from 9.07 to
+  8.94 um, since the channel's reading holds the packet to that scale and the gain rows allow 1 %FS (the
+  drawn +2.8 % would read 80 nA as ~82 nA). `signoff run signoff/core.toml` then: 273.8 fC at ff_hot,
+  330.8 at ss_cold, met. If the extraction does count the plates' fringe twice, silicon reads ~1.8 % low
+  at every current, which the user's calibration with the electrode takes up (the absolute gain is
+  calibrated; architecture); the trim follows the netlist that the sign-off simulates.
 
 ## Drawn core: jb_inswitch
 Met while drawing `layout/jb_inswitch.py` and its row (worktree wt-cdac, branch layout-cdac):
@@ -613,4 +621,20 @@ Met while drawing `layout/jb_inswitch.py` and its row (worktree wt-cdac, branch 
   bench's own tolerances, gear with reltol 1e-6, abstol 1e-15 and 2 ns steps: 9.20 pA drawn, 7.22
   schematic; gear at reltol 1e-7 and 1 ns read 8.94, trapezoidal 8.89 and 8.88, and cycles 8..12 and 12..16
   8.90 and 8.89 (hand runs of the deck as signoff writes it). benches/unit/jb_inswitch_tb.sp reads the same
-  average at reltol 1e-4 and is open to the same error (not changed).
+  average at reltol 1e-4 and is open to the same error (not changed). On merging, those settings moved
+  into signoff/core.toml's [spice] for every bench of the drawn core (no deck sets its own).
+
+## Drawn core in the channel's runs
+- **The extracted core cost the channel's runs 25 % more.** A 70-cycle run of the channel bench at tt (after
+  the clock-less 500 us), the three netlists side by side on one machine, ngspice's own counts: schematic
+  142.8 s, jb_integ extracted 162.2 s, all four drawn blocks extracted 178.4 s, with the same time points
+  (17,569, 17,547, 17,218) and Newton iterations (73,185 and 73,098 for the first two); the matrix load,
+  that is the devices' evaluation, took the difference (128.6, 145.9, 153.9 s). Cause: Magic writes one MOS
+  a gate finger, so the integrator's 7-finger folding sources, its 12-finger tail and the other multi-finger
+  devices became 69 PSP instances for the schematic's 35 (the channel 245 for 205); CI, at 57 minutes of
+  its hour on the schematic, would not have held it. Fix: `make extract` merges each device's parallel
+  fingers back into one multi-finger device, as the schematic writes it (layout/merge_fingers.py: w the
+  sum, ng the count, each diffusion net's area and perimeter summed), and signoff/jabot.toml's
+  `extracted` keys give the benches that netlist, which signoff holds to the schematic and to Magic's
+  capacitance. The same 70-cycle run: 130.3 s, with all 619 extracted capacitors (a scratch copy of the
+  run folders in /tmp, the runs side by side, commit 5861887's netlists).
