@@ -636,5 +636,6 @@ Met while drawing `layout/jb_inswitch.py` and its row (worktree wt-cdac, branch 
   fingers back into one multi-finger device, as the schematic writes it (layout/merge_fingers.py: w the
   sum, ng the count, each diffusion net's area and perimeter summed), and signoff/jabot.toml's
   `extracted` keys give the benches that netlist, which signoff holds to the schematic and to Magic's
-  capacitance. The same 70-cycle run: 130.3 s, with all 619 extracted capacitors (a scratch copy of the
-  run folders in /tmp, the runs side by side, commit 5861887's netlists).
+  capacitance. The same 70-cycle run: 130.3 s, with all 619 extracted capacitors (scratch copies of the
+  run folders in /tmp, the runs side by side, the fingers merged there by a first scratch version of the
+  same rule; the sign-off's own figures are in the README's run times).
