@@ -5,21 +5,27 @@ export PDK := ihp-sg13g2
 SPICEINIT := build/spiceinit/.spiceinit
 PYTHON ?= python3
 
-.PHONY: channel test pytest signoff spiceinit unit robust decim flow layout extract plots crossings clean
+.PHONY: channel test pytest signoff signoff-core signoff-jabot spiceinit unit robust decim flow layout extract plots crossings clean
 # The main job: the whole channel at typical, from power-up, converting 50 nA; prints its reading.
 channel:
 	signoff sim signoff/jabot.toml channel --corner tt
 
-# The tests: the measurement tests, then the whole sign-off: the drawn core alone (signoff/core.toml: DRC,
-# LVS, extraction, a row a block), then the channel with the core extracted (signoff/jabot.toml, the
-# specification's rows; its last line is the verdict CI reads).
-test: pytest signoff
+# The tests: the measurement tests and the whole sign-off side by side (each line of their output whole):
+# the drawn core alone (signoff/core.toml: DRC, LVS, extraction, a row a block) and the channel with the core
+# extracted (signoff/jabot.toml, the specification's rows; its last line, the verdict, comes last). Fails if
+# any of the three fails.
+test:
+	$(MAKE) -j3 -Oline pytest signoff-core signoff-jabot
 
 pytest: $(SPICEINIT)
 	$(PYTHON) -m pytest -q tests
 
-signoff: extract
+signoff: signoff-core signoff-jabot
+
+signoff-core: extract
 	signoff run signoff/core.toml
+
+signoff-jabot: extract
 	signoff run signoff/jabot.toml
 
 # The drawn core: layout/core.py draws jb_integ, jb_comp, jb_cdac and jb_inswitch from the kit's KLayout
