@@ -6,18 +6,16 @@ serotonin sensor, on IHP SG13G2 at 1.2 V (vdda and vddd 1.08 to 1.32 V, 0 to 70 
 sampled at 384 kHz (OSR 128, 1.5 kHz band, 10-bit code after a sinc-squared decimator), and it
 gives a production tester a test mode that forces a known current through an on-chip resistor.
 
-This landing is the fourth cut: every analog block at transistor level on the kit, the state logic of
+This landing is the fifth cut: every analog block at transistor level on the kit, the state logic of
 the reset hold as synthesisable SystemVerilog run inside the same transient (with its own self-checking
 bench), wired into one channel that converts in ngspice at every corner, with a bench for each transistor
-row of the specification. Since the third cut: every clock-driven gate is one or two stages after one
-clock inverter, so that the edges of one clock edge overlap inside the same few simulator steps (a cycle
-~23 % cheaper); the benches read on a settled cell (their clock starts once the potentiostat has biased
-the cell); the supply bench's five windows run side by side, so that `supply_shift` has its figure in CI;
-a robustness run over other electrodes (`make robust`), whose two start-up stops were mended in the
-circuit (the electrode held off X through the reset hold, X and vo held at vref in pd). Since the fourth cut: the sinc-squared
-decimator as synthesisable SystemVerilog with its self-checking bench in Icarus and Verilator, and the
-decimator and the state logic through the kit's stock OpenROAD flow (`make decim`, `make flow`). The
-real-number model, the drawn core and its extraction are not built yet.
+row of the specification; the sinc-squared decimator and the state logic through the kit's stock OpenROAD
+flow (`make decim`, `make flow`). Since the fourth cut: the core drawn from the kit's KLayout PCells
+(integrator, comparator, DAC with its common centroid in a dummy ring, input switches; `make layout`),
+each block alone clean in DRC, matched in LVS and held to a row of its own on its extracted netlist
+(`signoff/core.toml`), and every transistor row of the channel run again with the four blocks extracted;
+the zero error split into its parts; the crossings run outside CI (`make crossings`,
+`docs/crossings.md`). The real-number model is not built yet.
 
 ## Block diagram
 
@@ -53,10 +51,16 @@ I = fs (N1 C_DAC,nom vref - C_INT,nom dVo) / 256.
 | `blocks/jb_rtest.sp` | test resistor: rhigh 0.87 MOhm in series with rppd 1.29 MOhm |
 | `blocks/jb_integ.sp` | NMOS-input wide-swing folded-cascode OTA, C_INT 3 pF cap_cmim, T-switch reset (its middle node clamped to vref in pd), 1 pF on X |
 | `blocks/jb_comp.sp` | preamp, StrongARM latch that regenerates slowly (a small clocked switch over an always-on long tail device, its clock one NOR after the clock line), its decision passed by two transmission gates in master and slave onto capacitors, so the output changes only at the falling edge (used twice: the bit, and overrange) |
-| `blocks/jb_cdac.sp` | 4 x 125 fF cap_cmim (9.07 um units, trimmed so that the packet with its switches' charge meets the reading's scale of 506 fF x vref) in a 2 x 2 common centroid inside twelve dummies, T-switch to X through 77 kOhm |
+| `blocks/jb_cdac.sp` | 4 x 121 fF cap_cmim (8.94 um units, trimmed so that the packet the drawn DAC moves, with its switches' charge and its plate net's wiring, meets the reading's scale of 506 fF x vref) in a 2 x 2 common centroid inside twelve dummies, T-switch to X through 77 kOhm |
 | `blocks/jb_clkgen.sp` | kit sg13g2 single-stage cells at transistor level: one clock inverter (ckb, the comparators' and input switches' clock) and every phase one gate after it or its complement, slow turn-on ramps for the DAC and discharge gates, the bitstream on a held node, power-on detector; no flip-flop |
 | `rtl/jb_ctrl.sv` | the reset-hold state logic (32 counted cycles after power-up, pd release and TEST change), run in the channel's transient through d_cosim (Icarus); its clock stops once the hold has ended; `rtl/jb_ctrl_tb.sv` is its self-checking Icarus bench (34 checks, run by `tests/test_ctrl.py` with four planted logic bugs) |
-| `top/jb_channel.sp` | the channel: the leaves wired with estimated wire loads |
+| `top/jb_channel.sp` | the channel: the leaves wired with estimated loads for the wires between them |
+| `layout/core.py`, `layout/kit.py`, `layout/jb_integ.py`, `layout/jb_comp.py`, `layout/jb_cdac.py`, `layout/jb_inswitch.py` | the drawn core: each block from the kit's PCells placed one at a time, its wires written out, its ports labelled on metal (`make layout`, GDS into build/gds, never committed) |
+| `layout/merge_fingers.py` | the extracted netlists the channel's benches simulate: Magic's extraction with each device's parallel fingers merged back into one multi-finger device (`make extract`) |
+| `layout/plot.py` | the layout pictures in docs/plots (`make plots`) |
+| `signoff/core.toml`, `benches/core/` | the drawn blocks alone: DRC, LVS, extraction and a row a block on its extracted netlist (phase margin, decision time at 1 mV, packet charge, leakage into X), and the planted layout fault |
+| `benches/zero_parts.sp` | the static leakage into X's net block by block (the zero error's parts) |
+| `benches/crossings.py`, `benches/crossings.toml` | the crossings, outside CI (`make crossings`, `docs/crossings.md`) |
 | `tests/cases/electrode.sp` | the three-electrode model (Rp 1 GOhm, Cp 100 pF, faradaic source), its values parameters (el_*) for the robustness run |
 | `benches/channel_parts.inc`, `benches/rig_channel.inc` | the kit and the circuit, and the bench around the channel, shared by the transient benches |
 | `benches/supply.py`, `benches/supply_window.sp` | the supply bench: five runs side by side (clean, four ripple phases), combined |
@@ -195,7 +199,8 @@ reason, in `signoff/pending`, which CI prints.
 
 Also needed: ngspice (45, with OSDI and XSPICE's d_cosim), Icarus Verilog (`iverilog`, for the
 state logic that runs inside the transient, and the logic benches), Verilator (5.046) with a C++ compiler,
-OpenROAD, Yosys (with read_slang) and KLayout, OpenROAD-flow-scripts with the ihp-sg13g2 platform under
+OpenROAD, Yosys (with read_slang), KLayout (the layout script and the kit's DRC deck), Magic and Netgen
+(signoff's LVS and extraction), OpenROAD-flow-scripts with the ihp-sg13g2 platform under
 `FLOW_HOME` (default /opt/orfs/flow), the IHP SG13G2 kit under `PDK_ROOT` (its PSP, r3_cmc
 and mosvar OSDI models and the sg13g2_stdcell SPICE netlists), GNU make, GNU patch (installed by
 `.ci/run` when missing), Python 3 with pytest.
@@ -217,7 +222,11 @@ power-up: it tests the reset hold on an unsettled cell on purpose (design review
 ## Commands on a fresh machine
 
     make channel    # the main job: the whole channel at typical from power-up, 50 nA in; prints its reading
-    make test       # the tests: measurement known-answer tests (pytest), then signoff run signoff/jabot.toml
+    make test       # the tests: measurement known-answer tests (pytest), the drawn core's sign-off
+                    # (signoff/core.toml) and the channel's (signoff/jabot.toml), side by side
+    make layout     # the drawn core's GDS into build/gds (KLayout with the kit's PCells); make extract
+                    # adds the extracted netlists the benches simulate; make plots the layout pictures
+    make crossings  # outside CI: the shorter benches at four crossing corners (~40 minutes); docs/crossings.md
     make robust     # outside CI: the channel with other electrodes, inputs and an overload (~50 minutes,
                     # three runs at once); tables in docs/robustness.md
     make decim      # the logic's self-checking benches (Icarus, Verilator); prints failures (~10 s)
@@ -225,7 +234,7 @@ power-up: it tests the reset hold on an unsettled cell on purpose (design review
                     # (two cores, ~2.5 minutes); prints slacks, route violations, area, cells, run time
 
 `.ci/run` runs `make test` with an empty HOME, prints `signoff/pending`, and fails unless the
-sign-off ends in SIGNOFF PASS or SIGNOFF OPEN. `make unit B=jb_comp` runs one block's own bench.
+channel's sign-off ends in SIGNOFF PASS or SIGNOFF OPEN and the drawn core's passes. `make unit B=jb_comp` runs one block's own bench.
 
 ## Run times (design review R7; review of the first landing, F2; review of the third landing, G1)
 
