@@ -13,12 +13,14 @@ Exits non-zero when signoff could not run or a bench printed nothing at a corner
 """
 import csv
 import datetime
+import json
 import os
 import pathlib
 import re
 import subprocess
 import sys
 import time
+import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CONFIG = "benches/crossings.toml"
@@ -26,7 +28,7 @@ CORNERS = ["ss_cold_hv", "ff_hot_lv", "ss_pass_bcs", "ff_pass_wcs"]
 BENCHES = ["startup", "stab_pstat", "stab_integ", "noise", "zero_parts", "modes", "zero", "testmode", "channel"]
 OUT = "build/crossings"
 DOC = ROOT / "docs" / "crossings.md"
-BENCH_LINE = re.compile(r"^(\w+) (\w+)(?: \[[^\]]*\])?: (.*)$")
+BENCH_LINE = re.compile(r"^(\w+) (\w+)((?: [\w.]+=[^ :]+)*): (.*)$")
 ROW_LINE = re.compile(r"^row (\w+), (.*)$")
 
 
@@ -37,7 +39,8 @@ def parse_figures(text):
         m = BENCH_LINE.match(line.strip())
         if m and m.group(1) in BENCHES and m.group(2) in CORNERS:
             key = (m.group(1), m.group(2))
-            out[key] = (out[key] + "; " if key in out else "") + m.group(3)
+            text = (m.group(3).strip() + ": " if m.group(3) else "") + m.group(4)
+            out[key] = (out[key] + "; " if key in out else "") + text
     return out
 
 
@@ -47,14 +50,12 @@ def read_values(path):
         return [(r["row"], r["where"], r["value"], r["unit"], r["netlist"]) for r in csv.DictReader(f)]
 
 
-def read_limits(path):
-    """{row description: limit text} and the row order, from signoff's table.md."""
-    rows = []
-    for line in pathlib.Path(path).read_text().splitlines()[2:]:
-        cells = [c.strip() for c in line.strip().strip("|").split("|")]
-        if len(cells) >= 8:
-            rows.append(cells)
-    return rows
+def rows_held_at(path):
+    """{row name: its corners} for the locked rows that name their corners (function_tt, power and the gain
+    rows at tt only): at a crossing they are printed, not held."""
+    with open(path, "rb") as f:
+        spec = tomllib.load(f).get("spec", [])
+    return {r["name"]: r["corners"] for r in spec if "corners" in r}
 
 
 def main():
@@ -65,17 +66,21 @@ def main():
                            capture_output=True, text=True).stdout.strip()
     cmd = ["signoff", "sim", CONFIG, *BENCHES, "--corner", ",".join(CORNERS), "--samples", "0", "-j", jobs,
            "--out", OUT]
-    log = ROOT / OUT / "crossings.log"
+    log, meta = ROOT / OUT / "crossings.log", ROOT / OUT / "run.json"
     if os.environ.get("REUSE") == "1":
-        # the doc again from the last run's log and table (REUSE=1 make crossings), no simulation
-        text, minutes, returncode = log.read_text(), float("nan"), 0
+        # the doc again from the last run's log, table and record (REUSE=1 make crossings), no simulation
+        text = log.read_text()
+        run = json.loads(meta.read_text())
     else:
         t0 = time.time()
         r = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
-        minutes, returncode = (time.time() - t0) / 60, r.returncode
         text = r.stdout + r.stderr
+        run = {"commit": commit, "dirty": bool(dirty), "minutes": round((time.time() - t0) / 60, 1),
+               "exit": r.returncode, "date": f"{datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d %H:%M} UTC"}
         (ROOT / OUT).mkdir(parents=True, exist_ok=True)
         log.write_text(text)
+        meta.write_text(json.dumps(run))
+    returncode, minutes = run["exit"], run["minutes"]
     values_csv = ROOT / OUT / "spec" / "values.csv"
     if not values_csv.exists():
         print(text)
@@ -103,19 +108,23 @@ def main():
         "1.2 V) and ff_pass_wcs (ff MOS with res and cap wcs, 27 C, 1.2 V). Rows and limits are the sign-off's",
         "(signoff/jabot.toml and the locked limits); no mismatch samples.",
         "",
-        f"Run: `{' '.join(cmd)}` on commit {commit}{' with uncommitted changes' if dirty else ''},",
-        f"{datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d %H:%M} UTC, {minutes:.1f} minutes of wall time, "
-        f"signoff's exit {returncode}. View: the schematic of every block unless the table says otherwise.",
+        f"Run: `{' '.join(cmd)}` on commit {run['commit']}{' with uncommitted changes' if run['dirty'] else ''},",
+        f"{run['date']}, {minutes:.1f} minutes of wall time, signoff's exit {returncode} (1 when a row misses).",
+        "View: as signoff's lines below say (the schematic of every block, or the drawn blocks' extraction).",
         "",
         "## Rows",
         "",
         "| row | unit | " + " | ".join(CORNERS) + " |",
         "|---|---|" + "---|" * len(CORNERS),
     ]
+    held = rows_held_at(ROOT / "signoff" / "jabot.limits.toml")
     for row in by_row:
         cells = [", ".join(by_row[row].get(c, ["-"])) for c in CORNERS]
-        lines.append(f"| {row} | {units[row]} | " + " | ".join(cells) + " |")
-    lines += ["", "What signoff said of each row (met or missed, worst corner):", ""]
+        name = row + (f" (held at {', '.join(held[row])} only)" if row in held else "")
+        lines.append(f"| {name} | {units[row]} | " + " | ".join(cells) + " |")
+    lines += ["", "A row that the limits hold at named corners only (marked \"held at tt only\") is printed here",
+              "against its limit, not held: at the crossings the rows of every corner apply.",
+              "", "What signoff said of each row (met or missed, worst corner):", ""]
     lines += [f"- {s}" for s in rows_said] or ["- (no row line printed)"]
     lines += ["", "## Figures each bench printed", "", "| bench | corner | figures |", "|---|---|---|"]
     for b in BENCHES:
