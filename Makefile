@@ -18,15 +18,16 @@ test:
 	$(MAKE) -j3 -Oline pytest signoff-core signoff-jabot
 
 pytest: $(SPICEINIT)
-	$(PYTHON) -m pytest -q tests
+	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL $(PYTHON) -m pytest -q tests
 
 signoff: signoff-core signoff-jabot
 
+# (the sign-off's own make runs, such as the logic's flow, must not inherit this make's jobs and output sync)
 signoff-core: extract
-	signoff run signoff/core.toml
+	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL signoff run signoff/core.toml
 
 signoff-jabot: extract
-	signoff run signoff/jabot.toml
+	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL signoff run signoff/jabot.toml
 
 # The drawn core: layout/core.py draws jb_integ, jb_comp, jb_cdac and jb_inswitch from the kit's KLayout
 # PCells into build/gds/CELL.gds (never committed); make layout CELLS=jb_cdac draws one.

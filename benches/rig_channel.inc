@@ -54,6 +54,13 @@ rmark mark 0 1meg
 * "The whole channel in ngspice", cause 12). Like vmark, they change no node of the channel.
 vmk0 mark0 0 pulse(0 1 {T/2-2n} 1n 1n {T/2-1n} {T} 40)
 rmk0 mark0 0 1meg
+* Ramp marks: corners every ~25 ns through the supplies' 1 us ramp, where every node of the channel moves at
+* once and the power-on detector trips. Without them the steps there grew to the deck's 0.2 us, and with the
+* core extracted the channel bench at tt stopped at 0.67 us, inside the detector's trip (a run whose result
+* flipped with a change of one part in 1e15 in the ramp's end time; docs/failures.md, "The whole channel in
+* ngspice", cause 15). ~1 s a run. Like vmark, they change no node of the channel.
+vmkr markr 0 pulse(0 1 0 2n 2n 21n 50n 24)
+rmkr markr 0 1meg
 rclk clk_s clk 1k
 cpclk clk 0 100f
 

@@ -372,6 +372,19 @@ Second cut (review of the first landing, F3 and F6), unit benches by hand at the
      --only cp500_rs1k.ss_cold,cp50_rs50k.tt`, uncommitted worktree at 43e338c with the change, committed
      as 13238f3), and at tt channel, zero, testmode and modes hold their figures (`signoff sim`, same
      worktree: 0.045 %FS, 5.2 pA, 45.78 nA, 0.13 mV).
+  15. **A stop inside the supply ramp, with the core extracted** (`.ci/run` on a clean clone of 5ef6460:
+     the channel bench at tt stopped at 0.672 us, "Timestep too small", every other transient run of the
+     sign-off complete). At that time the supplies stand at ~0.8 V of their 1 us ramp and the power-on
+     detector trips (its node b falls 0.39 -> 0.34 V over the last 12 ns, dis and the comparators' latch
+     nodes rise with it), and the steps through the ramp were up to the deck's 0.2 us: no mark bounds them
+     before the start-up marks' first corner at 1.3 us. The stop is marginal: the same run's first 20 us
+     stopped again by hand, but with the ramp's end written 1.000u instead of 1u (one part in 1e15), with
+     any one of the four drawn blocks put back as its schematic, with Magic's unmerged netlists, or with
+     vref moved by 1 nV it completed, and of 101 ramp ends from 0.8 to 1.2 us at tt, 63 at the three
+     corners and 100 vref offsets none stopped (scratch copies of the run folder in /tmp, 20 us each).
+     Fix, in the rig: ramp marks, corners every ~25 ns through the first 1.2 us (benches/rig_channel.inc),
+     so that the steps through the ramp stay short; the stopped run then completes, as do 60 of 60 vref
+     offsets, for ~1 s more a run.
 - **Cost of a cycle** (review F2; a 52-cycle run of the channel from its operating point at 50 nA, tt,
   with `.options acct`, by hand): 1.74 CPU-s a cycle, 247 time points a cycle in conversion, 25 % of
   them rejected, 3.9 Newton iterations a point, 91 % of the time in device evaluation (~330 PSP
