@@ -9,7 +9,7 @@ bench in `benches/unit/` run outside the sign-off.
 
 | id | finding | closed by | shown by | stands |
 |---|---|---|---|---|
-| R1 | rhigh alone cannot hold the test window | jb_rtest: rhigh ~0.87 MOhm in series with rppd ~1.29 MOhm | `test_current` (bench `testmode`) at tt, ss_cold, ff_hot | met, CI (README); the crossings with passives swapped are not run yet |
+| R1 | rhigh alone cannot hold the test window | jb_rtest: rhigh ~0.87 MOhm in series with rppd ~1.29 MOhm | `test_current` (bench `testmode`) at tt, ss_cold, ff_hot | met, CI (README); at the crossings with passives against transistors 59.4 nA (ss MOS, res and cap bcs) and 36.1 nA (ff MOS, wcs), and 34.7 / 62.6 nA at ss 0 C 1.32 V / ff 70 C 1.08 V (docs/crossings.md, `make crossings` on a007ca8, schematic) |
 | R2 | SNDR budget 6 dB optimistic | jb_cdac: 4 x 125 fF of cap_cmim, trimmed so that the packet with its switches meets the reading's scale of 506 fF x vref, I_FS = 116.6 nA at typical | `sndr` needs the model | `sndr` pending: the model is not built yet |
 | R3 | integrator stable at feedback 0.75 in both modes; charge parked on Cp | jb_integ folded cascode, 3 pF C_INT, 1 pF on X; packet lands with the electrode cut off X | `stability_integrator` at TEST 0 and 1; `cp_residue_transfer`, `cp_residue_zero` (rows of the project's own at R3's 30 pA, read on the settled cell) | met, CI (README) |
 | R4 | supply ripple reaches X through the potentiostat and Cp | jb_pstat's output stage and compensation referred to vss | `supply_shift` (bench `supply`: the clean window and four ripple phases, `ce_ripple_mv`, `x_at_dac_mv`) | see the README's results (CI) |
