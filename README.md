@@ -72,46 +72,75 @@ I = fs (N1 C_DAC,nom vref - C_INT,nom dVo) / 256.
 
 ## Results
 
-Figures from the sign-off run inside `.ci/run` on a clean clone of commit f84d5ff, 2026-12-24 (8 cores;
-its report, `build/signoff/jabot/report.json`, is not committed), all on the schematic (no layout is
-drawn yet). Every row is printed at every corner it names; the verdict was SIGNOFF OPEN (29 of 31 spec
+Figures from the sign-off run inside `.ci/run` on a clean clone of commit 7740024, 2026-12-25 (8 cores;
+its reports, `build/signoff/jabot/report.json` and `build/signoff/core/report.json`, are not committed).
+View "core extracted": the four drawn blocks (jb_integ, jb_comp, jb_cdac, jb_inswitch) simulated from their
+extracted netlists (Magic, capacitance only, parallel fingers merged; "The drawn core" below), the other
+blocks (jb_bias, jb_pstat, jb_rtest, jb_clkgen) from their schematics, and the wires between blocks as the
+estimated loads of `top/jb_channel.sp`; signoff's own lines say "on the schematic" whenever any block is
+one. Every row is printed at every corner it names; the channel's verdict was SIGNOFF OPEN (30 of 32 spec
 items passed; the two open, sndr and model_agreement, are rows of `signoff/pending`: the model is not
-built), both planted faults caught; `.ci/run` exited 0 after 55.0 minutes of wall time. The commits
-after it change docs only.
+built), the drawn core's SIGNOFF PASS, the three planted faults caught; `.ci/run` exited 0 after 53.8
+minutes of wall time (412 CPU-minutes). The commits after it change docs only.
 
 | row | figure (per corner) | limit | view | stands |
 |---|---|---|---|---|
-| function_tt | 0.045 %FS at tt (50.04 nA read for 50 nA) | <= 1 %FS | schematic | met |
-| function_corners | 0.045 tt, 4.40 ss_cold (45.60 nA), 5.39 ff_hot (55.39 nA) %FS | <= 7 %FS | schematic | met |
-| power | 24.4 uW at tt | <= 30 uW | schematic | met |
-| window_clean_channel | 0 at tt, ss_cold, ff_hot | 0 | schematic | met |
-| zero_error | 5.22 pA tt, 0.59 ss_cold, 0.71 ff_hot | <= 100 pA | schematic | met |
-| zero_error_mismatch | 4.99..6.36 pA over 8 samples at tt | <= 100 pA | schematic | met |
-| zero_error_stretch | 5.22 pA worst (tt) | <= 30 pA (stretch) | schematic | met |
-| window_clean_zero | 0 at tt, ss_cold, ff_hot | 0 | schematic | met |
-| cp_residue_zero | 0.36 tt, 0.51 ss_cold, 0.33 ff_hot pA | <= 30 pA (design review R3) | schematic | met |
-| test_current | 45.8 nA tt, 34.6 nA ss_cold, 62.4 nA ff_hot | 30..70 nA | schematic | met |
-| window_clean_testmode | 0 at tt, ss_cold, ff_hot | 0 | schematic | met |
-| gain_1n, gain_10n, gain_80n | 0.003, 0.022, 0.002 %FS at tt | <= 1 %FS | schematic | met |
-| linearity_10n | 0.019 %FS tt, 0.027 ss_cold, 0.027 ff_hot | <= 0.3 %FS | schematic | met |
-| linearity_10n_mismatch | 0.018..0.025 %FS over 4 samples at tt | <= 0.3 %FS | schematic | met |
-| window_clean_transfer | 0 at tt, ss_cold, ff_hot and in the 4 samples | 0 | schematic | met |
-| cp_residue_transfer | 14.5 tt, 25.9 ss_cold, 14.4 ff_hot pA (worst of the three windows) | <= 30 pA (design review R3) | schematic | met |
-| supply_shift | 1.9 pA tt, 2.66 ss_cold, 2.2 ff_hot (ce ripple 0.66, 0.90, 0.72 mV; X at the DAC 0.12, 0.18, 0.13 mV) | <= 100 pA | schematic | met |
-| window_clean_supply | 0 at tt, ss_cold, ff_hot (five windows each) | 0 | schematic | met |
-| noise (estimate) | 5.05 pA tt, 5.07 ss_cold, 5.21 ff_hot (potentiostat 3.55, OTA 2.86, DAC 2.18 at tt) | <= 10 pA rms | schematic | met |
-| stability_integrator | 67.5 deg worst (ff_hot, TEST 1); six values 67.5..150.7 | >= 45 deg | schematic | met |
-| stability_potentiostat | 72.1 deg worst (ff_hot, vre 0.3); nine values 72.1..77.7 | >= 45 deg | schematic | met |
-| startup | 31.1 tt, 39.1 ss_cold, 27.7 ff_hot us (supply ramp; pd release 14.8, 16.3, 12.9 us) | <= 50 us | schematic | met |
-| modes_we_held | 0.074..0.275 mV (worst ff_hot, mode 1) | <= 1 mV | schematic | met |
-| modes_no_bits_negative | 0 at tt, ss_cold, ff_hot (mode 0) | 0 | schematic | met |
-| logic_bench | 0 failures (the decimator's bench in Icarus and Verilator, 506 words each; the state logic's in Icarus; lint clean) | 0 | RTL | met |
+| function_tt | 0.060 %FS at tt (50.06 nA read for 50 nA) | <= 1 %FS | core extracted | met |
+| function_corners | 0.060 tt, 4.28 ss_cold (45.72 nA), 5.24 ff_hot (55.24 nA) %FS | <= 7 %FS | core extracted | met |
+| power | 24.7 uW at tt | <= 30 uW | core extracted | met |
+| window_clean_channel | 0 at tt, ss_cold, ff_hot | 0 | core extracted | met |
+| zero_error | 5.89 pA tt, 3.87 ss_cold, 1.80 ff_hot | <= 100 pA | core extracted | met |
+| zero_error_mismatch | 4.55..7.30 pA over 8 samples at tt | <= 100 pA | core extracted | met |
+| zero_error_stretch | 5.89 pA worst (tt) | <= 30 pA (stretch) | core extracted | met |
+| window_clean_zero | 0 at tt, ss_cold, ff_hot | 0 | core extracted | met |
+| cp_residue_zero | 0.36 tt, 0.06 ss_cold, 0.31 ff_hot pA | <= 30 pA (design review R3) | core extracted | met |
+| zero_parts_leak_x | 5.31 tt, 1.86 ss_cold, 1.98 ff_hot pA (static leakage into X's net; below) | <= 20 pA (architecture, section 6) | core extracted | met |
+| test_current | 45.8 nA tt, 34.7 nA ss_cold, 62.3 nA ff_hot | 30..70 nA | core extracted | met |
+| window_clean_testmode | 0 at tt, ss_cold, ff_hot | 0 | core extracted | met |
+| gain_1n, gain_10n, gain_80n | 0.003, 0.025, 0.020 %FS at tt | <= 1 %FS | core extracted | met |
+| linearity_10n | 0.020 %FS tt, 0.027 ss_cold, 0.028 ff_hot | <= 0.3 %FS | core extracted | met |
+| linearity_10n_mismatch | 0.022..0.026 %FS over 4 samples at tt | <= 0.3 %FS | core extracted | met |
+| window_clean_transfer | 0 at tt, ss_cold, ff_hot and in the 4 samples | 0 | core extracted | met |
+| cp_residue_transfer | 15.2 tt, 24.4 ss_cold, 11.8 ff_hot pA (worst of the three windows) | <= 30 pA (design review R3) | core extracted | met |
+| supply_shift | 2.2 pA tt, 2.58 ss_cold, 2.1 ff_hot (ce ripple 0.58, 0.86, 0.73 mV; X at the DAC 0.12, 0.19, 0.13 mV) | <= 100 pA | core extracted | met |
+| window_clean_supply | 0 at tt, ss_cold, ff_hot (five windows each) | 0 | core extracted | met |
+| noise (estimate) | 5.05 pA tt, 5.07 ss_cold, 5.21 ff_hot (potentiostat 3.55, OTA 2.86, DAC 2.18 at tt) | <= 10 pA rms | core extracted | met |
+| stability_integrator | 67.4 deg worst (ff_hot, TEST 1); six values 67.4..145.5 | >= 45 deg | core extracted | met |
+| stability_potentiostat | 72.1 deg worst (ff_hot, vre 0.3); nine values 72.1..77.7 | >= 45 deg | core extracted | met |
+| startup | 31.1 tt, 39.1 ss_cold, 27.7 ff_hot us (supply ramp; pd release 14.8, 16.4, 12.9 us) | <= 50 us | core extracted | met |
+| modes_we_held | 0.058..0.274 mV (worst ff_hot, mode 1) | <= 1 mV | core extracted | met |
+| modes_no_bits_negative | 0 at tt, ss_cold, ff_hot (mode 0) | 0 | core extracted | met |
+| logic_bench | 0 failures (the decimator's bench in Icarus and Verilator; the state logic's in Icarus; lint clean) | 0 | RTL | met |
 | logic_setup_slack | 99.24 ns (the state logic, its 200 ns bound on test to clk_en; the decimator 1196.93 ns) | >= 0 ns | routed layout, slow Liberty, 5 % derate | met |
 | logic_hold_slack | 0.11 ns (the decimator; the state logic 0.15 ns) | >= 0 ns | routed layout, fast Liberty, 5 % derate | met |
 | logic_route | 0 (both designs) | 0 | routed layout | met |
 | sndr, model_agreement | not built | see the limits | model | pending |
-| planted fault pstat_cc_size | the potentiostat's Miller capacitor drawn 8 um instead of 80 um: stability_potentiostat falls to 22.5 deg (ss_cold, vre 0.9), 6 of 9 values under 45 | fails the row | schematic | caught |
+| integ_pm (signoff/core.toml) | 58.3 tt, 59.3 ss_cold, 56.3 ff_hot deg | >= 45 deg | jb_integ extracted | met |
+| comp_decide_1mv (signoff/core.toml) | 443 tt, 595 ss_cold, 412 ff_hot ns | <= 1000 ns | jb_comp extracted | met |
+| cdac_packet (signoff/core.toml) | 302.1 tt, 330.8 ss_cold, 273.8 ff_hot fC | 273..343 fC | jb_cdac extracted | met |
+| inswitch_leak_x (signoff/core.toml) | 2.17 tt, 1.22 ss_cold, 9.20 ff_hot pA | <= 10 pA | jb_inswitch extracted | met |
+| DRC, LVS, extraction (signoff/core.toml) | 0 DRC errors, LVS match, for all four blocks | | drawn | pass |
+| planted fault pstat_cc_size | the potentiostat's Miller capacitor drawn 8 um instead of 80 um: stability_potentiostat falls to 22.9 deg (ss_cold, vre 0.9), 5 of 9 values under 45 | fails the row | core extracted | caught |
 | planted fault decim_integ_short | the decimator's first integrator one bit short: logic_bench reads 1025 failures | fails the row | RTL | caught |
+| planted fault layout_cdac_unit_via | one of the DAC's four core units left without its via to the plate net: LVS finds its top plate on a net of its own | fails lvs | drawn | caught |
+
+The zero error's parts (the zero bench and `benches/zero_parts.sp`, same run; pA, into X positive): at tt
+the reading -5.89 is -0.45 through Rp (the offsets across the electrode, X 96 uV below vref), -0.36
+through Cp and -5.08 entering X's net from the blocks, whose static leakage block by block is -5.31
+(input switches -2.58, integrator's gate and reset switch -2.88, DAC +0.15): the net switch injection is
+the ~0.2 pA left. At ff_hot, the worst corner of the architecture's budget (section 6): -1.80 = -0.71
+through Rp (X 249 uV below vref), -0.31 through Cp, -0.78 from the blocks, whose static leakage is +1.98
+(switches +11.37, integrator -10.41, DAC +1.02; junctions and gates within their 15 + 5 pA), injection
+~-2.8 against its 5 pA. At ss_cold -3.87 = -0.18 - 0.06 - 3.63 (static -1.86).
+
+The crossings (`make crossings`, outside CI, on commit a007ca8, before the core was drawn: schematic;
+docs/crossings.md): the shorter benches at ss 0 C 1.32 V, ff 70 C 1.08 V, ss MOS with the passives' best
+case and ff MOS with their worst all complete, and every row holds there but one: at ff 70 C 1.08 V the
+static leakage into X's net is 37.8 pA against zero_parts_leak_x's 20, and the zero error reads 39.2 pA
+(within the 100 pA row, past the 30 pA stretch). The switches' gate tunnelling, balanced at 1.32 V, tilts
+as vdda falls; it is listed in `signoff/pending` (crossing_ff_hot_lv_leak_x), not mended. The test current
+with the passives against the transistors reads 59.4 nA (ss MOS, bcs) and 36.1 nA (ff MOS, wcs), inside
+30..70 nA (design review R1).
 
 Block figures by hand (each block's own bench in `benches/unit/`, at tt unless said; not sign-off
 runs; the fourth cut's comparator, `make unit B=jb_comp` at tt in the previous stop's worktree, its
@@ -119,9 +148,52 @@ commit not recorded, and for ss_cold the bench's .lib lines, supply and temperat
 scratch copy, run in the worktree at 43e338c; schematic): comparator threshold up to 13.1 mV at
 tt and 12.8 mV at ss_cold, no hysteresis, 1 mV decides within 430 ns at tt and 584 ns at ss_cold,
 kick-back 0.85 mV at tt and 0.66 mV at ss_cold (budget 1 mV); input switches at ff_hot 1.32 V 70 C: 1.7 pA into X averaged over whole
-cycles (2.3 pA with the DAC and the reset switch) against 15 pA, the OTA's gate -4.1 pA; clock
+cycles (2.3 pA with the DAC and the reset switch) against 15 pA, the OTA's gate -4.1 pA (that bench
+averages at reltol 1e-4, which the drawn core's own bench found off by several pA: docs/failures.md,
+"Drawn core: jb_inswitch"); clock
 generator: 32-cycle hold after power-up and after a TEST change, one cycle on overrange, dis/con
 gaps 21..38 ns at the three corners.
+
+## The drawn core
+
+![jb_integ](docs/plots/layout_jb_integ.png) ![jb_comp](docs/plots/layout_jb_comp.png)
+![jb_cdac](docs/plots/layout_jb_cdac.png) ![jb_inswitch](docs/plots/layout_jb_inswitch.png)
+
+The integrator, the comparator, the DAC and the input switches are drawn by `layout/core.py` (`make
+layout`), one file a block, from the kit's KLayout PCells placed one at a time; each file writes its wires
+out as tracks and coordinates (no router) and labels the block's ports on metal. Matching as the
+schematics ask: the integrator's input pair in common centroid (xm2 xm1 xm1 xm2), its folding sources
+interdigitated, its bias mirror's diode between its copies; the comparator's input pair side by side in
+one orientation, its loads and latch mirrored, each matched pair of nets (an/ap, d1/d2, x1/x2, e1/e2) on
+two tracks of equal span between vss shields; the DAC's four units in a 2 x 2 common centroid inside a
+ring of twelve dummies, each reached by one via from one square on the centroid; the input switches' PMOS
+on X in an n-well of their own at vref. The estimated loads in `top/jb_channel.sp` stand for the wires
+between the blocks, which are not drawn.
+
+`signoff/core.toml` (kind analog) judges each block alone, at tt, ss_cold and ff_hot, on its extracted
+netlist (Magic, capacitance only), from the CI run named in "Results":
+
+| block | area | wiring | DRC, LVS | its row (tt, ss_cold, ff_hot) |
+|---|---|---|---|---|
+| jb_integ | 14,383 um^2 | 379.5 fF | 0 errors, match | integ_pm: phase margin at the channel's feedback of ~0.74, out loaded as in the channel: 58.3, 59.3, 56.3 deg (>= 45; schematic 59.1, 60.3, 56.9) |
+| jb_comp | 6,308 um^2 | 313.2 fF | 0 errors, match | comp_decide_1mv: clock edge to the held node decided, 1 mV past the threshold: 443, 595, 412 ns (<= 1000; schematic 424, 553, 397); threshold 12.53 mV at tt (schematic 12.60) |
+| jb_cdac | 2,940 um^2 | 47.4 fF | 0 errors, match | cdac_packet: the packet of one bit from X at vref: 302.1, 330.8, 273.8 fC (273..343, the reading's scale 303.6 fC with the cap corners) |
+| jb_inswitch | 3,532 um^2 | 188.9 fF | 0 errors, match | inswitch_leak_x: leakage into X's net in measuring mode, clock running: 2.17, 1.22, 9.20 pA (<= 10) |
+
+The planted layout fault `layout_cdac_unit_via` (tests/faults/, a patch of layout/jb_cdac.py that leaves
+out one core unit's via to the plate net) is caught by LVS. The schematic figures in brackets are from
+`signoff sim signoff/core.toml BENCH --corner C --schematic` in the helpers' worktrees (jb_integ at
+36db9e2, jb_comp at 9ba014c); the drawn DAC's before its trim in docs/failures.md.
+
+The channel's benches simulate the same four extractions (`signoff/jabot.toml`'s layout and `extracted`
+keys, `make extract`), with each device's parallel fingers merged back into one multi-finger device as
+the schematic writes it (`layout/merge_fingers.py`): Magic writes one MOS a gate finger, 245 PSP instances
+for the schematic's 205, and that cost the channel's runs 25 % for the same time points and iterations
+(docs/failures.md, "Drawn core in the channel's runs"); signoff holds the merged netlist to the schematic
+and to Magic's capacitance. The DAC's units were trimmed from 9.07 to 8.94 um for the drawn plate net,
+whose extraction adds 14.2 fF (2.8 % of the packet; of it ~9 fF, by Magic's rule, is the plates' fringe
+to their own bottom plates, which the cap_cmim model's perimeter term may already hold: if so, silicon
+reads ~1.8 % low at every current, inside what the user calibrates with the electrode).
 
 ## Decimator
 
@@ -205,12 +277,14 @@ OpenROAD, Yosys (with read_slang), KLayout (the layout script and the kit's DRC 
 and mosvar OSDI models and the sg13g2_stdcell SPICE netlists), GNU make, GNU patch (installed by
 `.ci/run` when missing), Python 3 with pytest.
 
-Simulator settings, the same for every run and set only in `[spice]` of `signoff/jabot.toml`:
-trapezoidal integration, reltol 1e-4, and a truncation-error tolerance of 15 (`xtrtol`; XSPICE would
-otherwise set trtol to 1). No cshunt, no rshunt. The transient benches take the kit and the circuit from
+Simulator settings, the same for every run of the channel and set only in `[spice]` of
+`signoff/jabot.toml`: trapezoidal integration, reltol 1e-4, and a truncation-error tolerance of 15
+(`xtrtol`; XSPICE would otherwise set trtol to 1). No cshunt, no rshunt. The drawn blocks' own benches
+(`signoff/core.toml`'s `[spice]`) use gear integration, reltol 1e-6 and abstol 1e-15: they read pA
+averaged over nA edge currents and trip points to 0.1 mV. The transient benches take the kit and the circuit from
 `benches/channel_parts.inc` and share `benches/rig_channel.inc`, whose step marks (a source that drives
-only its own resistor, with corners 2 ns and 1 ns before each clock edge, and the same through the first
-40 periods after power-up) make the simulator reach each edge, and cross the start-up, with short steps;
+only its own resistor, with corners 2 ns and 1 ns before each clock edge, the same through the first
+40 periods after power-up, and corners every ~25 ns through the 1 us supply ramp) make the simulator reach each edge, and cross the start-up, with short steps;
 no node of the channel sees them. Every transient bench starts from power-up, whose operating point
 always solves (one with the supplies up failed to converge at ss_cold; docs/failures.md, "The whole
 channel in ngspice", cause 8), with pd released at 10.5 us and the clock held low until tc = 500 us,
@@ -239,29 +313,33 @@ channel's sign-off ends in SIGNOFF PASS or SIGNOFF OPEN and the drawn core's pas
 ## Run times (design review R7; review of the first landing, F2; review of the third landing, G1)
 
 Time of each run in the CI run named in "Results" (ngspice's analysis timer, which here follows the
-wall clock: eight runs at once on eight cores, and up to 23 while the supply bench's fifteen runs overlap
+wall clock: eight runs at once on eight cores, and up to 20 while the supply bench's fifteen runs overlap
 the zero and test-mode runs, so the later runs read up to twice their CPU time), with the cycles each
-simulates (every transient bench from power-up: 10.5 us with pd high, the clock held low until 500 us,
-then the 35-cycle hold):
+simulates (every transient bench from power-up: the 1 us supply ramp, 10.5 us with pd high, the clock
+held low until 500 us, then the 35-cycle hold), the four drawn blocks extracted:
 
 | bench | runs | cycles a run | time a run | note |
 |---|---|---|---|---|
-| channel | 3 corners | 299 after the clock's start | 482..494 s | 1.6 s a cycle, the clock-less 500 us included |
-| transfer | 3 corners + 4 samples | 831 | 1130..1396 s | limit 40 minutes |
-| zero | 3 corners + 8 samples | 299 | 370..400 s (the last four samples, beside the supply runs, 659..874 s) | |
-| supply | 3 corners x 5 windows side by side | 299 each | 927..1088 s | limit 30 minutes |
-| testmode | 3 corners | 299 | 725..1037 s | beside the supply runs |
-| modes | 3 corners x 2 modes | 150 from power-up | 213..253 s | |
-| decim, flow | 1 each (no corners) | | 10 s; 209 s on two cores | beside the transient runs |
-| startup, noise, stab_integ, stab_pstat, the planted faults | 29 runs | | seconds to ~1.5 minutes each | |
+| channel | 3 corners | 299 after the clock's start | 445..553 s | 1.5..1.8 s a cycle, the clock-less 500 us included |
+| transfer | 3 corners + 4 samples | 831 | 1139..1286 s | limit 40 minutes |
+| zero | 3 corners + 8 samples | 299 | 368..422 s (the last four samples, beside the supply runs, 654..1010 s) | |
+| supply | 3 corners x 5 windows side by side | 299 each | 1116..1262 s | limit 30 minutes |
+| testmode | 3 corners | 299 | 668..1145 s | beside the supply runs |
+| modes | 3 corners x 2 modes | 150 from power-up | 200..234 s | |
+| decim, flow | 1 each (no corners) | | seconds; 163 s on two cores | beside the transient runs |
+| startup, noise, stab_integ, stab_pstat, zero_parts, the planted faults | 32 runs | | seconds to ~1.5 minutes each | |
+| the drawn core (signoff/core.toml) | DRC, LVS, extraction, 4 rows at 3 corners, the layout fault | | 1.6 minutes | beside the channel's sign-off |
 
-The whole `.ci/run` on a clean clone of commit f84d5ff: 55.0 minutes of wall time (the measurement
-tests 3.0 minutes of it; the sign-off's spec check 51.8 minutes); the sum of the 45 transient runs'
-timers is 585 minutes (CPU time was not counted separately in this run). The review of the first
-landing asks for at most 1.0 CPU-s a cycle (aim 0.5) and CI within 60 minutes (aim 30): the first is
-not met (`cycle_cost` in signoff/pending; attempt 3 in docs/failures.md), the second is met with every
-row inside CI, the supply bench's included. No run comes within 5 minutes of its limit (the longest,
-23.3 minutes, against 40).
+The whole `.ci/run` on a clean clone of commit 7740024: 53.8 minutes of wall time and 412 CPU-minutes
+(`time`), of which the channel's spec check took 53.5 minutes; the measurement tests (1.1 minutes) and the
+drawn core's sign-off ran beside it (`make test` runs the three side by side). With the extraction's
+fingers left apart the channel's runs cost 25 % more (docs/failures.md, "Drawn core in the channel's
+runs"), which CI's hour would not have held. The review of the first landing asks for at most 1.0 CPU-s a
+cycle (aim 0.5) and CI within 60 minutes (aim 30): the first is not met (`cycle_cost` in signoff/pending;
+attempt 3 in docs/failures.md), the second is met with every row inside CI, but with 6 minutes to spare:
+CI is CPU-bound (412 CPU-minutes on 8 cores), so the model's characterisation and its 10 nA transistor
+reading at three corners (the next issue) will not fit beside it without a cheaper cycle. No run comes
+within 5 minutes of its limit (the longest, 21.4 minutes, against 40).
 
 ## Where the circuit departs from the architecture
 
