@@ -4,8 +4,9 @@ Each finding of the design review of the plan (Jabot-redox: design review of the
 second round (case 1), of the review of the first landing (F1 to F6) and of the review of the third landing
 (G1 to G6), with the row, bench or run that shows it closed, and where it stands. "Pending" means the item
 is on the list that CI prints (`signoff/pending`). Figures marked CI come from the sign-off inside
-`.ci/run` named in the README's results (schematic: no layout is drawn yet); "by hand" marks a block's own
-bench in `benches/unit/` run outside the sign-off.
+`.ci/run` named in the README's results (commit 7740024: the integrator, comparator, DAC and input switches
+from their extracted layouts, the other blocks from their schematics), unless a row names an earlier run;
+"by hand" marks a block's own bench in `benches/unit/` run outside the sign-off.
 
 | id | finding | closed by | shown by | stands |
 |---|---|---|---|---|
