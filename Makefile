@@ -6,8 +6,9 @@ SPICEINIT := build/spiceinit/.spiceinit
 PYTHON ?= python3
 
 .PHONY: channel test pytest signoff signoff-core signoff-jabot spiceinit unit robust decim flow layout extract plots crossings clean
-# The main job: the whole channel at typical, from power-up, converting 50 nA; prints its reading.
-channel:
+# The main job: the whole channel at typical, from power-up, converting 50 nA; prints its reading. (Like every
+# run of the channel, it simulates the drawn blocks' extracted netlists: make extract first.)
+channel: extract
 	signoff sim signoff/jabot.toml channel --corner tt
 
 # The tests: the measurement tests and the whole sign-off side by side (each line of their output whole):
@@ -70,7 +71,7 @@ unit: $(UNITINIT)
 # electrodes and inputs in tests/cases/robust_cases.csv (an overload among them), three runs at once, each in
 # build/robust/CASE.CORNER; about 50 minutes with three runs at once. Writes its tables into docs/robustness.md and fails if a
 # run stopped, a figure is missing or a settled reading is more than 1 %FS from its input.
-robust:
+robust: extract
 	$(PYTHON) benches/robust.py
 
 # A PNG of each drawn block's layout (docs/plots/layout_CELL.png), from the GDS that make layout writes
@@ -79,7 +80,7 @@ plots: layout
 
 # The crossings, outside CI: the sign-off's shorter benches at four corners beyond the specification's three
 # (benches/crossings.toml), JOBS runs at once (default 4); writes docs/crossings.md. About 40 minutes.
-crossings:
+crossings: extract
 	$(PYTHON) benches/crossings.py
 
 # The logic's self-checking benches (the sign-off's decim bench, by hand): the decimator in Icarus and
