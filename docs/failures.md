@@ -380,8 +380,9 @@ Second cut (review of the first landing, F3 and F6), unit benches by hand at the
      before the start-up marks' first corner at 1.3 us. The stop is marginal: the same run's first 20 us
      stopped again by hand, but with the ramp's end written 1.000u instead of 1u (one part in 1e15), with
      any one of the four drawn blocks put back as its schematic, with Magic's unmerged netlists, or with
-     vref moved by 1 nV it completed, and of 101 ramp ends from 0.8 to 1.2 us at tt, 63 at the three
-     corners and 100 vref offsets none stopped (scratch copies of the run folder in /tmp, 20 us each).
+     vref moved by 1 nV it completed; of 63 runs with ramp ends 0.80..1.20 us at the three corners only the
+     one written 1.00u stopped, and of 101 ramp ends at tt (written to three decimals) and 100 vref offsets
+     none (scratch copies of the run folder in /tmp, 20 us each).
      Fix, in the rig: ramp marks, corners every ~25 ns through the first 1.2 us (benches/rig_channel.inc),
      so that the steps through the ramp stay short; the stopped run then completes, as do 60 of 60 vref
      offsets, for ~1 s more a run.
