@@ -60,10 +60,6 @@ def rows_held_at(path):
 
 def main():
     jobs = os.environ.get("JOBS", "4")
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                            text=True).stdout.strip() or "unknown"
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True).stdout.strip()
     cmd = ["signoff", "sim", CONFIG, *BENCHES, "--corner", ",".join(CORNERS), "--samples", "0", "-j", jobs,
            "--out", OUT]
     log, meta = ROOT / OUT / "crossings.log", ROOT / OUT / "run.json"
@@ -72,6 +68,10 @@ def main():
         text = log.read_text()
         run = json.loads(meta.read_text())
     else:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                                text=True).stdout.strip() or "unknown"
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                               capture_output=True, text=True).stdout.strip()
         t0 = time.time()
         r = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
         text = r.stdout + r.stderr

@@ -42,8 +42,8 @@ vrip rip 0 0
 .meas tran err_pa param='abs(i0)*1e12'
 .meas tran ps0 find par('v(xel.s)-v(we)') at=tw0
 .meas tran ps1 find par('v(xel.s)-v(we)') at=tw1
-.meas tran cp_residue_pa param='100p*abs(ps1-ps0)/((k1-k0)*T)*1e12'
 .meas tran cp_signed_pa param='el_cp*(ps1-ps0)/((k1-k0)*T)*1e12'
+.meas tran cp_residue_pa param='abs(cp_signed_pa)'
 .meas tran vsw_avg avg par('v(xel.s)-v(we)') from=tw0 to=tw1
 .meas tran rp_pa param='vsw_avg/el_rp*1e12'
 .meas tran rest_pa param='zero_signed_pa-rp_pa-cp_signed_pa'

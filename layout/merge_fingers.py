@@ -45,7 +45,7 @@ def params(text):
 def merge(lines):
     """The netlist's lines with parallel MOS fingers merged (the first finger's name, the order of first
     appearance kept)."""
-    groups, order, out = {}, [], []
+    groups, out = {}, []
     for line in lines:
         m = MOS.match(line.strip())
         if not m:
@@ -63,7 +63,6 @@ def merge(lines):
         if key not in groups:
             groups[key] = {"name": name, "d": d, "s": s, "g": g, "b": b, "model": model, "l": p["l"],
                            "w": 0.0, "n": 0, "area": {}, "perim": {}, "pre": p.get("pre_layout")}
-            order.append(key)
             out.append(("mos", key))
         grp = groups[key]
         grp["w"] += value(p["w"])
