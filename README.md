@@ -105,7 +105,7 @@ minutes of wall time (412 CPU-minutes). The commits after it change docs only.
 | supply_shift | 2.2 pA tt, 2.58 ss_cold, 2.1 ff_hot (ce ripple 0.58, 0.86, 0.73 mV; X at the DAC 0.12, 0.19, 0.13 mV) | <= 100 pA | core extracted | met |
 | window_clean_supply | 0 at tt, ss_cold, ff_hot (five windows each) | 0 | core extracted | met |
 | noise (estimate) | 5.05 pA tt, 5.07 ss_cold, 5.21 ff_hot (potentiostat 3.55, OTA 2.86, DAC 2.18 at tt) | <= 10 pA rms | core extracted | met |
-| stability_integrator | 67.4 deg worst (ff_hot, TEST 1); six values 67.4..145.5 | >= 45 deg | core extracted | met |
+| stability_integrator | 67.4 deg worst with the DAC switch closed (ff_hot, TEST 1); six values 67.4..145.5. The isolation window and the reset hold, with less capacitance on X, are not in this row; the core row integ_pm (56.3 deg at ff_hot) is the block's margin alone at the isolation window's feedback, and no row holds the reset hold's | >= 45 deg | core extracted | met |
 | stability_potentiostat | 72.1 deg worst (ff_hot, vre 0.3); nine values 72.1..77.7 | >= 45 deg | core extracted | met |
 | startup | 31.1 tt, 39.1 ss_cold, 27.7 ff_hot us (supply ramp; pd release 14.8, 16.4, 12.9 us) | <= 50 us | core extracted | met |
 | modes_we_held | 0.058..0.274 mV (worst ff_hot, mode 1) | <= 1 mV | core extracted | met |

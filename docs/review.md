@@ -1,12 +1,13 @@
 # Review table
 
 Each finding of the design review of the plan (Jabot-redox: design review of the plan, R1 to R7), of its
-second round (case 1), of the review of the first landing (F1 to F6) and of the review of the third landing
-(G1 to G6), with the row, bench or run that shows it closed, and where it stands. "Pending" means the item
-is on the list that CI prints (`signoff/pending`). Figures marked CI come from the sign-off inside
-`.ci/run` named in the README's results (commit 7740024: the integrator, comparator, DAC and input switches
-from their extracted layouts, the other blocks from their schematics), unless a row names an earlier run;
-"by hand" marks a block's own bench in `benches/unit/` run outside the sign-off.
+second round (case 1), of a reading of the results' stability row (case 2), of the review of the first
+landing (F1 to F6) and of the review of the third landing (G1 to G6), with the row, bench or run that shows
+it closed, and where it stands. "Pending" means the item is on the list that CI prints (`signoff/pending`).
+Figures marked CI come from the sign-off inside `.ci/run` named in the README's results (commit 7740024: the
+integrator, comparator, DAC and input switches from their extracted layouts, the other blocks from their
+schematics), unless a row names an earlier run; "by hand" marks a block's own bench in `benches/unit/` run
+outside the sign-off.
 
 | id | finding | closed by | shown by | stands |
 |---|---|---|---|---|
@@ -18,6 +19,7 @@ from their extracted layouts, the other blocks from their schematics), unless a 
 | R6 | noise bench as planned gives no figure | .noise of the amplifiers as followers, weighted by the electrode admittance, plus the DAC's kT/C, labelled an estimate; split by contributor; the weighting's known-answer test (tests/test_noise_weighting.py) | `noise` | met, CI |
 | R7 | CI time rests on a guess | every bench's run time measured in CI | README, "Run times" | measured (README) |
 | case 1 | an overrange reset inside a reading window hides a zero error (a reading is the bit count plus the residue since the last reset; a constant offset cancels in the linearity row, and the gain rows run at typical only) | every current-reading bench prints `resets_in_window`, the windows in which the integrator reset or the overrange flag rose | `window_clean_channel`, `_transfer`, `_zero`, `_supply`, `_testmode` at 0 at every corner | met, CI |
+| case 2 | `stability_integrator` read as the loop's worst margin, but its bench holds the DAC switch closed | the README's row narrowed to that state | README, Results: integ_pm at the isolation window's feedback; the reset hold in no row | closed (documents) |
 | F1 | the whole channel does not simulate | no flip-flop in the transient (d_cosim state logic); step marks before each clock edge, and through the start-up while the clock is held low; the latch's regeneration slowed by a capacitor across it; the comparator's decision passed to its output only at the falling edge (master-slave), a kick at the bias's pd release | every transient row at every corner (docs/failures.md, "The whole channel in ngspice", causes 1 to 14) | every transient run completes at tt, ss_cold and ff_hot, mismatch samples and the planted fault included, CI; the robustness run's cases complete too (G3) |
 | F2 | a cycle costs 2.3 to 5.4 CPU-s | options only in `[spice]`; the logic's clock gated off after the hold; the fourth cut's edges resolved together and fewer devices (G1) | `cycle_cost` (pending); README, "Run times" | pending: see G1 |
 | F3 | packets outrun the integrator, park charge on Cp, trip overrange | 77 kOhm in the DAC path, the electrode cut off X for t_iso while a packet lands | `window_clean_*` rows; X and vo of one packet in docs/failures.md | no reset or overrange in any window, CI; the 10 mV dip target is retired (G4) |
