@@ -81,7 +81,8 @@ estimated loads of `top/jb_channel.sp`; signoff's own lines say "on the schemati
 one. Every row is printed at every corner it names; the channel's verdict was SIGNOFF OPEN (30 of 32 spec
 items passed; the two open, sndr and model_agreement, are rows of `signoff/pending`: the model is not
 built), the drawn core's SIGNOFF PASS, the three planted faults caught; `.ci/run` exited 0 after 53.8
-minutes of wall time (412 CPU-minutes). The commits after it change docs only.
+minutes of wall time (412 CPU-minutes). The commits after it change docs and every run's time-out (doubled;
+"Run times"); `.ci/run` on a clean clone of 1d3d6c4 gave the same worst figure for every row.
 
 | row | figure (per corner) | limit | view | stands |
 |---|---|---|---|---|
@@ -321,9 +322,9 @@ held low until 500 us, then the 35-cycle hold), the four drawn blocks extracted:
 | bench | runs | cycles a run | time a run | note |
 |---|---|---|---|---|
 | channel | 3 corners | 299 after the clock's start | 445..553 s | 1.5..1.8 s a cycle, the clock-less 500 us included |
-| transfer | 3 corners + 4 samples | 831 | 1139..1286 s | limit 40 minutes |
+| transfer | 3 corners + 4 samples | 831 | 1139..1286 s | time-out 40 minutes, doubled |
 | zero | 3 corners + 8 samples | 299 | 368..422 s (the last four samples, beside the supply runs, 654..1010 s) | |
-| supply | 3 corners x 5 windows side by side | 299 each | 1116..1262 s | limit 30 minutes |
+| supply | 3 corners x 5 windows side by side | 299 each | 1116..1262 s | time-out 30 minutes, doubled |
 | testmode | 3 corners | 299 | 668..1145 s | beside the supply runs |
 | modes | 3 corners x 2 modes | 150 from power-up | 200..234 s | |
 | decim, flow | 1 each (no corners) | | seconds; 163 s on two cores | beside the transient runs |
@@ -339,7 +340,11 @@ cycle (aim 0.5) and CI within 60 minutes (aim 30): the first is not met (`cycle_
 attempt 3 in docs/failures.md), the second is met with every row inside CI, but with 6 minutes to spare:
 CI is CPU-bound (412 CPU-minutes on 8 cores), so the model's characterisation and its 10 nA transistor
 reading at three corners (the next issue) will not fit beside it without a cheaper cycle. No run comes
-within 5 minutes of its limit (the longest, 21.4 minutes, against 40).
+within 5 minutes of its limit (the longest, 21.4 minutes, against 40). The machine's speed varies: on
+one machine a `.ci/run` on a clean clone of 6bfeb48 ran the same runs ~1.65 times slower and the supply
+and test-mode runs passed their 30 minutes (SIGNOFF FAIL, 88.7 minutes), and the next, on 1d3d6c4, took
+55.6 minutes (434 CPU-minutes); every run's time-out is now doubled (`patience = 2` in signoff/jabot.toml;
+docs/failures.md, "Time-outs in a slow hour").
 
 ## Where the circuit departs from the architecture
 
