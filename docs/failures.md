@@ -430,14 +430,15 @@ Second cut (review of the first landing, F3 and F6), unit benches by hand at the
   the OTA's recovery, the latch's ~0.4 us decision, the dis and con ramps, the input switches' RC) and
   ~55 within 5 ns of the two edges. The target of 1.0 CPU-s a cycle is not met (pending, with the CI
   figure).
-- **Time-outs in a slow hour** (`.ci/run` on a clean clone of 6bfeb48: SIGNOFF FAIL after 88.7 minutes).
-  The supply bench's runs at every corner and the test-mode run at tt had not finished after their 30
-  minutes. Cause: the machine itself ran slower for a while: the same runs took ~1.65 times as long as in
-  the next `.ci/run` on the same machine (ngspice's timer: channel 768..950 s against 567..687 s, transfer
-  2022..2266 against 1110..1363, modes 317..360 against 203..232), and the channel bench at tt alone took
-  870 s in that hour and 653 s after the next run. Fix: `patience = 2` in signoff/jabot.toml, signoff's
-  multiplier of every time-out; no row, run or tolerance changed. The next run, on a clean clone of
-  1d3d6c4: SIGNOFF OPEN (30 of 32), 55.6 minutes of wall time, 434 CPU-minutes.
+- **Time-outs in a slow hour** (`.ci/run` on a clean clone of 6bfeb48: SIGNOFF FAIL after 88.7 minutes). The
+  supply bench's runs at every corner and the test-mode run at tt had not finished after their 30 minutes.
+  Cause: the machine itself ran slower for a while: the same runs took ~1.65 times as long as in the next
+  `.ci/run` on the same machine (ngspice's timer: channel 768..950 s against 567..687 s, transfer 2022..2266
+  against 1110..1363, modes 317..360 against 203..232), and the channel bench at tt alone (`signoff sim ...
+  channel --corner tt`, core extracted, in the two clones) took 870 s in that hour and 653 s after the next
+  run. Fix: `patience = 2` in signoff/jabot.toml, signoff's multiplier of every time-out; no row, run or
+  tolerance changed. The next run, on a clean clone of 1d3d6c4: SIGNOFF OPEN (30 of 32), 55.6 minutes of
+  wall time, 434 CPU-minutes.
 - **XSPICE in the transient** (a diagnostic copy of the deck with the d_cosim logic replaced by a
   source ran past the point where the full deck stopped, before cause 3 was found). The logic's clock
   is now gated off once the hold has ended, so no digital event happens during a conversion (~18 %
